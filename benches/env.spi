@@ -1,0 +1,26 @@
+* REFERENCE
+* IREF is PTAT, drawn from the supply, and follows PD as the chip's bias generator does.
+Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 * max(0, min(1, 1 - v(pd_drive)/max(v(VDD), 0.1)))
+Btemp temp_probe 0 V = temper
+Rtemp temp_probe 0 1meg
+
+* SIGNAL GROUND
+Vsg vsg_drive 0 {vsg}
+Rsg vsg_drive VSG 2k
+
+* CONTROL PINS
+Rpd pd_drive PD 1k
+Rtest test_drive TEST 1k
+Vtrim3 trim3_drive 0 {vdd*floor(code/8)}
+Vtrim2 trim2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 trim1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 trim0_drive 0 {vdd*(code-2*floor(code/2))}
+Rtrim3 trim3_drive TRIM3 1k
+Rtrim2 trim2_drive TRIM2 1k
+Rtrim1 trim1_drive TRIM1 1k
+Rtrim0 trim0_drive TRIM0 1k
+
+* SENSOR
+Csensor IN 0 10p
+Rsensor IN 0 100meg
+

@@ -1,0 +1,5 @@
+.param vdd=1.2
+.param vsg=0.35
+.param iref_nom=5u
+.param code=7
+.param code_nominal=7

@@ -1,0 +1,1 @@
+Vdd VDD 0 {vdd}

@@ -1,0 +1,121 @@
+"""Readers for the files that the benches write with ngspice's wrdata and print."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
+
+    A complex vector appears twice in the header (real, then imaginary part) and comes back
+    as NAME.re and NAME.im."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    header = [name.lower() for name in lines[0]]
+    names = []
+    for k, name in enumerate(header):
+        if k > 0 and name == header[k - 1] and not names[-1].endswith(".im"):
+            names[-1] = name + ".re"
+            names.append(name + ".im")
+        else:
+            names.append(name)
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(words)}") from None
+    columns = np.array(rows).T
+    return {name: columns[k] for k, name in enumerate(names)}
+
+
+_SCALAR = re.compile(r"^\s*([A-Za-z_][\w.#\[\]-]*(?: [\w./ -]+?)?)\s*=\s*(\S+)\s*$")
+
+
+def read_scalars(path):
+    """Lines of the form 'name = value' from a printed ngspice plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = _SCALAR.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1].strip().lower()] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: not a number: {line.strip()}") from None
+    if not found:
+        raise MeasureError(f"{path}: no values")
+    return found
+
+
+def column(table, name):
+    if name.lower() in table:
+        return table[name.lower()]
+    raise MeasureError(f"no column {name!r}; have {', '.join(table)}")
+
+
+def scale(table):
+    """The first column, which wrdata writes as the sweep's scale."""
+    return next(iter(table.values()))
+
+
+def read_marks(path, tag="mark"):
+    """Lines 'TAG: NAME VALUE' that a deck echoes into its log, as a dict."""
+    found = {}
+    for words in _tagged(path, tag):
+        if len(words) != 2:
+            raise MeasureError(f"{path}: '{tag}:' line needs a name and a value: {' '.join(words)}")
+        found[words[0].lower()] = _number(path, words[1])
+    if not found:
+        raise MeasureError(f"{path}: no '{tag}:' lines")
+    return found
+
+
+def read_rows(path, tag):
+    """Lines 'TAG: V1 V2 ...' that a deck echoes into its log, as a 2-D array."""
+    rows = [[_number(path, word) for word in words] for words in _tagged(path, tag)]
+    if not rows:
+        raise MeasureError(f"{path}: no '{tag}:' lines")
+    if len({len(row) for row in rows}) != 1:
+        raise MeasureError(f"{path}: '{tag}:' lines differ in length")
+    return np.array(rows)
+
+
+def _tagged(path, tag):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith(tag + ":"):
+            yield line[len(tag) + 1:].split()
+
+
+def _number(path, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{path}: not a number: {word}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: not finite: {word}")
+    return value
+
+
+def emit(name, value, digits=6):
+    """Print a figure in the form the sign-off command reads."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")

@@ -1,0 +1,289 @@
+"""Figures of merit computed from ngspice data."""
+
+import math
+
+import numpy as np
+from scipy import interpolate
+
+
+class MeasureError(ValueError):
+    """Raised when the data cannot give the figure asked for."""
+
+
+def _vectors(*arrays, length=2):
+    out = [np.asarray(array, dtype=float) for array in arrays]
+    sizes = {array.shape for array in out}
+    if len(sizes) != 1 or out[0].ndim != 1:
+        raise MeasureError("vectors must be one-dimensional and of equal length")
+    if out[0].size < length:
+        raise MeasureError(f"need at least {length} points, got {out[0].size}")
+    if not all(np.all(np.isfinite(array)) for array in out):
+        raise MeasureError("data holds NaN or infinite values")
+    return out
+
+
+def _ascending(x, what):
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what} must rise strictly")
+
+
+def _record(time, value):
+    """A transient record with repeated time points dropped; ngspice repeats a point at a breakpoint."""
+    time, value = _vectors(time, value)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time runs backwards")
+    keep = np.append(step > 0, True)
+    return time[keep], value[keep]
+
+
+# FREQUENCY RESPONSE
+
+def phase_deg(real, imag):
+    """Unwrapped phase in degrees, starting on the branch of the first point."""
+    real, imag = _vectors(real, imag)
+    return np.degrees(np.unwrap(np.arctan2(imag, real)))
+
+
+def f0_at_phase(freq, real, imag, target_deg=-90.0):
+    """First frequency at which the phase falls through target_deg, interpolated on log f."""
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    if np.any(freq <= 0):
+        raise MeasureError("frequency must be positive")
+    phase = phase_deg(real, imag)
+    if abs(phase[0]) > 45.0:
+        raise MeasureError(f"phase starts at {phase[0]:.1f} deg, not near 0: check the sign of the response")
+    below = np.nonzero(phase <= target_deg)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"phase never falls through {target_deg} deg inside the sweep")
+    k = below[0]
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = phase[k - 1], phase[k]
+    return 10 ** (x0 + (target_deg - y0) * (x1 - x0) / (y1 - y0))
+
+
+def magnitude_at(freq, real, imag, at):
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freq), np.hypot(real, imag)))
+
+
+def phase_margin(freq, real, imag):
+    """Loop phase margin in degrees and the unity-gain frequency of a loop gain T = real + j imag.
+
+    The loop gain is taken as positive at low frequency (the return ratio), so the margin is
+    180 degrees plus its phase where |T| falls through 1."""
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    gain = np.hypot(real, imag)
+    if gain[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the first frequency")
+    phase = phase_deg(real, imag)
+    if abs(phase[0]) > 45.0:
+        raise MeasureError(f"loop gain phase starts at {phase[0]:.1f} deg: the loop is not negative feedback")
+    below = np.nonzero(gain < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below 1 inside the sweep")
+    k = below[0]
+    x = np.log10(freq[k - 1:k + 1])
+    y = np.log10(gain[k - 1:k + 1])
+    unity = 10 ** (x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    phase_at = np.interp(math.log10(unity), x, phase[k - 1:k + 1])
+    return 180.0 + phase_at, unity
+
+
+def loop_gain(t_voltage, t_current):
+    """Loop gain from a voltage-injection ratio Tv and a current-injection ratio Ti taken at one break:
+    T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side."""
+    t_voltage = np.asarray(t_voltage, dtype=complex)
+    t_current = np.asarray(t_current, dtype=complex)
+    if t_voltage.shape != t_current.shape or t_voltage.size == 0:
+        raise MeasureError("the two injection ratios must have the same, non-zero length")
+    denominator = t_voltage + t_current + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 vanishes")
+    return (t_voltage * t_current - 1) / denominator
+
+
+# DC
+
+def dc_slope(current, voltage, low, high):
+    """Least-squares slope dV/dI between two input currents."""
+    current, voltage = _vectors(current, voltage)
+    inside = (current >= low - 1e-15) & (current <= high + 1e-15)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {low:g} and {high:g}")
+    slope, _ = np.polyfit(current[inside], voltage[inside], 1)
+    return float(slope)
+
+
+def window(level, gain, nominal, tolerance=0.02):
+    """Lowest and highest level, around the nominal one, over which the gain stays within tolerance
+    of the gain at the nominal level. The edges are interpolated between sweep points."""
+    level, gain = _vectors(level, gain, length=3)
+    _ascending(level, "swept level")
+    if not level[0] <= nominal <= level[-1]:
+        raise MeasureError("the nominal level lies outside the sweep")
+    reference = np.interp(nominal, level, gain)
+    if reference == 0:
+        raise MeasureError("gain is zero at the nominal level")
+    error = np.abs(gain / reference - 1) - tolerance
+    middle = int(np.searchsorted(level, nominal))
+    edges = []
+    for steps in (range(middle - 1, -1, -1), range(middle, level.size)):
+        edge = None
+        previous = None
+        for k in steps:
+            if error[k] > 0:
+                if previous is None:
+                    raise MeasureError("the gain is already off at the nominal level")
+                edge = np.interp(0, [error[previous], error[k]], [level[previous], level[k]]) \
+                    if error[previous] < error[k] else level[k]
+                break
+            previous = k
+        if edge is None:
+            raise MeasureError("the window reaches the end of the sweep")
+        edges.append(float(edge))
+    return edges[0], edges[1]
+
+
+# NOISE
+
+def integrated_noise(freq, density, low, high):
+    """RMS of a noise density (unit per root hertz) integrated from low to high.
+
+    The density squared is integrated by the trapezoid rule on a log-interpolated grid."""
+    freq, density = _vectors(freq, density)
+    _ascending(freq, "frequency")
+    if np.any(density < 0):
+        raise MeasureError("a noise density cannot be negative")
+    if low >= high or low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{low:g} to {high:g} Hz is not inside the sweep")
+    grid = np.logspace(math.log10(low), math.log10(high), 2000)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2)))
+    return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+# TIME DOMAIN
+
+def settling_time(time, value, start, tolerance=0.01, final=None, hold=0.1):
+    """Time from start until the signal stays within tolerance (a share of the final value) of its final value.
+
+    The signal must then stay inside for at least the share hold of the record after start, or it is
+    taken as not settled."""
+    time, value = _record(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    if final is None:
+        final = value[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero, so a share of it settles nothing")
+    band = abs(final) * tolerance
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == time.size - 1:
+        raise MeasureError("the signal has not settled by the end of the record")
+    # Interpolate the crossing into the band after the last excursion.
+    v0, v1 = value[k] - final, value[k + 1] - final
+    edge = band if v0 > 0 else -band
+    t = time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0) if v1 != v0 else time[k + 1]
+    if time[-1] - t < hold * (time[-1] - start):
+        raise MeasureError("the signal has not settled by the end of the record")
+    return float(t - start)
+
+
+def crossing_time(time, value, level, start=None, rising=True):
+    """First time after start at which the signal crosses level in the given direction."""
+    time, value = _record(time, value)
+    first = 0 if start is None else int(np.searchsorted(time, start))
+    for k in range(max(first, 1), time.size):
+        a, b = value[k - 1], value[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return float(time[k - 1] + (level - a) * (time[k] - time[k - 1]) / (b - a))
+    raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
+
+
+def rise_time(time, value, start, low=0.1, high=0.9, baseline=None, final=None):
+    """10-90 % rise time of a rising step that begins at start."""
+    time, value = _record(time, value)
+    if baseline is None:
+        baseline = float(np.interp(start, time, value))
+    if final is None:
+        final = value[-1]
+    step = final - baseline
+    if step <= 0:
+        raise MeasureError("the step does not rise")
+    t_low = crossing_time(time, value, baseline + low * step, start, rising=True)
+    t_high = crossing_time(time, value, baseline + high * step, t_low, rising=True)
+    return t_high - t_low
+
+
+# Ideal second-order low-pass with Q = 0.707: the 10-90 % rise time is 0.342 / f0.
+RISE_CONSTANT_IDEAL = 0.342
+
+
+def tester_f0(rise, constant=RISE_CONSTANT_IDEAL):
+    if rise <= 0:
+        raise MeasureError("rise time must be positive")
+    return constant / rise
+
+
+def percent_error(estimate, reference):
+    if reference == 0:
+        raise MeasureError("reference is zero")
+    return 100.0 * abs(estimate - reference) / abs(reference)
+
+
+def sample(time, value, at, width=0.0):
+    """Signal at a time, or its mean over the width ending there."""
+    time, value = _record(time, value)
+    if not (time[0] <= at - width and at <= time[-1]):
+        raise MeasureError(f"{at:g} s lies outside the record")
+    if width <= 0:
+        return float(np.interp(at, time, value))
+    grid = np.linspace(at - width, at, 201)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def mean_between(time, value, start, stop):
+    time, value = _record(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the window lies outside the record")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def thd_db(time, value, frequency, start, periods, harmonics=9, points_per_period=256):
+    """Total harmonic distortion, in dB against the fundamental, over whole periods from start."""
+    time, value = _record(time, value)
+    if frequency <= 0 or periods < 1:
+        raise MeasureError("need a positive frequency and at least one period")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the periods asked for lie outside the record")
+    count = periods * points_per_period
+    grid = start + np.arange(count) / (frequency * points_per_period)
+    spline = interpolate.PchipInterpolator(time, value)
+    spectrum = np.abs(np.fft.rfft(spline(grid) - np.mean(spline(grid))))
+    fundamental = spectrum[periods]
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    bins = [periods * n for n in range(2, harmonics + 1) if periods * n < spectrum.size]
+    distortion = math.sqrt(sum(spectrum[b] ** 2 for b in bins))
+    return 20 * math.log10(max(distortion, 1e-30) / fundamental)
+
+
+def worst(values, key=abs):
+    """The value whose key is largest."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to choose from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    return max(values, key=key)

@@ -1,0 +1,31 @@
+.subckt kb_core IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS
+
+* FOLLOWER
+* IN is tied to the follower's sense pin INS at the pad, so both see the sensor.
+xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VSG VDD VSS kb_cf
+
+* FILTER OTAS
+xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
+xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
+
+* C1, 3 UNITS OF 0.75 PF
+* Centre and two opposite corners of the 3 x 3 array, so C1 and C2 share one centroid.
+xc1a N1 VSS cap_cmim w=22.3u l=22.3u
+xc1b N1 VSS cap_cmim w=22.3u l=22.3u
+xc1c N1 VSS cap_cmim w=22.3u l=22.3u
+
+* C2, 6 UNITS OF 0.75 PF
+xc2a N2 VSS cap_cmim w=22.3u l=22.3u
+xc2b N2 VSS cap_cmim w=22.3u l=22.3u
+xc2c N2 VSS cap_cmim w=22.3u l=22.3u
+xc2d N2 VSS cap_cmim w=22.3u l=22.3u
+xc2e N2 VSS cap_cmim w=22.3u l=22.3u
+xc2f N2 VSS cap_cmim w=22.3u l=22.3u
+
+* WIRE LOADS
+* Estimates for routes across the 70 um array until the core is extracted.
+xw_n1 N1 VSS cparasitic c=25f
+xw_n2 N2 VSS cparasitic c=25f
+xw_out OUT VSS cparasitic c=15f
+xw_in IN VSS cparasitic c=20f
+.ends kb_core
