@@ -42,12 +42,12 @@ XNR3C TNR3 PDX VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XNR3D TEN3 TRN3 TNR3 VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             ; series pull-up, twice the inverter
 
 * REFERENCE
-* The stacked diode puts NCAS one cascode Vgs above NGATE, so every copy sees the diode's own drain voltage.
+* The stacked diode holds IREF one cascode Vgs above NGATE, so every copy's mirror device sees the diode's own drain voltage.
 XBREF IREF IREF NGATE VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                 ; cascode bias diode, copy density
 XMREF NGATE NGATE QREF VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                   ; 87.5 fingers carry IREF, long for matching
 XMREFH1 NGATE NGATE HREF VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         ; half finger, upper
 XMREFH2 HREF NGATE QREF VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          ; half finger, lower
-XSREF QREF PDXB VSS VSS sg13_lv_nmos w=6.5625u l=0.13u ng=3 ad=2.2313p as=2.2313p pd=15.165u ps=15.165u                ; dummy of the copy switches
+XSREF QREF PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                    ; dummy of the copy switches
 XPREFC IREF PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; gate line pull-down, small leak onto IREF
 XPREFG NGATE PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        ; gate line pull-down, small leak onto IREF
 XCP1 IREF VSS cparasitic c=10f
@@ -94,8 +94,8 @@ XCC IBC IREF SC VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=14
 XMC SC NGATE QC VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                          ; 87.5 fingers, 5.0 uA
 XMCH1 SC NGATE HC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, upper
 XMCH2 HC NGATE QC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, lower
-XSC QC PDXB VSS VSS sg13_lv_nmos w=6.5625u l=0.13u ng=3 ad=2.2313p as=2.2313p pd=15.165u ps=15.165u                    ; source switch, same drop per finger
-XCT IBT IREF ST VSS sg13_lv_nmos w=2.1875u l=2u ng=4 ad=0.7438p as=0.7438p pd=7.095u ps=7.095u                         ; cascode, same density as the diode
+XSC QC PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                        ; source switch, same drop per finger
+XCT IBT IREF ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode, same density as the diode
 XMT ST NGATE QT VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                    ; 4.375 fingers, IREF/20
 XMTE1 ST NGATE ET1 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                               ; 3/8 finger stack
 XMTE2 ET1 NGATE ET2 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
@@ -105,7 +105,7 @@ XMTE5 ET4 NGATE ET5 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u
 XMTE6 ET5 NGATE ET6 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
 XMTE7 ET6 NGATE ET7 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
 XMTE8 ET7 NGATE QT VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                               ; 3/8 finger stack
-XST QT PDXB VSS VSS sg13_lv_nmos w=0.3281u l=0.13u ng=1 ad=0.1116p as=0.1116p pd=1.3362u ps=1.3362u                    ; source switch, same drop per finger
+XST QT PDXB VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u                          ; source switch, same drop per finger
 
 * WAKE TIMER
 XCH PG IREF SH VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                     ; cascode, same density as the diode
@@ -115,11 +115,12 @@ XPDIO PG PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 XPCHG CAPN PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  ; long for a steady charge current
 XPGUP PG PDXB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              ; parks PG at VDD in power-down
 XNRST CAPN PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            ; cap reset, short for low leakage
-XCT CAPN VSS cap_cmim w=12.3u l=12.3u
+XCHOLD CAPN VSS cap_cmim w=12.3u l=12.3u
 XCP3 PG VSS cparasitic c=5f
 XCP4 CAPN VSS cparasitic c=5f
 
-* Long PMOS in the Schmitt input stage keep the crossbar current small on the slow ramp.
+* HOLD SCHMITT TRIGGER
+* Long PMOS in the input stage limit the crossbar current on the slow ramp.
 XSTN1 STNM CAPN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; Schmitt input, short for low leakage
 XSTN2 HS CAPN STNM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          ; Schmitt input, short for low leakage
 XSTP1 STPM CAPN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                            ; Schmitt input, long against crossbar current
