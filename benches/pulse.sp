@@ -3,10 +3,11 @@ kaybiq pulse: two wake cycles over 0.25 uA ambient, LED pulses of 1.0 and 0.5 uA
 .include supply.spi
 .include env.spi
 .include dut.spi
+* The deck starts active so the trim search has an operating point, and PD is asserted from 0.5 us.
 * PD falls at 2 us and 22 us. Ambient is sampled 6 us later, then the LED is on for 4 us.
-Vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 13u 0 13.001u {vdd} 22u {vdd} 22.001u 0 33u 0 33.001u {vdd})
+Vpd pd_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 2u {vdd} 2.001u 0 13u 0 13.001u {vdd} 22u {vdd} 22.001u 0 33u 0 33.001u {vdd})
 Vtest test_drive 0 0
-Iambient IN 0 dc 0.25u
+Iambient IN 0 dc 0.25u ac 1
 Iled IN 0 pwl(0 0 8u 0 8.02u 1u 12u 1u 12.02u 0 28u 0 28.02u 0.5u 32u 0.5u 32.02u 0)
 
 .control

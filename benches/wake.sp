@@ -3,7 +3,7 @@ kaybiq wake: PD release to V(OUT) within 1% of final for a 1 uA DC input, after 
 .include supply.spi
 .include env.spi
 .include dut.spi
-Vpd pd_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+Vpd pd_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 3u {vdd} 3.001u 0)
 Vtest test_drive 0 0
 Iph IN 0 dc 1u ac 1
 

@@ -6,18 +6,20 @@ XPB1 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XPB2 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode, unit 2 of 2 for IB
 
 * SPLIT TAILS
-XTA1 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A, 1.5 IB in three units
+XTA1 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A, 2 IB in four units
 XTA2 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A
 XTA3 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A
+XTA4 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTB1 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B, matched to tail A
 XTB2 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B
 XTB3 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B
+XTB4 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * INPUT PAIR
 * The degeneration sits between the split tails, so it carries signal current only and costs no headroom.
 XMA DA INP SA VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; weak inversion for gm per uA, wide against offset
 XMB DB INN SB VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; matched to XMA
-XRD SA SB VDD rppd w=0.5u l=24.5u b=0 ; degeneration, sets gm with the pair
+XRD SA SB VDD rppd w=0.5u l=21u b=0 ; degeneration, sets gm with the pair
 
 * CASCODE MIRRORS
 XNCA DA VCD XA VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; low-voltage cascode, weak inversion for a low gate drop
@@ -31,6 +33,7 @@ XNMP YP DA VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12
 XPP1 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source equal to one tail
 XPP2 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
 XPP3 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
+XPP4 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * OUTPUT M
 XNCM OUTM VCD YM VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, cascode
@@ -38,6 +41,7 @@ XNMM YM DB VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12
 XPM1 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source equal to one tail
 XPM2 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
 XPM3 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
+XPM4 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CASCODE BIAS
 * The dense diode tracks the mirror's gate drop, so the mirror keeps about 0.15 V across it over corners.
