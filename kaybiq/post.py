@@ -14,9 +14,10 @@ from .measure import MeasureError
 SWING_DOWN_V = 0.036
 SWING_UP_V = 0.060
 
-# 10-90 % rise constant of the tester's f0 estimate. The ideal Q = 0.707 value (0.342) is used
-# until the typical schematic run calibrates the systematic phase outside the loop.
-RISE_CONSTANT = measure.RISE_CONSTANT_IDEAL
+# 10-90 % rise constant of the tester's f0 estimate, f0 times rise time. The ideal Q = 0.707 value
+# is 0.342. This one comes from the tester bench at tt on the schematic (f0 1.0101 MHz in AC, rise
+# 225.88 ns), so it holds the typical outside-loop phase and the row sees only its spread.
+RISE_CONSTANT = 0.2282
 
 RT_TARGET_OHM = 50e3
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
@@ -54,10 +55,11 @@ def block_shares(totals):
     ngspice names a device's contribution inoise_total_<device path>; the top instance below
     the bench's own (xdut) names the block, and for the core one level deeper."""
     prefix = "inoise_total_"
+    names = {name for name in totals if name.startswith(prefix) and " " not in name}
     shares = {}
     for name, value in totals.items():
-        # Sub-sources of one device carry a space or a suffix; only device totals are summed.
-        if not name.startswith(prefix) or " " in name or name.endswith(("_thermal", "_1overf", "_shot")):
+        # A sub-source is named as its device plus a suffix (_flicker, _idid, ...); only device totals are summed.
+        if name not in names or any(name.startswith(other + "_") for other in names if other != name):
             continue
         path = name[len(prefix):].split(".")
         if len(path) < 3 or path[1] != "xdut":

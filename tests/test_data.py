@@ -68,13 +68,15 @@ def test_block_shares_sum_power_by_block():
         "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos": 3e-10,
         "inoise_total_n.xdut.xcore.xota1.xm2.nsg13_lv_nmos": 4e-10,
         "inoise_total_n.xdut.xbias.xm1.nsg13_lv_nmos": 1e-10,
-        "inoise_total_n.xdut.xbias.xr1.nr1 thermal noise": 9.0,
-        "inoise_total_r.xdut.xcore.xc1a.r1_thermal": 9.0,
+        "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos_flicker": 9.0,
+        "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos_idid": 9.0,
+        "inoise_total_n.xdut.xbias.xr1.nr1": 2e-10,
+        "inoise_total_n.xdut.xbias.xr1.nr1_body thermal noise": 9.0,
     }
     shares = post.block_shares(totals)
     assert shares["ota1"] == pytest.approx(5e-10)
-    assert shares["bias"] == pytest.approx(1e-10)
-    assert "capacitors" not in shares
+    assert shares["bias"] == pytest.approx(5e-10 ** 0.5 * 1e-5)
+    assert set(shares) == {"ota1", "bias"}
 
 
 def test_post_ac_prints_f0(tmp_path, capsys):
