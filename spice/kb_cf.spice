@@ -18,7 +18,7 @@ XNCA AC NX DA VSS sg13_lv_nmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32
 XNBA DA NY VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; follower sink, long for matching and noise
 
 * LOOP COMPENSATION
-XRZ A AZ VSS rppd w=0.5u l=80u b=0 ; zero resistor, 53 degrees at tt
+XRZ A AZ VSS rppd w=0.5u l=80u b=0 ; zero resistor, 61 degrees of margin at tt
 XCZ AZ VDD cap_cmim w=30u l=30u ; zero capacitor
 
 * OUTPUT COPY

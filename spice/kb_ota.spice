@@ -19,7 +19,7 @@ XTB4 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 * The degeneration sits between the split tails, so it carries signal current only and costs no headroom.
 XMA DA INP SA VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; weak inversion for gm per uA, wide against offset
 XMB DB INN SB VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; matched to XMA
-XRD SA SB VDD rppd w=0.5u l=21u b=0 ; degeneration, sets gm with the pair
+XRD SA SB VSS rppd w=0.5u l=21u b=0 ; degeneration, sets gm with the pair
 
 * CASCODE MIRRORS
 XNCA DA VCD XA VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; low-voltage cascode, weak inversion for a low gate drop

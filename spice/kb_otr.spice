@@ -24,7 +24,7 @@ XTB6 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 * VSG on side A and OUT on side B, so the output sinks gm (OUT - VSG) like a resistor to signal ground.
 XMA DA VSG SA VDD sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; deep weak inversion, gm near 1/(n UT) per A
 XMB DB OUT SB VDD sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
-XRD SA SB VDD rppd w=0.5u l=60u b=0 ; degeneration near 3/gm per side, so R_T rests on rppd
+XRD SA SB VSS rppd w=0.5u l=60u b=0 ; degeneration near 3/gm per side, so R_T rests on rppd
 
 * CASCODE MIRRORS
 XNCA DA VCD XA VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; low-voltage cascode, density of kb_ota
