@@ -12,7 +12,7 @@ XNB0 NZ0 NY VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 * FOLLOWER
 XS IN A VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; shunt, gm for loop gain at 4 MHz
 XM1 AM VGR INS VDD sg13_lv_pmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u ; follower, weak inversion for gm
-XSWM A PDX AM VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; power-down cut, short for leakage
+XSWM A PDX AM VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; power-down cut, wide so its drop leaves the follower saturated
 XSWA A PDXB AC VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; power-down cut, short for leakage
 XNCA AC NX DA VSS sg13_lv_nmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; cascode, matched to the return sink cascode
 XNBA DA NY VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; follower sink, long for matching and noise
@@ -34,7 +34,7 @@ XPD DUMP IB VDD VDD sg13_lv_pmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u p
 XND DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; dump diode near the OUTC level
 
 * GATE REPLICA
-XRD VGR VGR VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; dense diode sets IN below VDD
+XRD VGR VGR VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sets IN 0.2 to 0.3 V below VDD, inside the shunt gate drop at ff 85 C
 XSWR VGR PDXB RS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; power-down cut, short for leakage
 XNR RS NY VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same current as the reference
 XCG VGR VDD cap_cmim w=25u l=25u ; bypass, small enough to charge in 0.7 us at wake-up
