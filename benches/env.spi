@@ -1,6 +1,7 @@
 * REFERENCE
 * IREF is PTAT, drawn from the supply, and follows PD as the chip's bias generator does.
-Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 * max(0, min(1, 1 - v(pd_drive)/max(v(VDD), 0.1)))
+* The PD factor is a smooth step, because a max() or min() kink at the operating point stops Newton.
+Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 / (1 + exp((v(pd_drive) - vdd/2)/0.02))
 Btemp temp_probe 0 V = temper
 Rtemp temp_probe 0 1meg
 

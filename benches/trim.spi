@@ -1,5 +1,7 @@
 * TRIM SEARCH
 * Every code is tried in AC at 27 C and 1.2 V, then the corner's temperature and supply come back.
+* The code and supply are set with alter, never alterparam and reset, because an operating point
+* after reset often fails to converge on these models.
 op
 let corner_temp = v(temp_probe)
 let corner_vdd = v(VDD)
@@ -10,12 +12,17 @@ let best_code = -1
 let best_error = 1e12
 let best_f0 = 0
 let search = 0
+alter vdd dc = 1.2
+option temp = 27
 while search < 16
-  set search_text = "$&search"
-  alterparam code = $search_text
-  alterparam vdd = 1.2
-  reset
-  option temp = 27
+  let bit3 = floor(search/8)
+  let bit2 = floor(search/4) - 2*floor(search/8)
+  let bit1 = floor(search/2) - 2*floor(search/4)
+  let bit0 = search - 2*floor(search/2)
+  alter vtrim3 dc = $&bit3 * 1.2
+  alter vtrim2 dc = $&bit2 * 1.2
+  alter vtrim1 dc = $&bit1 * 1.2
+  alter vtrim0 dc = $&bit0 * 1.2
   ac dec 40 100k 10meg
   let f0_search = 0
   meas ac f0_search when vp(OUT)=-1.5707963 fall=1
@@ -25,14 +32,21 @@ while search < 16
     let best_code = search
     let best_f0 = f0_search
   end
+  setplot const
   let search = search + 1
 end
-set best_code_text = "$&best_code"
-alterparam code = $best_code_text
-alterparam vdd = $corner_vdd_text
-reset
+
+* CHOSEN CODE AT THE CORNER
+let bit3 = floor(best_code/8)
+let bit2 = floor(best_code/4) - 2*floor(best_code/8)
+let bit1 = floor(best_code/2) - 2*floor(best_code/4)
+let bit0 = best_code - 2*floor(best_code/2)
+alter vdd dc = $corner_vdd_text
+alter vtrim3 dc = $&bit3 * $corner_vdd_text
+alter vtrim2 dc = $&bit2 * $corner_vdd_text
+alter vtrim1 dc = $&bit1 * $corner_vdd_text
+alter vtrim0 dc = $&bit0 * $corner_vdd_text
 option temp = $corner_temp_text
-setplot const
 let trim_code = best_code
 let trim_f0_mhz = best_f0/1e6
 let trim_at_end = (best_code = 0) + (best_code = 15)
