@@ -1,7 +1,8 @@
 * REFERENCE
 * IREF is PTAT, drawn from the supply, and follows PD as the chip's bias generator does.
 * The PD factor is a smooth step, because a max() or min() kink at the operating point stops Newton.
-Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 / (1 + exp((v(pd_drive) - vdd/2)/0.02))
+* The last factor is the source's compliance at VDD; without it Newton's first steps can drive IREF far above the supply.
+Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 / (1 + exp((v(pd_drive) - vdd/2)/0.02)) * (1 - exp((v(IREF) - v(VDD))/0.05))
 Btemp temp_probe 0 V = temper
 Rtemp temp_probe 0 1meg
 

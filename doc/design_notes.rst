@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each note records a failure met while the first circuit was built, its cause and the fix. Figures are from schematic runs at tt unless a corner is named.
+
+Sizes written as parameters
+---------------------------
+
+The first OTA deck sized the pair and the degeneration with ``.param`` names inside ``w=`` and ``l=``. The PSP and r3_cmc models stopped with ``Formula() error`` on the unresolved length. Every cell now carries literal sizes, and a sweep edits a copy of the cell outside the project.
+
+rppd has three pins
+-------------------
+
+rppd is a subcircuit with a substrate pin, so a two-pin instance gave ``unknown subckt``. Every rppd has its third pin on VSS.
+
+The OTA diode sat on an internal net
+------------------------------------
+
+The PMOS bias diode of ``kb_ota`` was drawn on a net named PB instead of the IB pin. No current flowed and every output read 1 nA. The diode and all unit sources now sit on IB.
+
+Wide single fingers
+-------------------
+
+A 48 um single-finger PMOS pair showed a source-gate voltage 0.11 V above a 24 um pair at the same current density. The models fit narrower fingers, so fingers are now 12 um at most (``ng`` set to match) in the OTA and transconductor pairs and 10 um in the follower.
+
+Sampled follower gate
+---------------------
+
+The first follower sampled its gate bias onto a capacitor while HOLD was high and left it floating afterwards, to keep the replica's noise off IN. In an operating point the floating gate was set by gate leakage, IN sat at 1.185 V, 15 mV under VDD, and the loop gain was 0.27. A PMOS pseudo-resistor in its own well made the operating point return NaN, and an NMOS one was too weak against the gate leakage (the gate rose to 0.79 V). The gate now sits on the replica with a 0.94 pF bypass. The replica's noise reaches IN through the sensor's 10 pF, and its devices (XRD, XPR, XNR) are among the largest noise sources (see the README).
+
+Follower compensation
+---------------------
+
+With a 520 kohm zero resistor, the 0.2 pF of gate capacitance at node A made a pole near 1.2 MHz. The margin was 25 degrees and the closed-loop current gain peaked at 1.9 near 3 MHz. The zero resistor is now 21 kohm (80 um of rppd) and the shunt and its copy are 8 um / 2 um for more gm, which gives 61 degrees at tt.
+
+Follower out of saturation at the fast corner
+---------------------------------------------
+
+At ff, 1.32 V and 85 C the shunt's gate drop fell to about 0.45 V, while IN sat 0.39 V under VDD and the power-down switch in series with the follower's drain dropped 0.18 V. The follower's drain rose above its source, the loop unity-gain frequency fell from 3.8 MHz to 1.5 MHz and the current gain had 36 degrees of phase at 1 MHz, so f0 read 0.80 MHz after trim. The replica diode is now 1 um / 2 um (IN 0.2 to 0.3 V under VDD) and the switch 4 um wide, which gives 14 degrees at 1 MHz at the fast corner.
+
+Trim landed near the top code
+-----------------------------
+
+With 22.5 uS per OTA the typical search chose code 14, because the follower costs 13 degrees at 1 MHz, not the 5 to 8 degrees of the plan. The tails are now 2 IB per side and the degeneration 21 um of rppd, for 27 uS, and tt lands on code 6 or 7.
+
+Wake benches started in power-down
+----------------------------------
+
+The wake and pulse decks held PD high at time zero, so the trim search ran its AC on a powered-down circuit and the operating point returned NaN. Both decks now start active, assert PD at 0.5 us and release it as before. The pulse deck also lacked an AC source on IN for the search.
+
+Operating points after reset
+----------------------------
+
+The trim search first set each code with ``alterparam`` and ``reset``. After a reset the operating point often failed to converge, at any code, and the slow corner's final operating point failed at -20 C. A ``max(min(...))`` kink in the reference's PD factor made it worse. The search now sets the trim pins and the supply with ``alter``, the PD factor is a smooth step, and the sign-off options add ``vntol=1e-5``, which made every code converge from scratch at the slow corner.
+
+Rise constant
+-------------
+
+The tester's 10-90% rise from the 0.25 uA step gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. The constant in ``kaybiq/post.py`` comes from the tt schematic run named there, and the row then holds what moves with corner and mismatch.
+
+Noise shares
+------------
+
+The block shares first summed the sub-sources that ngspice prints under each device total (``_flicker``, ``_idid`` and so on), which gave figures in the tens of microamperes. Only device totals are summed now.
