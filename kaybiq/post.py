@@ -15,9 +15,9 @@ SWING_DOWN_V = 0.036
 SWING_UP_V = 0.060
 
 # 10-90 % rise constant of the tester's f0 estimate, f0 times rise time. The ideal Q = 0.707 value
-# is 0.342. This one comes from the tester bench at tt on the schematic (f0 1.0101 MHz in AC, rise
-# 225.88 ns), so it holds the typical outside-loop phase and the row sees only its spread.
-RISE_CONSTANT = 0.2282
+# is 0.342. This one comes from the tester bench at tt on the schematic (f0 0.99967 MHz in AC, rise
+# 232.82 ns), so it holds the typical outside-loop phase and the row sees only its spread.
+RISE_CONSTANT = 0.2327
 
 RT_TARGET_OHM = 50e3
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
