@@ -37,7 +37,7 @@ $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots: setup
-	$(PYTHON) scripts/plots.py
+	PYTHONPATH=. $(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build spec

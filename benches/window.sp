@@ -13,8 +13,8 @@ Iph IN 0 dc 0.5u ac 1
 * VSG SWEEP
 * Gain at 1 kHz holds the DC path, gain at 1 MHz holds both OTAs and the follower.
 echo "mark: nominal 0.35"
-let level = 0.15
-while level < 0.6501
+let level = 0.05
+while level < 0.8501
   set level_text = "$&level"
   alter @Vsg[dc] = $level_text
   ac dec 1 1k 1meg
