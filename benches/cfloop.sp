@@ -4,7 +4,7 @@ kaybiq cfloop: current-follower loop gain with the 10 pF sensor, by voltage and 
 .include env.spi
 Xbias IREF PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1 IBF2 IBR IBC IBT PDX PDXB HOLD HOLDB TSTX TSTXB VDD 0 kb_bias
 * The sense pin INS is parted from the pad IN here; in the core the two are one node.
-Xcf IN INS cf_out IBC PDX PDXB HOLD HOLDB VSG VDD 0 kb_cf
+Xcf IN INS cf_out IBC PDX PDXB HOLD HOLDB VDD 0 kb_cf
 Vinject INS IN dc 0 ac {inject_v}
 Iinject 0 IN dc 0 ac {inject_i}
 .param inject_v=1 inject_i=0

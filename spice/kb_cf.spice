@@ -1,4 +1,4 @@
-.subckt kb_cf IN INS OUTC IB PDX PDXB HOLD HOLDB VSG VDD VSS
+.subckt kb_cf IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS
 
 * BIAS INPUT
 XPB IB IB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode for the 5 uA sink, 0.3 V overdrive

@@ -2,7 +2,7 @@
 
 * FOLLOWER
 * IN is tied to the follower's sense pin INS at the pad, so both see the sensor.
-xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VSG VDD VSS kb_cf
+xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf
 
 * FILTER OTAS
 xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
