@@ -62,3 +62,8 @@ Noise shares
 ------------
 
 The block shares first summed the sub-sources that ngspice prints under each device total (``_flicker``, ``_idid`` and so on), which gave figures in the tens of microamperes. Only device totals are summed now.
+
+Transconductor degeneration
+---------------------------
+
+The plan asked for gm R/2 near 3 in ``kb_otr``. At 6 uA a side the pair's 2/gm is about 18 kohm, so the 31 kohm of rppd that gives 20 uS reaches gm R/2 of about 1.7 only. A larger ratio needs more tail current or a wider pair, and costs noise at OUT, which refers to the input one to one. R_T stays within 44 to 52 kohm over the three corners, and THD at 0.5 uA is under -47 dB, so the first cut keeps this ratio.

@@ -63,9 +63,9 @@ The last column names the bench or run that covers each case. The figures those 
      - OTA1 run at a lower current than OTA2 for the same gm, with less degeneration, makes gm1 follow the bias linearly while gm2 follows its square root. Trim then moves Q by up to 13%.
      - serious
      - OTA1 and OTA2 are the same ``kb_ota`` cell with equal tail currents and degeneration, fed by matched trimmed copies (IBF1, IBF2). The noise budget is set with both at the same current.
-     - ``tester`` at every corner and under mismatch
+     - ``tester`` at every corner and under mismatch. A hand run of the ``ac`` netlist at tt over codes 0, 7 and 15 (schematic, outside CI) gave the gain at the -90 degree point as 0.904, 0.939 and 0.955 of its 10 kHz value, a spread of 5% that includes the follower's phase moving with f0
    * - DR11
      - Noise grows with temperature and with the trimmed bias current. The only hot corner (fast) trims to a low current, while the slow process needs a high one but runs only at -20 C, so the worst case (ss, wcs passives, 1.14 V, 85 C) is never seen.
      - serious
      - A project row holds the noise to 3 nA at the slow corner moved to 85 C, with the code found at 27 C for that process.
-     - project row ``noise_slow_hot``
+     - project row ``noise_slow_hot`` (6.61 nA on the schematic, open and listed in ``signoff/pending``)

@@ -10,17 +10,17 @@ xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
 
 * C1, 3 UNITS OF 0.75 PF
 * Centre and two opposite corners of the 3 x 3 array, so C1 and C2 share one centroid.
-xc1a N1 VSS cap_cmim w=22.3u l=22.3u
-xc1b N1 VSS cap_cmim w=22.3u l=22.3u
-xc1c N1 VSS cap_cmim w=22.3u l=22.3u
+xc1a N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc1b N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc1c N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
 * C2, 6 UNITS OF 0.75 PF
-xc2a N2 VSS cap_cmim w=22.3u l=22.3u
-xc2b N2 VSS cap_cmim w=22.3u l=22.3u
-xc2c N2 VSS cap_cmim w=22.3u l=22.3u
-xc2d N2 VSS cap_cmim w=22.3u l=22.3u
-xc2e N2 VSS cap_cmim w=22.3u l=22.3u
-xc2f N2 VSS cap_cmim w=22.3u l=22.3u
+xc2a N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2b N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2c N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2d N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2e N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2f N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
 * WIRE LOADS
 * Estimates for routes across the 70 um array until the core is extracted.
