@@ -49,7 +49,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with junction areas and estimated wire loads, from the full `signoff run signoff/kaybiq.toml` that `make test` runs on this commit. Noise figures are .noise estimates. Trimmed benches choose their code at 27 C and 1.2 V (tt code 6, slow 13, fast 2). The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C).
+This section is the datasheet. Every figure below is from the schematic (no layout is drawn yet) with junction areas and estimated wire loads, from the full `signoff run signoff/kaybiq.toml` that `make test` runs on this commit. Noise figures are .noise estimates. Trimmed benches choose their code at 27 C and 1.2 V (tt code 6, slow 13, fast 2). The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C).
 
 | row | bench | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The node window (signal-ground range over which the gains at 1 kHz and 1 MHz sta
 | fast | -20 C | 0.295 | 0.424 |
 | fast | 85 C | 0.322 | 0.546 |
 
-The window at ss, 1.14 V and 85 C is only 24 mV wide, against the 96 mV that the filter nodes swing at full scale. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The window at ss, 1.14 V and 85 C is only 24 mV wide, against the 96 mV that the filter nodes swing at full scale. Rows that are not met, and parts not built yet (the model, the layout and its area, the supply-step sensitivity), are listed in `signoff/pending`, which CI prints.
 
 ![AC response at tt](doc/plots/ac_tt.png)
 
