@@ -59,7 +59,7 @@ def block_shares(totals):
     shares = {}
     for name, value in totals.items():
         # A sub-source is named as its device plus a suffix (_flicker, _idid, ...); only device totals are summed.
-        if name not in names or any(name.startswith(other + "_") for other in names if other != name):
+        if name not in names or _is_sub_source(name, names):
             continue
         path = name[len(prefix):].split(".")
         if len(path) < 3 or path[1] != "xdut":
@@ -76,6 +76,11 @@ def block_shares(totals):
     if not shares:
         raise MeasureError("no device contributions found under xdut")
     return {block: power ** 0.5 for block, power in shares.items()}
+
+
+def _is_sub_source(name, names):
+    """True where the name, cut at one of its underscores, is another entry of names."""
+    return any(name[:cut] in names for cut, letter in enumerate(name) if letter == "_")
 
 
 def idd(folder):
