@@ -1,5 +1,6 @@
 kaybiq ac: f0 at -90 degrees of V(OUT)/I(IN) after trim
 .include params.spi
+.param input_dc=0.5u
 .include supply.spi
 .include env.spi
 .include dut.spi

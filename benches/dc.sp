@@ -1,5 +1,6 @@
 kaybiq dc: transimpedance as the DC slope of V(OUT) from 0.25 to 1.25 uA after trim
 .include params.spi
+.param input_dc=0
 .include supply.spi
 .include env.spi
 .include dut.spi

@@ -1,5 +1,6 @@
 kaybiq noise: input-referred current noise from 1 kHz to 1 MHz after trim, a .noise estimate
 .include params.spi
+.param input_dc=0.5u
 .include supply.spi
 .include env.spi
 .include dut.spi

@@ -1,5 +1,6 @@
 kaybiq pulse: two wake cycles over 0.25 uA ambient, LED pulses of 1.0 and 0.5 uA
 .include params.spi
+.param input_dc=0.25u
 .include supply.spi
 .include env.spi
 .include dut.spi

@@ -1,5 +1,6 @@
 kaybiq tester: f0 from the 10-90% rise of the test-current step against f0 from AC
 .include params.spi
+.param input_dc=0
 .include supply.spi
 .include env.spi
 .include dut.spi

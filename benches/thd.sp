@@ -1,5 +1,6 @@
 kaybiq thd: 0.5 uA at 20 kHz on 0.75 uA DC, three periods after settling
 .include params.spi
+.param input_dc=0.75u
 .include supply.spi
 .include env.spi
 .include dut.spi

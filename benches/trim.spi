@@ -1,12 +1,17 @@
 * TRIM SEARCH
-* Every code is tried in AC at 27 C and 1.2 V, then the corner's temperature and supply come back.
+* Every code is tried in AC at 27 C and 1.2 V with 0.5 uA into the sensor, then the corner's
+* temperature, supply and the bench's own input come back. The deck gives its own DC input as
+* input_dc, and Itrim makes up the difference during the search.
 * The code and supply are set with alter, never alterparam and reset, because an operating point
 * after reset often fails to converge on these models.
 op
 let corner_temp = v(temp_probe)
 let corner_vdd = v(VDD)
+let input_dc_value = v(input_dc_probe)
 set corner_temp_text = "$&corner_temp"
 set corner_vdd_text = "$&corner_vdd"
+let trim_input = 0.5e-6 - input_dc_value
+alter itrim dc = $&trim_input
 setplot const
 let best_code = -1
 let best_error = 1e12
@@ -27,25 +32,33 @@ while search < 16
   let f0_search = 0
   meas ac f0_search when vp(OUT)=-1.5707963 fall=1
   let search_error = abs(f0_search - 1e6)
-  if search_error < best_error
-    let best_error = search_error
-    let best_code = search
-    let best_f0 = f0_search
+  if f0_search > 0
+    if search_error < best_error
+      let best_error = search_error
+      let best_code = search
+      let best_f0 = f0_search
+    end
   end
   setplot const
   let search = search + 1
 end
 
 * CHOSEN CODE AT THE CORNER
-let bit3 = floor(best_code/8)
-let bit2 = floor(best_code/4) - 2*floor(best_code/8)
-let bit1 = floor(best_code/2) - 2*floor(best_code/4)
-let bit0 = best_code - 2*floor(best_code/2)
+* A search with no measured f0 leaves best_code at -1; the post step fails the bench on it.
+let chosen = best_code
+if chosen < 0
+  let chosen = 0
+end
+let bit3 = floor(chosen/8)
+let bit2 = floor(chosen/4) - 2*floor(chosen/8)
+let bit1 = floor(chosen/2) - 2*floor(chosen/4)
+let bit0 = chosen - 2*floor(chosen/2)
 alter vdd dc = $corner_vdd_text
 alter vtrim3 dc = $&bit3 * $corner_vdd_text
 alter vtrim2 dc = $&bit2 * $corner_vdd_text
 alter vtrim1 dc = $&bit1 * $corner_vdd_text
 alter vtrim0 dc = $&bit0 * $corner_vdd_text
+alter itrim dc = 0
 option temp = $corner_temp_text
 let trim_code = best_code
 let trim_f0_mhz = best_f0/1e6

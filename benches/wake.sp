@@ -1,5 +1,6 @@
 kaybiq wake: PD release to V(OUT) within 1% of final for a 1 uA DC input, after trim
 .include params.spi
+.param input_dc=1u
 .include supply.spi
 .include env.spi
 .include dut.spi

@@ -73,9 +73,20 @@ def scale(table):
     return next(iter(table.values()))
 
 
+class Marks(dict):
+    """Marks by name; a name the deck did not echo is a measurement error, not a crash."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.path}: no mark '{name}'")
+
+
 def read_marks(path, tag="mark"):
     """Lines 'TAG: NAME VALUE' that a deck echoes into its log, as a dict."""
-    found = {}
+    found = Marks(path)
     for words in _tagged(path, tag):
         if len(words) != 2:
             raise MeasureError(f"{path}: '{tag}:' line needs a name and a value: {' '.join(words)}")
@@ -93,6 +104,37 @@ def read_rows(path, tag):
     if len({len(row) for row in rows}) != 1:
         raise MeasureError(f"{path}: '{tag}:' lines differ in length")
     return np.array(rows)
+
+
+def read_devices(path, start, stop="op: end"):
+    """MOS operating points that a deck's 'show' printed between two echoed lines, as a list of dicts.
+
+    ngspice prints devices in groups: a 'device' row of names, then one row per parameter. A
+    parameter that a device does not have reads '?????????' and comes back as None."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        first = lines.index(start)
+        last = lines.index(stop, first)
+    except ValueError:
+        raise MeasureError(f"{path}: no section from '{start}' to '{stop}'") from None
+    devices = []
+    group = []
+    for line in lines[first + 1:last]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            group = [{"name": name} for name in words[1:]]
+            devices.extend(group)
+        elif group and words[0] not in ("model",) and len(words) == len(group) + 1:
+            for device, word in zip(group, words[1:]):
+                device[words[0]] = None if set(word) == {"?"} else _number(path, word)
+    if not devices:
+        raise MeasureError(f"{path}: no devices between '{start}' and '{stop}'")
+    return devices
 
 
 def _tagged(path, tag):

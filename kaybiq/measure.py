@@ -71,6 +71,20 @@ def magnitude_at(freq, real, imag, at):
     return float(np.interp(math.log10(at), np.log10(freq), np.hypot(real, imag)))
 
 
+def corner_frequency(freq, real, imag, drop_db=3.0):
+    """First frequency at which the magnitude falls drop_db under its value at the first point."""
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    level = 20 * np.log10(np.maximum(np.hypot(real, imag), 1e-300))
+    level = level - level[0]
+    below = np.nonzero(level <= -drop_db)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"the magnitude never falls {drop_db:g} dB inside the sweep")
+    k = below[0]
+    x = np.log10(freq[k - 1:k + 1])
+    return float(10 ** np.interp(-drop_db, level[k - 1:k + 1][::-1], x[::-1]))
+
+
 def phase_margin(freq, real, imag):
     """Loop phase margin in degrees and the unity-gain frequency of a loop gain T = real + j imag.
 
@@ -249,6 +263,15 @@ def sample(time, value, at, width=0.0):
         return float(np.interp(at, time, value))
     grid = np.linspace(at - width, at, 201)
     return float(np.mean(np.interp(grid, time, value)))
+
+
+def excursion(time, value, start, reference):
+    """Lowest and highest value after start, less the reference: (down, up), down <= 0 <= up."""
+    time, value = _record(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    after = value[time >= start]
+    return float(min(after.min() - reference, 0.0)), float(max(after.max() - reference, 0.0))
 
 
 def mean_between(time, value, start, stop):

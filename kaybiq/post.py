@@ -7,32 +7,50 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import column, emit, read_marks, read_rows, read_scalars, read_table, scale
+from .data import column, emit, read_devices, read_marks, read_rows, read_scalars, read_table, scale
 from .measure import MeasureError
-
-# Filter nodes rest at VSG and swing this far each way at full scale (1.25 uA).
-SWING_DOWN_V = 0.036
-SWING_UP_V = 0.060
-
-# 10-90 % rise constant of the tester's f0 estimate, f0 times rise time. The ideal Q = 0.707 value
-# is 0.342. This one comes from the tester bench at tt on the schematic (f0 0.99967 MHz in AC, rise
-# 232.82 ns), so it holds the typical outside-loop phase and the row sees only its spread.
-RISE_CONSTANT = 0.2327
 
 RT_TARGET_OHM = 50e3
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
+TRIM_CODES = 16
+
+# Devices that are meant to be saturated: every conducting MOS of at least this length. Shorter
+# ones are switches and gates, which work in triode.
+SATURATED_MIN_LENGTH_M = 0.6e-6
+CONDUCTING_MIN_A = 20e-9
+# Series stacks in the bias make one long device from several; their lower members work in triode.
+STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch")
+
+
+def check_trim(folder):
+    """Fail the bench unless its trim search found a code from 0 to 15 with a measured f0."""
+    values = read_scalars(folder / "run.log")
+    for name in ("trim_code", "trim_f0_mhz"):
+        if name not in values:
+            raise MeasureError(f"the trim search printed no {name}")
+    code, f0 = values["trim_code"], values["trim_f0_mhz"]
+    if code != int(code) or not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"the trim search found no code (trim_code = {code:g})")
+    if not f0 > 0:
+        raise MeasureError(f"the trim search measured no f0 at code {int(code)}")
+    return int(code)
 
 
 def ac(folder):
+    check_trim(folder)
     table = read_table(folder / "ac.txt")
     freq = column(table, "frequency")
-    f0 = measure.f0_at_phase(freq, column(table, "v(out).re"), column(table, "v(out).im"))
+    real, imag = column(table, "v(out).re"), column(table, "v(out).im")
+    f0 = measure.f0_at_phase(freq, real, imag)
     emit("f0_mhz", f0 / 1e6)
-    gain = measure.magnitude_at(freq, column(table, "v(out).re"), column(table, "v(out).im"), freq[0])
+    gain = measure.magnitude_at(freq, real, imag, freq[0])
     emit("gain_lf_kohm", gain / 1e3)
+    emit("gain_f0", measure.magnitude_at(freq, real, imag, f0) / gain)
+    emit("f3db_mhz", measure.corner_frequency(freq, real, imag) / 1e6)
 
 
 def dc(folder):
+    check_trim(folder)
     table = read_table(folder / "dc.txt")
     current = scale(table)
     output = column(table, "v_out_sg")
@@ -41,6 +59,7 @@ def dc(folder):
 
 
 def noise(folder):
+    check_trim(folder)
     table = read_table(folder / "noise.txt")
     freq = column(table, "frequency")
     emit("in_rms_na", measure.integrated_noise(freq, column(table, "inoise_spectrum"), 1e3, 1e6) * 1e9)
@@ -89,11 +108,18 @@ def idd(folder):
     supply = -column(table, "i(vdd)")
     marks = read_marks(folder / "run.log")
     active_end, pd_end = marks["active_end"], marks["pd_end"]
-    emit("active_ua", measure.mean_between(time, supply, active_end - 1e-6, active_end) * 1e6)
-    emit("pd_na", measure.mean_between(time, supply, pd_end - 1e-6, pd_end) * 1e9)
+    active = measure.mean_between(time, supply, active_end - 1e-6, active_end)
+    powerdown = measure.mean_between(time, supply, pd_end - 1e-6, pd_end)
+    # A supply that delivers current has a negative branch current in ngspice; a positive one
+    # here means the sign or the source is wrong, and a negative figure would pass a max row.
+    if active <= 0 or powerdown <= 0:
+        raise MeasureError(f"supply current is not positive ({active:g} A active, {powerdown:g} A in power-down)")
+    emit("active_ua", active * 1e6)
+    emit("pd_na", powerdown * 1e9)
 
 
 def wake(folder):
+    check_trim(folder)
     table = read_table(folder / "wake.txt")
     time = column(table, "time")
     output = column(table, "v_out_sg")
@@ -118,12 +144,13 @@ def startup(folder):
 
 
 def tester(folder):
+    check_trim(folder)
     table = read_table(folder / "ac.txt")
     f0 = measure.f0_at_phase(column(table, "frequency"), column(table, "v(out).re"), column(table, "v(out).im"))
     step = read_table(folder / "step.txt")
     start = read_marks(folder / "run.log")["step"]
     rise = measure.rise_time(column(step, "time"), column(step, "v_out_sg"), start)
-    estimate = measure.tester_f0(rise, RISE_CONSTANT)
+    estimate = measure.tester_f0(rise, measure.RISE_CONSTANT_IDEAL)
     emit("f0_ac_mhz", f0 / 1e6)
     emit("rise_ns", rise * 1e9)
     emit("f0_step_mhz", estimate / 1e6)
@@ -131,6 +158,7 @@ def tester(folder):
 
 
 def pulse(folder):
+    check_trim(folder)
     table = read_table(folder / "pulse.txt")
     time = column(table, "time")
     output = column(table, "v_out_sg")
@@ -148,6 +176,7 @@ def pulse(folder):
 
 
 def thd(folder):
+    check_trim(folder)
     table = read_table(folder / "thd.txt")
     marks = read_marks(folder / "run.log")
     emit("thd_db", measure.thd_db(column(table, "time"), column(table, "v_out_sg"), marks["frequency"],
@@ -155,16 +184,82 @@ def thd(folder):
 
 
 def window(folder):
+    """Window of signal ground over which the gains hold, and the room left at each edge.
+
+    The nodes rest at their measured zero-input levels at the nominal VSG, and the step to full
+    scale and back takes each node through its measured excursion from rest. A shift of VSG moves
+    every rest level with it, so the margin at an edge is the edge's distance from the nominal
+    VSG less the largest excursion towards it."""
+    check_trim(folder)
     rows = read_rows(folder / "run.log", "window")
     if rows.shape[1] != 3:
         raise MeasureError("window rows need a level and two gains")
     nominal = read_marks(folder / "run.log")["nominal"]
     edges = [measure.window(rows[:, 0], rows[:, k], nominal, 0.02) for k in (1, 2)]
     low, high = max(edge[0] for edge in edges), min(edge[1] for edge in edges)
+    table = read_table(folder / "swing.txt")
+    time = column(table, "time")
+    step = read_marks(folder / "run.log")["step"]
+    lowest, highest = 0.0, 0.0
+    for node in ("n1", "n2", "out"):
+        level = column(table, f"{node}_sg")
+        rest = measure.sample(time, level, step)
+        down, up = measure.excursion(time, level, step, rest)
+        emit(f"rest_{node}_mv", rest * 1e3)
+        emit(f"swing_{node}_mv", (up - down) * 1e3)
+        lowest, highest = min(lowest, down), max(highest, up)
     emit("window_low_v", low)
     emit("window_high_v", high)
-    emit("margin_low_mv", (nominal - SWING_DOWN_V - low) * 1e3)
-    emit("margin_high_mv", (high - nominal - SWING_UP_V) * 1e3)
+    emit("window_mv", (high - low) * 1e3)
+    emit("margin_low_mv", (nominal - low + lowest) * 1e3)
+    emit("margin_high_mv", (high - nominal - highest) * 1e3)
+
+
+def op(folder):
+    """Least saturation margin, Vds - Vdsat, over the conducting MOS meant to be saturated,
+    at rest and at full scale."""
+    check_trim(folder)
+    least = {}
+    for state in ("rest", "full"):
+        devices = read_devices(folder / "run.log", f"op: {state}")
+        margins = saturation_margins(devices)
+        name, margin = min(margins.items(), key=lambda item: item[1])
+        print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name}", file=sys.stderr)
+        emit(f"margin_{state}_mv", margin * 1e3)
+        emit(f"counted_{state}", len(margins))
+        least[state] = margin
+    emit("margin_mv", min(least.values()) * 1e3)
+
+
+def saturation_margins(devices):
+    """Vds - Vdsat of every device that conducts and is long enough to be a current source."""
+    margins = {}
+    for device in devices:
+        values = [device.get(key) for key in ("vds", "vdss", "ids", "l")]
+        if any(value is None for value in values):
+            continue
+        vds, vdss, ids, length = values
+        if length < SATURATED_MIN_LENGTH_M or abs(ids) < CONDUCTING_MIN_A:
+            continue
+        if any(part in device["name"] for part in STACKED):
+            continue
+        margins[device["name"]] = abs(vds) - abs(vdss)
+    if not margins:
+        raise MeasureError("no conducting MOS long enough to be a current source")
+    return margins
+
+
+def supply(folder):
+    """OUT's response to a step on VDD: the peak deviation and the shift that stays."""
+    check_trim(folder)
+    table = read_table(folder / "supply.txt")
+    time = column(table, "time")
+    output = column(table, "v_out_sg")
+    marks = read_marks(folder / "run.log")
+    before = measure.sample(time, output, marks["step"], 100e-9)
+    down, up = measure.excursion(time, output, marks["step"], before)
+    emit("out_peak_mv", measure.worst([down, up]) * 1e3)
+    emit("out_shift_mv", (measure.sample(time, output, marks["end"], 100e-9) - before) * 1e3)
 
 
 def cfloop(folder):
@@ -185,7 +280,8 @@ def cfloop(folder):
     emit("phase_1mhz_deg", float(np.interp(6.0, np.log10(scale(gain)), measure.phase_deg(real, imag))))
 
 
-BENCHES = {function.__name__: function for function in (ac, dc, noise, idd, wake, startup, tester, pulse, thd, window, cfloop)}
+BENCHES = {function.__name__: function for function in
+           (ac, dc, noise, idd, wake, startup, tester, pulse, thd, window, op, supply, cfloop)}
 
 
 def main(argv):

@@ -20,6 +20,9 @@ def write_ac(path, f0=1e6, gain=50e3):
     path.write_text("\n".join(lines) + "\n")
 
 
+TRIM_LOG = "trim_code = 6\ntrim_f0_mhz = 1.00021\ntrim_at_end = 0\n"
+
+
 def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
@@ -81,10 +84,14 @@ def test_block_shares_sum_power_by_block():
 
 def test_post_ac_prints_f0(tmp_path, capsys):
     write_ac(tmp_path / "ac.txt", f0=0.9e6)
+    (tmp_path / "run.log").write_text(TRIM_LOG)
     assert post.main(["post", "ac", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["f0_mhz"] == pytest.approx(0.9, rel=2e-3)
     assert figures["gain_lf_kohm"] == pytest.approx(50, rel=1e-3)
+    # Q = 0.707 puts the -90 degree point at the -3 dB point.
+    assert figures["gain_f0"] == pytest.approx(1 / math.sqrt(2), rel=3e-3)
+    assert figures["f3db_mhz"] == pytest.approx(0.9, rel=3e-3)
 
 
 def test_post_fails_on_missing_input(tmp_path, capsys):
@@ -99,7 +106,7 @@ def test_post_pulse_error_sign_and_worst(tmp_path, capsys):
     output[(time > 8.1e-6) & (time < 12.1e-6)] += 0.05 * 1.1
     output[(time > 28.1e-6) & (time < 32.1e-6)] += 0.025 * 0.95
     (tmp_path / "pulse.txt").write_text(" time v_out_sg\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, output)) + "\n")
-    (tmp_path / "run.log").write_text("mark: ambient1 8e-6\nmark: led1 12e-6\nmark: ambient2 28e-6\nmark: led2 32e-6\n")
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: ambient1 8e-6\nmark: led1 12e-6\nmark: ambient2 28e-6\nmark: led2 32e-6\n")
     assert post.main(["post", "pulse", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["error1_pct"] == pytest.approx(10, abs=0.01)

@@ -290,3 +290,25 @@ def test_worst_refuses_empty_or_nan():
         measure.worst([])
     with pytest.raises(MeasureError):
         measure.worst([1.0, float("nan")])
+
+
+# CORNER FREQUENCY AND EXCURSION
+
+@pytest.mark.parametrize("f0", [F0, 2 * F0])
+def test_corner_frequency_of_butterworth(f0):
+    response = lowpass(FREQ, f0=f0)
+    assert measure.corner_frequency(FREQ, response.real, response.imag) == pytest.approx(f0, rel=3e-3)
+
+
+def test_corner_frequency_of_a_peaked_response_lies_above_f0():
+    response = lowpass(FREQ, q=1.5)
+    assert measure.corner_frequency(FREQ, response.real, response.imag) > 1.4 * F0
+
+
+def test_excursion_both_ways_from_reference():
+    time = np.linspace(0, 10, 1001)
+    value = 1.0 + np.where(time > 5, -0.3, 0.0) + np.where((time > 2) & (time < 3), 0.5, 0.0)
+    assert measure.excursion(time, value, 1.0, 1.0) == pytest.approx((-0.3, 0.5))
+    assert measure.excursion(time, value, 6.0, 1.0) == pytest.approx((-0.3, 0.0))
+    with pytest.raises(MeasureError):
+        measure.excursion(time, value, 11.0, 1.0)

@@ -1,0 +1,259 @@
+import math
+
+import numpy as np
+import pytest
+
+from kaybiq import post
+from kaybiq.measure import MeasureError
+
+TRIM_LOG = "trim_code = 6\ntrim_f0_mhz = 1.00021\ntrim_at_end = 0\n"
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def write_record(path, header, time, *columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *columns)]
+    path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def butterworth(f0, time, amplitude=12.5e-3, start=1e-6):
+    """Step response of a Q = 0.707 low-pass that starts at start."""
+    w0 = 2 * math.pi * f0
+    zeta = 1 / math.sqrt(2)
+    damped = w0 * math.sqrt(1 - zeta ** 2)
+    after = np.clip(time - start, 0, None)
+    response = 1 - np.exp(-zeta * w0 * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+    return amplitude * response
+
+
+def write_ac(path, f0, gain=50e3):
+    freq = np.logspace(4, 8, 401)
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * f0
+    response = gain * w0 ** 2 / (s ** 2 + s * w0 * math.sqrt(2) + w0 ** 2)
+    lines = [" frequency v(OUT) v(OUT)"] + [f" {f:.8e} {h.real:.8e} {h.imag:.8e}" for f, h in zip(freq, response)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TRIM SEARCH
+
+@pytest.mark.parametrize("log", [
+    "trim_code = -1\ntrim_f0_mhz = 0\ntrim_at_end = 0\n",
+    "trim_code = 3\ntrim_f0_mhz = 0\ntrim_at_end = 0\n",
+    "trim_code = 16\ntrim_f0_mhz = 1.0\ntrim_at_end = 0\n",
+    "trim_code = 2.5\ntrim_f0_mhz = 1.0\ntrim_at_end = 0\n",
+    "trim_f0_mhz = 1.0\n",
+])
+def test_a_failed_trim_search_fails_the_bench(tmp_path, capsys, log):
+    write_ac(tmp_path / "ac.txt", 1e6)
+    (tmp_path / "run.log").write_text(log)
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+    assert "trim" in capsys.readouterr().err
+
+
+def test_end_codes_are_found_codes(tmp_path):
+    for code in (0, 15):
+        (tmp_path / "run.log").write_text(f"trim_code = {code}\ntrim_f0_mhz = 0.93\n")
+        assert post.check_trim(tmp_path) == code
+
+
+# TESTER
+
+@pytest.mark.parametrize("f0", [1e6, 2e6])
+def test_tester_reads_f0_from_the_rise_with_the_ideal_constant(tmp_path, capsys, f0):
+    write_ac(tmp_path / "ac.txt", f0)
+    time = np.linspace(0, 4e-6, 40001)
+    write_record(tmp_path / "step.txt", ["time", "v_out_sg"], time, butterworth(f0, time))
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: step 1e-6\n")
+    assert post.main(["post", "tester", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["f0_ac_mhz"] == pytest.approx(f0 / 1e6, rel=3e-3)
+    assert figures["f0_step_mhz"] == pytest.approx(f0 / 1e6, rel=1e-2)
+    assert figures["f0_error_pct"] < 1.0
+
+
+def test_tester_sees_a_response_slower_than_its_ac(tmp_path, capsys):
+    write_ac(tmp_path / "ac.txt", 1e6)
+    time = np.linspace(0, 4e-6, 40001)
+    write_record(tmp_path / "step.txt", ["time", "v_out_sg"], time, butterworth(0.8e6, time))
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: step 1e-6\n")
+    assert post.main(["post", "tester", str(tmp_path)]) == 0
+    assert printed(capsys.readouterr().out)["f0_error_pct"] == pytest.approx(20, abs=1)
+
+
+# SUPPLY CURRENT
+
+def write_idd(path, active, powerdown):
+    time = np.linspace(0, 30e-6, 3001)
+    # ngspice gives the supply's branch current, negative while it delivers.
+    current = np.where(time < 12.2e-6, -active, -powerdown)
+    write_record(path / "idd.txt", ["time", "i(vdd)"], time, current)
+    (path / "run.log").write_text("mark: active_end 12e-6\nmark: pd_end 30e-6\n")
+
+
+def test_idd_known_currents(tmp_path, capsys):
+    write_idd(tmp_path, 90e-6, 25e-9)
+    assert post.main(["post", "idd", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["active_ua"] == pytest.approx(90, rel=1e-3)
+    assert figures["pd_na"] == pytest.approx(25, rel=1e-3)
+
+
+def test_idd_refuses_a_sign_slip(tmp_path, capsys):
+    write_idd(tmp_path, -90e-6, -25e-9)
+    assert post.main(["post", "idd", str(tmp_path)]) == 1
+    assert "not positive" in capsys.readouterr().err
+
+
+def test_idd_refuses_a_missing_mark(tmp_path):
+    write_idd(tmp_path, 90e-6, 25e-9)
+    (tmp_path / "run.log").write_text("mark: active_end 12e-6\n")
+    assert post.main(["post", "idd", str(tmp_path)]) == 1
+
+
+# WAKE
+
+def test_wake_settling_time(tmp_path, capsys):
+    time = np.linspace(0, 15e-6, 15001)
+    # Released at 3 us, a first-order rise of 0.5 us reaches 1% after 0.5 us times ln 100.
+    output = np.where(time < 3e-6, 0.0, 0.05 * (1 - np.exp(-np.clip(time - 3e-6, 0, None) / 0.5e-6)))
+    write_record(tmp_path / "wake.txt", ["time", "v_out_sg"], time, output)
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: release 3e-6\n")
+    assert post.main(["post", "wake", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(100), rel=1e-2)
+    assert figures["final_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_wake_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "wake.txt").write_text(" time v_out_sg\n0 0\n1e-6 nan\n")
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: release 0\n")
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+
+
+# WINDOW
+
+def write_window(path, n1, n2, out, low=0.30, high=0.46):
+    """Gains flat from low to high, with given node traces over a full-scale step at 2 us."""
+    levels = np.round(np.arange(0.05, 0.851, 0.01), 3)
+    rows = []
+    for level in levels:
+        off = max(low - level, level - high, 0.0)
+        rows.append(f"window: {level:.3f} {50e3 * (1 - 5 * off):.6g} {35e3 * (1 - 5 * off):.6g}")
+    (path / "run.log").write_text(TRIM_LOG + "mark: step 2e-6\nmark: nominal 0.35\n" + "\n".join(rows) + "\n")
+    time = np.linspace(0, 14e-6, 1401)
+    write_record(path / "swing.txt", ["time", "n1_sg", "n2_sg", "out_sg"], time, n1(time), n2(time), out(time))
+
+
+def pulse(time, rest, peak):
+    return rest + np.where((time > 3e-6) & (time < 8e-6), peak, 0.0)
+
+
+def test_window_margins_from_measured_swings(tmp_path, capsys):
+    write_window(tmp_path,
+                 lambda t: pulse(t, 0.002, 0.0) - 0.040 * ((t > 2e-6) & (t < 2.5e-6)),
+                 lambda t: pulse(t, 0.005, 0.056),
+                 lambda t: pulse(t, 0.010, 0.0625))
+    assert post.main(["post", "window", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["window_low_v"] == pytest.approx(0.30 - 0.02 / 5, abs=1e-3)
+    assert figures["window_high_v"] == pytest.approx(0.46 + 0.02 / 5, abs=1e-3)
+    assert figures["rest_out_mv"] == pytest.approx(10, abs=0.01)
+    assert figures["swing_n1_mv"] == pytest.approx(40, abs=0.01)
+    # Bottom: 0.35 - 0.296 = 54 mV less N1's 40 mV dip. Top: 0.464 - 0.35 = 114 mV less OUT's 62.5 mV rise.
+    assert figures["margin_low_mv"] == pytest.approx(14, abs=1)
+    assert figures["margin_high_mv"] == pytest.approx(51.5, abs=1)
+
+
+def test_window_takes_the_worst_node_in_either_order(tmp_path, capsys):
+    big = lambda t: pulse(t, 0.0, 0.080)  # noqa: E731
+    small = lambda t: pulse(t, 0.0, 0.020)  # noqa: E731
+    margins = []
+    for n1, out in ((big, small), (small, big)):
+        write_window(tmp_path, n1, small, out)
+        assert post.main(["post", "window", str(tmp_path)]) == 0
+        margins.append(printed(capsys.readouterr().out)["margin_high_mv"])
+    assert margins[0] == pytest.approx(margins[1])
+    assert margins[0] == pytest.approx(114 - 80, abs=1)
+
+
+def test_window_refuses_a_missing_swing_record(tmp_path):
+    write_window(tmp_path, *(lambda t: pulse(t, 0, 0.05),) * 3)
+    (tmp_path / "swing.txt").unlink()
+    assert post.main(["post", "window", str(tmp_path)]) == 1
+
+
+# SATURATION MARGINS
+
+def show_block(names, rows):
+    lines = [" PSP103VA: A simulator independent device loaded with OSDI",
+             "     device " + " ".join(names),
+             "      model " + " ".join("x:sg13g2_lv" for _ in names)]
+    for key, values in rows.items():
+        lines.append(f"{key:>11} " + " ".join(f"{value:>21}" for value in values))
+    return "\n".join(lines) + "\n\n"
+
+
+def write_op(path, rest, full):
+    text = TRIM_LOG
+    for state, margins in (("rest", rest), ("full", full)):
+        names = list(margins) + ["n.xdut.xbias.xsw.n", "n.xdut.xbias.xoff.n", "n.xdut.xbias.xmte3.n"]
+        vds = [0.2 + margin for margin in margins.values()] + [0.01, 0.0, 0.05]
+        text += f"op: {state}\n" + show_block(names, {
+            "vds": vds,
+            "vdss": [0.2] * len(margins) + [0.15, 0.15, 0.12],
+            "ids": [2e-6] * len(margins) + [2e-6, 1e-12, 2e-7],
+            "l": [1e-6] * len(margins) + [1.3e-7, 4e-6, 4e-6],
+        }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xr\n        vds ?????????\n" \
+            "          l 2e-05\n\nop: end\n"
+    (path / "run.log").write_text(text)
+
+
+def test_op_least_margin_in_both_orders(tmp_path, capsys):
+    for rest, full in (({"n.a": 0.080, "n.b": 0.030}, {"n.a": 0.050, "n.b": -0.010}),
+                       ({"n.a": -0.010, "n.b": 0.050}, {"n.a": 0.030, "n.b": 0.080})):
+        write_op(tmp_path, rest, full)
+        assert post.main(["post", "op", str(tmp_path)]) == 0
+        figures = printed(capsys.readouterr().out)
+        assert figures["margin_mv"] == pytest.approx(-10, abs=1e-6)
+        assert figures["counted_rest"] == 2
+    assert figures["margin_rest_mv"] == pytest.approx(-10, abs=1e-6)
+    assert figures["margin_full_mv"] == pytest.approx(30, abs=1e-6)
+
+
+def test_op_skips_switches_off_devices_and_stacks(tmp_path, capsys):
+    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["margin_mv"] == pytest.approx(100, abs=1e-6)
+    assert figures["counted_full"] == 1
+
+
+def test_op_refuses_a_missing_section(tmp_path, capsys):
+    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("op: full", "op: other"))
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+    assert "no section" in capsys.readouterr().err
+
+
+def test_op_refuses_a_garbled_value(tmp_path):
+    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("0.3", "0.3x", 1))
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+
+
+# SUPPLY STEP
+
+def test_supply_step_peak_and_shift(tmp_path, capsys):
+    time = np.linspace(0, 12e-6, 12001)
+    output = 0.025 + np.where(time > 5e-6, -0.0002, 0.0) + np.where((time > 5e-6) & (time < 6e-6), 0.003, 0.0)
+    write_record(tmp_path / "supply.txt", ["time", "v_out_sg"], time, output)
+    (tmp_path / "run.log").write_text(TRIM_LOG + "mark: step 5e-6\nmark: end 12e-6\n")
+    assert post.main(["post", "supply", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["out_peak_mv"] == pytest.approx(2.8, abs=0.01)
+    assert figures["out_shift_mv"] == pytest.approx(-0.2, abs=0.01)
