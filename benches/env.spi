@@ -3,7 +3,7 @@
 * iref_on leaves it on as a chip reference shared with other blocks would be.
 * The PD factor is a smooth step, because a max() or min() kink at the operating point stops Newton.
 * The last factor is the source's compliance at VDD; without it Newton's first steps can drive IREF far above the supply.
-Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 * (iref_on + (1 - iref_on)/(1 + exp((v(pd_drive) - vdd/2)/0.02))) * (1 - exp((v(IREF) - v(VDD))/0.05))
+Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 * ({iref_on} + (1 - {iref_on})/(1 + exp((v(pd_drive) - vdd/2)/0.02))) * (1 - exp((v(IREF) - v(VDD))/0.05))
 Btemp temp_probe 0 V = temper
 Rtemp temp_probe 0 1meg
 

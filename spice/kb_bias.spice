@@ -42,60 +42,63 @@ XNR3C TNR3 PDX VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XNR3D TEN3 TRN3 TNR3 VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             ; series pull-up, twice the inverter
 
 * REFERENCE
-* The stacked diode holds IREF one cascode Vgs above NGATE, so every copy's mirror device sees the diode's own drain voltage.
-XBREF IREF IREF NGATE VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                 ; cascode bias diode, copy density
+* The stacked diode holds NCAS one cascode Vgs above NGATE, so every copy's mirror device sees the diode's own drain voltage.
+* IREF enters through a series cut that opens in power-down, so a chip reference left on draws nothing here.
+XCUT NCAS PDX IREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u                            ; series cut, wide for a small drop at 0.8 V of gate drive
+XBREF NCAS NCAS NGATE VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                 ; cascode bias diode, copy density
 XMREF NGATE NGATE QREF VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                   ; 87.5 fingers carry IREF, long for matching
 XMREFH1 NGATE NGATE HREF VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         ; half finger, upper
 XMREFH2 HREF NGATE QREF VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          ; half finger, lower
 XSREF QREF PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                    ; dummy of the copy switches
-XPREFC IREF PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; gate line pull-down, small leak onto IREF
+XPREFC NCAS PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; cascode line pull-down behind the cut
 XPREFG NGATE PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        ; gate line pull-down, small leak onto IREF
 XCP1 IREF VSS cparasitic c=10f
+XCP8 NCAS VSS cparasitic c=10f
 XCP2 NGATE VSS cparasitic c=10f
 
 * FILTER BIAS COPIES
 * IBF1 and IBF2 are built alike and interleaved in layout. Base 21 fingers plus 2, 4, 8, 16 per trim bit, 35 fingers (2.0 uA) at code 7.
-XCF1B IBF1 IREF SF1B VSS sg13_lv_nmos w=10.5u l=2u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                         ; cascode, same density as the diode
+XCF1B IBF1 NCAS SF1B VSS sg13_lv_nmos w=10.5u l=2u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                         ; cascode, same density as the diode
 XMF1B SF1B NGATE QF1B VSS sg13_lv_nmos w=10.5u l=4u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                        ; base, 0.6 of nominal
 XSF1B QF1B PDXB VSS VSS sg13_lv_nmos w=1.575u l=0.13u ng=1 ad=0.5355p as=0.5355p pd=3.83u ps=3.83u                     ; source switch, same drop per finger
-XCF1T0 IBF1 IREF SF1T0 VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                             ; cascode, same density as the diode
+XCF1T0 IBF1 NCAS SF1T0 VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                             ; cascode, same density as the diode
 XMF1T0 SF1T0 NGATE QF1T0 VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                           ; trim bit 0
 XSF1T0 QF1T0 TEN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u                      ; source switch, same drop per finger
-XCF1T1 IBF1 IREF SF1T1 VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                             ; cascode, same density as the diode
+XCF1T1 IBF1 NCAS SF1T1 VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                             ; cascode, same density as the diode
 XMF1T1 SF1T1 NGATE QF1T1 VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                           ; trim bit 1
 XSF1T1 QF1T1 TEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                       ; source switch, same drop per finger
-XCF1T2 IBF1 IREF SF1T2 VSS sg13_lv_nmos w=4u l=2u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                           ; cascode, same density as the diode
+XCF1T2 IBF1 NCAS SF1T2 VSS sg13_lv_nmos w=4u l=2u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                           ; cascode, same density as the diode
 XMF1T2 SF1T2 NGATE QF1T2 VSS sg13_lv_nmos w=4u l=4u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                         ; trim bit 2
 XSF1T2 QF1T2 TEN2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u                       ; source switch, same drop per finger
-XCF1T3 IBF1 IREF SF1T3 VSS sg13_lv_nmos w=8u l=2u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                          ; cascode, same density as the diode
+XCF1T3 IBF1 NCAS SF1T3 VSS sg13_lv_nmos w=8u l=2u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                          ; cascode, same density as the diode
 XMF1T3 SF1T3 NGATE QF1T3 VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                        ; trim bit 3
 XSF1T3 QF1T3 TEN3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                       ; source switch, same drop per finger
-XCF2B IBF2 IREF SF2B VSS sg13_lv_nmos w=10.5u l=2u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                         ; cascode, same density as the diode
+XCF2B IBF2 NCAS SF2B VSS sg13_lv_nmos w=10.5u l=2u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                         ; cascode, same density as the diode
 XMF2B SF2B NGATE QF2B VSS sg13_lv_nmos w=10.5u l=4u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                        ; base, 0.6 of nominal
 XSF2B QF2B PDXB VSS VSS sg13_lv_nmos w=1.575u l=0.13u ng=1 ad=0.5355p as=0.5355p pd=3.83u ps=3.83u                     ; source switch, same drop per finger
-XCF2T0 IBF2 IREF SF2T0 VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                             ; cascode, same density as the diode
+XCF2T0 IBF2 NCAS SF2T0 VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                             ; cascode, same density as the diode
 XMF2T0 SF2T0 NGATE QF2T0 VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                           ; trim bit 0
 XSF2T0 QF2T0 TEN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u                      ; source switch, same drop per finger
-XCF2T1 IBF2 IREF SF2T1 VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                             ; cascode, same density as the diode
+XCF2T1 IBF2 NCAS SF2T1 VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                             ; cascode, same density as the diode
 XMF2T1 SF2T1 NGATE QF2T1 VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                           ; trim bit 1
 XSF2T1 QF2T1 TEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                       ; source switch, same drop per finger
-XCF2T2 IBF2 IREF SF2T2 VSS sg13_lv_nmos w=4u l=2u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                           ; cascode, same density as the diode
+XCF2T2 IBF2 NCAS SF2T2 VSS sg13_lv_nmos w=4u l=2u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                           ; cascode, same density as the diode
 XMF2T2 SF2T2 NGATE QF2T2 VSS sg13_lv_nmos w=4u l=4u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                         ; trim bit 2
 XSF2T2 QF2T2 TEN2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u                       ; source switch, same drop per finger
-XCF2T3 IBF2 IREF SF2T3 VSS sg13_lv_nmos w=8u l=2u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                          ; cascode, same density as the diode
+XCF2T3 IBF2 NCAS SF2T3 VSS sg13_lv_nmos w=8u l=2u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                          ; cascode, same density as the diode
 XMF2T3 SF2T3 NGATE QF2T3 VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                        ; trim bit 3
 XSF2T3 QF2T3 TEN3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                       ; source switch, same drop per finger
 
 * FIXED COPIES
-XCR IBR IREF SR VSS sg13_lv_nmos w=17.5u l=2u ng=35 ad=5.95p as=5.95p pd=58.8u ps=58.8u                                ; cascode, same density as the diode
+XCR IBR NCAS SR VSS sg13_lv_nmos w=17.5u l=2u ng=35 ad=5.95p as=5.95p pd=58.8u ps=58.8u                                ; cascode, same density as the diode
 XMR SR NGATE QR VSS sg13_lv_nmos w=17.5u l=4u ng=35 ad=5.95p as=5.95p pd=58.8u ps=58.8u                                ; 35 fingers, 2.0 uA
 XSR QR PDXB VSS VSS sg13_lv_nmos w=2.625u l=0.13u ng=1 ad=0.8925p as=0.8925p pd=5.93u ps=5.93u                         ; source switch, same drop per finger
-XCC IBC IREF SC VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                       ; cascode, same density as the diode
+XCC IBC NCAS SC VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                       ; cascode, same density as the diode
 XMC SC NGATE QC VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                          ; 87.5 fingers, 5.0 uA
 XMCH1 SC NGATE HC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, upper
 XMCH2 HC NGATE QC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, lower
 XSC QC PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                        ; source switch, same drop per finger
-XCT IBT IREF ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode, same density as the diode
+XCT IBT NCAS ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode, same density as the diode
 XMT ST NGATE QT VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                    ; 4.375 fingers, IREF/20
 XMTE1 ST NGATE ET1 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                               ; 3/8 finger stack
 XMTE2 ET1 NGATE ET2 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
@@ -108,7 +111,7 @@ XMTE8 ET7 NGATE QT VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u 
 XST QT PDXB VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u                          ; source switch, same drop per finger
 
 * WAKE TIMER
-XCH PG IREF SH VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                     ; cascode, same density as the diode
+XCH PG NCAS SH VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                     ; cascode, same density as the diode
 XMH SH NGATE QH VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                    ; 4 fingers, 0.23 uA charge current
 XSH QH PDXB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                             ; source switch, same drop per finger
 XPDIO PG PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                    ; long for a steady charge current
