@@ -5,10 +5,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window
+BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window op supply
 CORNER ?= tt
 
-.PHONY: setup test unit signoff job bench plots clean $(BENCHES)
+.PHONY: setup test unit signoff job bench plots crossings clean $(BENCHES)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -36,8 +36,14 @@ job: setup
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# RECORDS
+# Plots come from the folders of the last full sign-off run.
 plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# The block benches at the crossings of the supply, temperature and passive ranges, once, outside CI.
+crossings: setup
+	signoff run runs/crossings.toml
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,6 @@
-"""Datasheet plots from the last sign-off run's tt folders (schematic)."""
+"""Datasheet plots from the folders of one full sign-off run, at tt, slow and fast."""
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -8,46 +9,119 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kaybiq.data import column, read_table
+from kaybiq.data import column, read_marks, read_table
 
-RUNS = Path("build/signoff/kaybiq/spec")
+RUN = Path("build/signoff/kaybiq/spec")
+LIMITS = Path("signoff/kaybiq.limits.toml")
 OUT = Path("doc/plots")
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+
+class MissingRun(Exception):
+    pass
+
+
+def limit(name, key):
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    for row in rows:
+        if row["name"] == name:
+            return row[key]
+    raise KeyError(f"no row {name} in {LIMITS}")
+
+
+def folder(bench, corner):
+    path = RUN / bench / corner
+    if not path.is_dir():
+        raise MissingRun(path)
+    return path
 
 
 def ac_plot():
-    table = read_table(RUNS / "ac/tt/ac.txt")
-    freq = column(table, "frequency")
-    response = column(table, "v(out).re") + 1j * column(table, "v(out).im")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.semilogx(freq, 20 * np.log10(np.abs(response) / 1e3))
-    top.set_ylabel("|V(OUT)/I(IN)| (dB kohm)")
-    bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(response))))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    low, high = limit("f0", "min") * 1e6, limit("f0", "max") * 1e6
+    for corner in CORNERS:
+        table = read_table(folder("ac", corner) / "ac.txt")
+        freq = column(table, "frequency")
+        response = column(table, "v(out).re") + 1j * column(table, "v(out).im")
+        top.semilogx(freq, 20 * np.log10(np.abs(response) / np.abs(response[0])), color=COLOURS[corner], label=corner)
+        bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(response))), color=COLOURS[corner])
+    for axis in (top, bottom):
+        axis.axvspan(low, high, color="grey", alpha=0.15)
+        axis.grid(True, which="both", linewidth=0.3)
     bottom.axhline(-90, color="grey", linewidth=0.5)
+    top.set_ylabel("gain to DC (dB)")
+    top.set_ylim(-40, 5)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("ac bench, tt, schematic, after trim")
-    for axis in (top, bottom):
-        axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "ac_tt.png", dpi=80)
+    top.set_title("ac, after trim; band: f0 limits")
+    top.legend(fontsize=8)
+    save(figure, "ac.png")
+
+
+def noise_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        table = read_table(folder("noise", corner) / "noise.txt")
+        freq = column(table, "frequency")
+        density = column(table, "inoise_spectrum")
+        cumulative = np.sqrt(np.concatenate(([0.0], np.cumsum(np.diff(freq) * 0.5 * (density[1:] ** 2 + density[:-1] ** 2)))))
+        axis.semilogx(freq, cumulative * 1e9, color=COLOURS[corner], label=corner)
+    axis.axhline(limit("noise", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise from 1 kHz (nA rms)")
+    axis.set_title("noise, .noise estimate, integrated")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "noise.png")
+
+
+def wake_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        path = folder("wake", corner)
+        table = read_table(path / "wake.txt")
+        release = read_marks(path / "run.log")["release"]
+        time = column(table, "time")
+        output = column(table, "v_out_sg")
+        axis.plot((time - release) * 1e6, output * 1e3, color=COLOURS[corner], label=corner)
+    axis.axvline(limit("wake", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xlim(-0.5, 8)
+    axis.set_xlabel("time after PD release (us)")
+    axis.set_ylabel("V(OUT) - V(VSG) (mV)")
+    axis.set_title("wake, 1 uA input")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "wake.png")
 
 
 def pulse_plot():
-    table = read_table(RUNS / "pulse/tt/pulse.txt")
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot(column(table, "time") * 1e6, column(table, "v_out_sg") * 1e3)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        table = read_table(folder("pulse", corner) / "pulse.txt")
+        axis.plot(column(table, "time") * 1e6, column(table, "v_out_sg") * 1e3, color=COLOURS[corner], label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V(OUT) - V(VSG) (mV)")
-    axis.set_title("pulse bench, tt, schematic: two wake cycles")
+    axis.set_title("pulse, two wake cycles")
     axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "pulse.png")
+
+
+def save(figure, name):
     figure.tight_layout()
-    figure.savefig(OUT / "pulse_tt.png", dpi=80)
+    figure.savefig(OUT / name, dpi=80)
+    plt.close(figure)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    ac_plot()
-    pulse_plot()
+    try:
+        for plot in (ac_plot, noise_plot, wake_plot, pulse_plot):
+            plot()
+    except MissingRun as missing:
+        print(f"plots: no run folder {missing}; run 'make signoff' first, since the plots come from that run")
+        return 1
     return 0
 
 
