@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -58,7 +58,7 @@ The last column names the bench or run that covers each case. The figures those 
      - With IN tied to VDD through the follower, a supply step reaches the input through the sensor's 10 pF (10 pA for each V/s, 63 nA for 10 mV at 100 kHz).
      - moderate
      - The sensitivity is measured and stated in the datasheet.
-     - a supply-step bench, not built yet (listed in ``signoff/pending``)
+     - ``supply`` at every corner (``out_peak_mv``, printed, not gated)
    * - DR10
      - OTA1 run at a lower current than OTA2 for the same gm, with less degeneration, makes gm1 follow the bias linearly while gm2 follows its square root. Trim then moves Q by up to 13%.
      - serious
@@ -69,3 +69,83 @@ The last column names the bench or run that covers each case. The figures those 
      - serious
      - A project row holds the noise to 3 nA at the slow corner moved to 85 C, with the code found at 27 C for that process.
      - project row ``noise_slow_hot`` (6.61 nA on the schematic, open and listed in ``signoff/pending``)
+   * - DR12
+     - Input noise is 5.80 nA at tt and 6.61 nA at ss, wcs, 1.14 V, 85 C against 3 nA. The follower gives 3.75 nA (the gate replica through the sensor's 10 pF 2.4, the shunt and copy 2.4, the sinks 1.5), each OTA 3.2 to 3.4 (NMOS mirrors, fixed PMOS output sources and tails at low overdrive) and the transconductor 2.6. Every OTA output refers to the input about one to one.
+     - serious
+     - Follower current gain K = 2.5 with C2, gm and gmR scaled by K, iA - iB outputs, degenerated PMOS output sources, the follower's gate replica filtered and bypassed while HOLD is high, more device area, NMOS mirror overdrive where the window allows.
+     - ``noise`` at every corner and the project row ``noise_slow_hot``, with block shares; the per-device table in ``doc/design_notes.rst``
+   * - DR13
+     - The window at ss, 1.14 V, 85 C is 24 mV wide (0.338 to 0.362 V) against about 96 mV of swing. The follower's return cascode is in triode and the OTA tails sit 18 mV from triode.
+     - serious
+     - Return sink at a lower density, pair bulk tied to source, PMOS units near 0.2 V saturation voltage with iA - iB outputs, a cascode bias that does not over-track temperature, VSG placed in the new window.
+     - ``window`` rows at every corner, -20 C and 85 C, from measured node levels; ``op`` row
+   * - DR14
+     - About 24 degrees of phase outside the biquad at 1 MHz. After trim the gain at the -90 degree point is 0.94, 0.89 and 0.99 of DC at tt, slow and fast, and no row saw it.
+     - serious
+     - C2/C1 predistorted for the outside phase by shrinking C1, mirror and output poles kept high, a project row on the gain at f0 (0.64 to 0.78 of DC).
+     - project rows ``gain_f0`` at every corner and ``gain_f0_mismatch`` (10 samples)
+   * - DR15
+     - The tester's constant (0.2327) was fitted on the tester bench's own typical run, so tt read 0.02% by construction and the constant hid DR14.
+     - serious
+     - The tester uses k = 0.342, the ideal constant of a Q = 0.707 response.
+     - ``tester`` at every corner and under mismatch; post-step tests in ``tests/test_post.py``
+   * - DR16
+     - The trim search ran at each bench's own input, so benches at one corner chose different codes and the rows judged different chips.
+     - moderate
+     - The search runs with a fixed 0.5 uA input and then restores the bench's own.
+     - ``trim_code`` printed by every trimmed bench
+   * - DR17
+     - A search in which every measure fails leaves code -1 and passes silently.
+     - moderate
+     - A bench fails unless its search found a code from 0 to 15 with a measured f0.
+     - ``check_trim`` tests in ``tests/test_post.py``
+   * - DR18
+     - Devices meant to be saturated are not (the follower's return cascode at fast, the transconductor's mirrors at slow), and the window bench's 2% gain criterion cannot see it.
+     - moderate
+     - An ``op`` bench prints the least saturation margin of every such device at rest and at full scale.
+     - project row ``saturation`` at every corner
+   * - DR19
+     - Zero-input offset is 28.8 mV at slow, the offset row runs at tt only, and the window margins assumed that the nodes rest at VSG.
+     - moderate
+     - iA - iB outputs remove the systematic part. Window margins come from the measured resting levels and excursions, and the offset is printed at every corner.
+     - ``window`` (``rest_*_mv``) and ``dc`` (``vos0_mv``) at every corner
+   * - DR20
+     - Power-down current relied on the bench turning IREF off. A chip reference left on drew about 6 uA at 85 C.
+     - moderate
+     - A series cut on IREF inside kb_bias opens in power-down.
+     - project row ``powerdown_reference_on`` at fast
+   * - DR21
+     - The measurement tests missed the tester, idd, wake and window post steps, a sign slip in the supply current, and the worst value in both orders.
+     - moderate
+     - File-level cases with known answers, in both orders, and a missing or garbled file.
+     - ``tests/test_post.py``
+   * - DR22
+     - The README did not give the verdict, left the window rows out, gave limits without direction or rms, showed tt-only plots older than the circuit, and ``make plots`` failed with a traceback.
+     - moderate
+     - README and plots from one named run, verdict first, every corner and the limit bands; ``make plots`` stops with a message when the run is missing.
+     - reading the README after a fresh clone
+   * - DR23
+     - The follower's share could not reach its allocation, because K divides the noise of the copy and return sink only. A quarter density on both sinks raises their gm/I 1.7 times, and the follower comes to 2.6 nA.
+     - serious
+     - Lower density on the return sink only, the follower sink degenerated with rppd, more overdrive on the shunt and copy. Follower allocation 1.9 nA.
+     - ``noise`` at ss, 1.14 V, 85 C with the follower's share (``in_share_cf_na``)
+   * - DR24
+     - The transconductor's allocation was under its floor. Every mirror device of an iA - iB output adds to gamma at heavy degeneration, about 11 at gm R/2 = 3 (1.5 nA, 46 uA).
+     - serious
+     - kb_otr runs near gm R/2 = 1 and the pair's gm spread is carried in the R_T budget.
+     - ``in_share_otr_na``; ``dc`` at every corner and under mismatch
+   * - DR25
+     - Predistorting with C1 held at K x 2.25 pF puts C2 at 21.9 pF and needs 101 to 107 uS per OTA, 150 to 180 uA in all.
+     - serious
+     - C1 shrinks (about 3 pF) and C2 stays at K x 4.5 pF, so gm stays near 55 uS.
+     - ``idd`` at tt; ``ac`` and ``window`` at every corner
+   * - DR26
+     - The K-fold copy and a larger shunt load node A, so the follower adds 17 to 21 degrees at 1 MHz instead of 14.6 and the biquad must move up.
+     - moderate
+     - The follower is sized with its (1 + K)-fold gate load before C2/C1 is chosen.
+     - ``cfloop`` (``phase_1mhz_deg``) and ``ac`` at every corner
+   * - DR27
+     - OUT, not N2, sets the window's top, because it is a pair input of kb_otr and rises 62.5 mV (71 mV at the top of the R_T budget).
+     - moderate
+     - OUT is a window node, and VSG sits about 15 mV under the window's centre.
+     - ``window`` rows, from the measured levels of N1, N2 and OUT
