@@ -47,7 +47,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR7
      - A 1 uA test step drives OTA2 to 80% of its range and its gm falls by 10% over the step, so the rise-time estimate reads up to 8.5% low at the fast corner.
      - serious
-     - Itest = 0.25 uA, a 1:20 copy of IREF. The rise constant is calibrated once from the typical schematic run.
+     - Itest = 0.25 uA, a 1:20 copy of IREF. The rise constant was first calibrated from the typical schematic run, and DR15 replaced it with the ideal 0.342.
      - ``tester`` at every corner and under mismatch
    * - DR8
      - With degeneration f0 moves by about half the change in bias current, so a trim of 0.70 to 1.30 of nominal spans -18% to +13% and the slow corner runs out of codes.
