@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window
 CORNER ?= tt
 
-.PHONY: setup test unit signoff job bench plots clean $(BENCHES)
+.PHONY: setup test unit signoff job bench plots clean layout rules layout-png $(BENCHES)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -38,6 +38,27 @@ $(BENCHES): setup
 
 plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# LAYOUT OF THE CORE
+# LVS compares the drawn core with its blocks less their estimated wire loads,
+# which the extraction replaces, so those copies are written beside the GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := kb_core kb_cf kb_ota
+
+layout: setup
+	mkdir -p build/layout/drawn
+	rm -f build/layout/kb_core_magic.gds build/layout/kb_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kb_core.tcl </dev/null >build/layout/magic.log 2>&1
+	grep '^kb_core:' build/layout/magic.log
+	test -s build/layout/kb_core_magic.gds
+	$(PYTHON) layout/extblock.py build/layout/kb_core_magic.gds build/layout/kb_core.gds
+	for cell in $(DRAWN); do sed '/cparasitic/d' spice/$$cell.spice >build/layout/drawn/$$cell.spice; done
+
+rules: setup
+	$(PYTHON) scripts/rules.py build/layout/kb_core.gds
+
+layout-png: setup
+	$(PYTHON) layout/png.py build/layout/kb_core.gds doc/plots/kb_core_layout.png
 
 clean:
 	rm -rf build spec
