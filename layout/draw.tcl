@@ -27,13 +27,24 @@ array set via_spec {
     via6 {metal6 metal7 2.0 2.0 2.0}
 }
 
-proc via {type x y} {
+proc via {type x y {lower {}} {upper {}}} {
     global via_spec
-    lassign $via_spec($type) lower upper cut lower_pad upper_pad
-    square $lower $x $y $lower_pad
-    square $upper $x $y $upper_pad
+    lassign $via_spec($type) lower_layer upper_layer cut lower_pad upper_pad
+    if {$lower eq ""} {set lower [list $lower_pad $lower_pad]}
+    if {$upper eq ""} {set upper [list $upper_pad $upper_pad]}
+    pad $lower_layer $x $y {*}$lower
+    pad $upper_layer $x $y {*}$upper
     square $type $x $y $cut
 }
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Via pads that stay inside a vertical lower wire and a horizontal upper one,
+# and the reverse. Square pads would leave notches between close vias.
+set upward {{0.26 0.38} {0.38 0.26}}
+set sideways {{0.38 0.26} {0.26 0.38}}
 
 # Vias from metal number `from` up to metal number `to` (6 is TopMetal1).
 proc stack {from to x y} {
@@ -82,4 +93,171 @@ proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
+}
+
+# ROWS
+# Devices are placed left to right with this gap between their active areas,
+# which also keeps the pSD of neighbouring PMOS 0.31 um apart.
+set device_gap 0.7
+
+proc row_begin {x y lower upper} {
+    global row
+    array set row [list x $x y $y lower $lower upper $upper]
+}
+
+# Generated MOS with its gate contact at the bottom. Drain and source end on
+# Metal2 strips that are carried up to the channel above the row, the gate
+# on a Metal2 bar that is carried down to the channel below.
+proc mos {type name w l drain gate source} {
+    global row device_gap
+    lassign [device sg13_lv_$type $name $row(x) $row(y) w $w l $l nf 1 topc 0 botc 1 viagate 0] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+
+    # The gate's via sits below its contact bar, because on a short gate the
+    # generator's own via is too close to the drain and source strips.
+    set gate_y [expr {$y1 - 0.2}]
+    rect metal1 [expr {$xc - 0.15}] [expr {$gate_y - 0.15}] [expr {$xc + 0.15}] [expr {$y1 + 0.15}]
+    via via1 $xc $gate_y {0.3 0.3} {0.2 0.3}
+    set strip [expr {$l / 2.0 + 0.19}]
+    set top [expr {$y1 + 0.37 + $w - 0.15}]
+    reach $row(upper) below $drain [expr {$xc - $strip}] $top
+    reach $row(upper) below $source [expr {$xc + $strip}] $top
+    reach $row(lower) above $gate $xc $gate_y
+    set active [expr {$l / 2.0 + 0.34}]
+    set row(x) [expr {$xc + $active + $device_gap}]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Shorted dummy at the end of a matched row
+proc dummy {type name w l net} {
+    mos $type $name $w $l $net $net $net
+}
+
+# Generated rppd, upright, with its first terminal on top
+proc rppd {name w l top bottom} {
+    global row device_gap
+    lassign [device rppd $name $row(x) $row(y) w $w l $l bar 0 guard 0] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    reach $row(upper) below $top $xc [expr {$y2 - 0.37}]
+    reach $row(lower) above $bottom $xc [expr {$y1 + 0.37}]
+    set row(x) [expr {$x2 + $device_gap}]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc skip {distance} {
+    global row
+    set row(x) [expr {$row(x) + $distance}]
+}
+
+# CHANNELS
+# Every terminal runs straight on Metal2 to a Metal3 track of its net in the
+# channel above or below its row. The nets of the row below take the lower
+# tracks and those of the row above the upper ones, so wires from the two
+# rows never overlap. A net with more than one track or a port gets a Metal4
+# spine left of the block, where its tracks end.
+set wire_width 0.2
+set track_width 0.3
+set track_pitch 0.7
+set spine_width 0.3
+set spine_pitch 0.8
+
+proc reset_routes {} {
+    global track reaches feeds spans spine_order
+    array unset track
+    array unset spans
+    set reaches {}
+    set feeds {}
+    set spine_order {}
+}
+
+proc channel {name y below above} {
+    global track track_pitch
+    set y [expr {$y + $track_pitch}]
+    foreach side {below above} {
+        foreach net [set $side] {
+            set track($name,$side,$net) $y
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    return $y
+}
+
+proc reach {name side net x y} {
+    global reaches
+    lappend reaches [list $name $side $net $x $y]
+}
+
+# Tap strip whose Metal1 runs left to its net's spine
+proc tie_strip {kind net x1 y1 x2 y2} {
+    global feeds
+    tie $kind $x1 $y1 $x2 $y2
+    lappend feeds [list $net $x1 [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc route {spine_x ports top} {
+    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways
+    foreach item $reaches {
+        lassign $item name side net x y
+        set key $name,$side,$net
+        if {![info exists track($key)]} {
+            error "no track for $net on the $side side of channel $name"
+        }
+        set ty $track($key)
+        wire metal2 $wire_width $x $y $x $ty
+        via via2 $x $ty {*}$upward
+        lappend spans($key) $x
+    }
+
+    # Spines
+    set tracks [dict create]
+    set rungs [dict create]
+    foreach key [array names spans] {
+        dict lappend tracks [lindex [split $key ,] 2] $key
+    }
+    foreach item $feeds {
+        dict lappend tracks [lindex $item 0] {}
+    }
+    set k 0
+    set spine [dict create]
+    foreach net [lsort [dict keys $tracks]] {
+        if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {
+            dict set spine $net [expr {$spine_x - $k * $spine_pitch}]
+            incr k
+        }
+    }
+    foreach key [array names spans] {
+        set net [lindex [split $key ,] 2]
+        set xs [lsort -real $spans($key)]
+        set ty $track($key)
+        if {[dict exists $spine $net]} {
+            set sx [dict get $spine $net]
+            wire metal3 $track_width $sx $ty [lindex $xs end] $ty
+            via via3 $sx $ty {*}$sideways
+            dict lappend rungs $net $ty
+        } else {
+            wire metal3 $track_width [lindex $xs 0] $ty [lindex $xs end] $ty
+        }
+    }
+    foreach item $feeds {
+        lassign $item net x y
+        set sx [dict get $spine $net]
+        wire metal1 0.3 $sx $y $x $y
+        stack 1 4 $sx $y
+        dict lappend rungs $net $y
+    }
+    dict for {net sx} $spine {
+        set ys [lsort -real [dict get $rungs $net]]
+        set y2 [expr {$net in $ports ? $top : [lindex $ys end]}]
+        wire metal4 $spine_width $sx [lindex $ys 0] $sx $y2
+    }
+    return $spine
+}
+
+# Label each port net at the top of its spine
+proc label_spines {spine ports top} {
+    foreach net $ports {
+        set x [dict get $spine $net]
+        box [expr {$x - 0.15}]um [expr {$top - 0.3}]um [expr {$x + 0.15}]um ${top}um
+        label $net c metal4
+    }
 }

@@ -1,18 +1,117 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+snap internal
+units microns
+file mkdir build/layout
+
+# OTA SIZES
+set ota_source_w 2             ;# PMOS current source unit, about 1 uA
+set ota_source_l 4
+set ota_pair_w 12              ;# one of the two fingers of XMA or XMB
+set ota_pair_l 1
+set ota_cascode_w 8
+set ota_cascode_l 1
+set ota_mirror_w 6
+set ota_mirror_l 4
+set ota_diode_w 1              ;# XNC
+set ota_diode_l 4
+set ota_clamp_w 1              ;# XSH
+set ota_clamp_dummy_w 0.5      ;# XSD
+set ota_switch_l 0.13
+set ota_degeneration_w 0.5     ;# XRD
+set ota_degeneration_l 21
+set ota_ports {INP INN OUTP OUTM IB HOLD HOLDB VDD VSS}
+
+# OTA
+load kb_ota
+reset_routes
+
+# NMOS mirrors, interdigitated A P M B
+set y [channel ch0 0 {} {SB DA DB VCD VSS}]
+set row_y [expr {$y + 2.0}]
+set mirror_y $row_y
+row_begin 0 $row_y ch0 ch1
+dummy nmos dn1 $ota_mirror_w $ota_mirror_l VSS
+mos nmos xnma $ota_mirror_w $ota_mirror_l XA DA VSS
+mos nmos xnmp $ota_mirror_w $ota_mirror_l YP DA VSS
+mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
+mos nmos xnmb $ota_mirror_w $ota_mirror_l XB DB VSS
+dummy nmos dn2 $ota_mirror_w $ota_mirror_l VSS
+mos nmos xnc $ota_diode_w $ota_diode_l VCD VCD VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set resistor_x $row(x)
+
+# NMOS cascodes and the hold clamp
+set y [channel ch1 [expr {$row_y + $ota_mirror_w + 0.8}] {XA YP YM XB VCD VSS} {VCD HOLD HOLDB VSS}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch1 ch2
+dummy nmos dn3 $ota_cascode_w $ota_cascode_l VSS
+mos nmos xnca $ota_cascode_w $ota_cascode_l DA VCD XA
+mos nmos xncp $ota_cascode_w $ota_cascode_l OUTP VCD YP
+mos nmos xncm $ota_cascode_w $ota_cascode_l OUTM VCD YM
+mos nmos xncb $ota_cascode_w $ota_cascode_l DB VCD XB
+dummy nmos dn4 $ota_cascode_w $ota_cascode_l VSS
+mos nmos xsh $ota_clamp_w $ota_switch_l INP HOLD INN
+mos nmos xsd $ota_clamp_dummy_w $ota_switch_l INP HOLDB INP
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set resistor_x [expr {max($resistor_x, $row(x)) + 1.0}]
+set nmos_top [expr {$row_y + $ota_cascode_w + 0.8}]
+
+# Degeneration resistor, upright beside both NMOS rows
+row_begin $resistor_x $mirror_y ch0 ch2
+lassign [rppd xrd $ota_degeneration_w $ota_degeneration_l SA SB] - - - resistor_top
+if {$resistor_top > $nmos_top} {
+    error "kb_ota: the degeneration resistor reaches into the channel above the NMOS rows"
+}
+
+# PMOS input pair, common centroid A B B A
+set y [channel ch2 $nmos_top {DA DB OUTP OUTM XA YP YM XB INP INN SA VSS} {INP INN VDD}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch2 ch3
+dummy pmos dp1 $ota_pair_w $ota_pair_l VDD
+mos pmos xma_1 $ota_pair_w $ota_pair_l DA INP SA
+mos pmos xmb_1 $ota_pair_w $ota_pair_l DB INN SB
+mos pmos xmb_2 $ota_pair_w $ota_pair_l DB INN SB
+mos pmos xma_2 $ota_pair_w $ota_pair_l DA INP SA
+dummy pmos dp2 $ota_pair_w $ota_pair_l VDD
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# PMOS current sources, common centroid about XPC
+# Units in order: P A M B D A B P M, then XPC, then the mirror image.
+set y [channel ch3 [expr {$row_y + $ota_pair_w + 0.8}] {DA DB SA SB VDD} {IB VDD}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch3 ch4
+set left {OUTP SA OUTM SB IB SA SB OUTP OUTM}
+set order [concat $left VCD [lreverse $left]]
+dummy pmos dp3 $ota_source_w $ota_source_l VDD
+set k 0
+foreach net $order {
+    mos pmos xp_$k $ota_source_w $ota_source_l $net IB VDD
+    incr k
+}
+dummy pmos dp4 $ota_source_w $ota_source_l VDD
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set top [channel ch4 [expr {$row_y + $ota_source_w + 0.8}] {VDD IB SA SB OUTP OUTM VCD} {}]
+set top [expr {$top + 1.0}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$row(x) + 0.5}] [expr {$row_y + $ota_source_w + 1.0}]
+
+set spine [route -2.0 $ota_ports $top]
+label_spines $spine $ota_ports $top
+select top cell
+gds write build/layout/kb_ota.gds
+set ota_top $top
+
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
 set c2_units 15                ;# C2 on N2
 set cap_side 22.3              ;# cap_cmim unit, 0.75 pF
 set cap_pitch 25.0             ;# leaves 1.64 um between TopMetal1 plates
-set track_width 2.0            ;# TopMetal2 feed over every inner column
+set track_width_top 2.0        ;# TopMetal2 feed over every inner column
 set track_offset 5.0           ;# feed distance from the column centre
 set strap_width 4.0            ;# TopMetal1 strap between dummies
 
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
-set top [expr {[info exists top_cell] ? $top_cell : "kb_core"}]
-load $top
-snap internal
-units microns
-
+# CAPACITOR ARRAY
+load kb_core
 # ARRAY GRID
 # The smallest odd by odd grid, at most three times as wide as high, that
 # holds both capacitors with point symmetry. Its centre takes the odd count.
@@ -128,8 +227,8 @@ for {set j 0} {$j < $all_rows} {incr j} {
 # Top plate feeds
 # Every inner column carries one TopMetal2 feed for N1 and one for N2, so
 # each unit has the same metal above it. N1 leaves below the array, N2 above.
-set bus_y(N1) [expr {$array_y1 - 2.0 * $track_width}]
-set bus_y(N2) [expr {$array_y2 + 2.0 * $track_width}]
+set bus_y(N1) [expr {$array_y1 - 2.0 * $track_width_top}]
+set bus_y(N2) [expr {$array_y2 + 2.0 * $track_width_top}]
 set feed_end(N1) [lindex $centre(1,[expr {$all_rows - 2}]) 1]
 set feed_end(N2) [lindex $centre(1,1) 1]
 set side(N1) -1
@@ -138,7 +237,7 @@ for {set i 1} {$i < $all_cols - 1} {incr i} {
     set x [lindex $centre($i,0) 0]
     foreach net {N1 N2} {
         set feed_x($net,$i) [expr {$x + $side($net) * $track_offset}]
-        wire metal7 $track_width $feed_x($net,$i) $bus_y($net) $feed_x($net,$i) $feed_end($net)
+        wire metal7 $track_width_top $feed_x($net,$i) $bus_y($net) $feed_x($net,$i) $feed_end($net)
     }
     for {set j 1} {$j < $all_rows - 1} {incr j} {
         set net $unit($i,$j)
@@ -148,11 +247,11 @@ for {set i 1} {$i < $all_cols - 1} {incr i} {
 }
 set last [expr {$all_cols - 2}]
 foreach net {N1 N2} {
-    wire metal7 $track_width $feed_x($net,1) $bus_y($net) $feed_x($net,$last) $bus_y($net)
+    wire metal7 $track_width_top $feed_x($net,1) $bus_y($net) $feed_x($net,$last) $bus_y($net)
 }
 
 # PORTS
-set h [expr {$track_width / 2.0}]
+set h [expr {$track_width_top / 2.0}]
 foreach net {N1 N2} {
     set x $feed_x($net,1)
     pin $net metal7 [expr {$x - $h}] [expr {$bus_y($net) - $h}] [expr {$x + $h}] [expr {$bus_y($net) + $h}]
@@ -161,7 +260,5 @@ pin VSS metal5 $array_x1 $array_y1 [expr {$array_x1 + 2.0}] [expr {$array_y1 + 2
 
 # OUTPUT
 select top cell
-set gds [expr {[info exists gds_out] ? $gds_out : "build/layout/kb_core_magic.gds"}]
-file mkdir [file dirname $gds]
-gds write $gds
+gds write build/layout/kb_core_magic.gds
 quit -noprompt
