@@ -102,7 +102,12 @@ set device_gap 0.7
 
 proc row_begin {x y lower upper} {
     global row
-    array set row [list x $x y $y lower $lower upper $upper]
+    array set row [list x $x y $y lower $lower upper $upper top $y]
+}
+
+proc grow_row {y2} {
+    global row
+    set row(top) [expr {max($row(top), $y2)}]
 }
 
 # Generated MOS with its gate contact at the bottom. Drain and source end on
@@ -120,11 +125,20 @@ proc mos {type name w l drain gate source} {
     via via1 $xc $gate_y {0.3 0.3} {0.2 0.3}
     set strip [expr {$l / 2.0 + 0.19}]
     set top [expr {$y1 + 0.37 + $w - 0.15}]
+
+    # The generator's drain and source Metal1 is under the minimum area on
+    # narrow devices, so it is lengthened over the gate end.
+    if {$w < 0.5} {
+        foreach x [list [expr {$xc - $strip}] [expr {$xc + $strip}]] {
+            rect metal1 [expr {$x - 0.15}] [expr {$top - 0.1}] [expr {$x + 0.15}] [expr {$top + 0.25}]
+        }
+    }
     reach $row(upper) below $drain [expr {$xc - $strip}] $top
     reach $row(upper) below $source [expr {$xc + $strip}] $top
     reach $row(lower) above $gate $xc $gate_y
     set active [expr {$l / 2.0 + 0.34}]
     set row(x) [expr {$xc + $active + $device_gap}]
+    grow_row $y2
     return [list $x1 $y1 $x2 $y2]
 }
 
@@ -133,14 +147,39 @@ proc dummy {type name w l net} {
     mos $type $name $w $l $net $net $net
 }
 
-# Generated rppd, upright, with its first terminal on top
+# Generated rppd, upright, with its first terminal on top. Magic's box
+# leaves out the pSD and the EXTBlock added later, which reach 0.2 um
+# further on each side.
 proc rppd {name w l top bottom} {
     global row device_gap
-    lassign [device rppd $name $row(x) $row(y) w $w l $l bar 0 guard 0] x1 y1 x2 y2
+    set x [expr {$row(x) + 0.2}]
+    lassign [device rppd $name $x $row(y) w $w l $l bar 0 guard 0] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
-    reach $row(upper) below $top $xc [expr {$y2 - 0.37}]
-    reach $row(lower) above $bottom $xc [expr {$y1 + 0.37}]
-    set row(x) [expr {$x2 + $device_gap}]
+    reach $row(upper) below $top $xc [expr {$y2 - 0.19}]
+    reach $row(lower) above $bottom $xc [expr {$y1 + 0.19}]
+    set row(x) [expr {$x2 + 0.2 + $device_gap}]
+    grow_row $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Generated cap_cmim. Both plates are taken down below the cap to the
+# channel under its row: the top plate through a TopMetal1 strap and a
+# TopVia1 outside the bottom plate, the bottom plate through a Metal5 tab.
+proc mim {name side top bottom} {
+    global row
+    lassign [device cap_cmim $name $row(x) $row(y) w $side l $side] x1 y1 x2 y2
+    set x [expr {$x2 - 2.9}]
+    set y [expr {$y1 - 2.3}]
+    rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y1 + 1.5}]
+    stack 2 6 $x $y
+    reach $row(lower) above $top $x $y
+    set x [expr {$x1 + 1.5}]
+    set y [expr {$y1 - 2.0}]
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y1 + 0.5}]
+    stack 2 5 $x $y
+    reach $row(lower) above $bottom $x $y
+    set row(x) [expr {$x2 + 2.0}]
+    grow_row $y2
     return [list $x1 $y1 $x2 $y2]
 }
 

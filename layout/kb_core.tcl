@@ -101,6 +101,127 @@ select top cell
 gds write build/layout/kb_ota.gds
 set ota_top $top
 
+# FOLLOWER SIZES
+set cf_sink_l 4                ;# NMOS sinks and diodes
+set cf_sink_w 2                ;# XNBA, XNBO, XND
+set cf_reference_w 1           ;# XNB0, XNR
+set cf_cascode_l 1
+set cf_cascode_w 16            ;# XNCA, XNCO
+set cf_reference_cascode_w 8   ;# XNC0
+set cf_switch_l 0.13
+set cf_cut_w 2                 ;# XSWA
+set cf_steer_w 1               ;# XHO, XHD, XSWR
+set cf_pull_w 0.5              ;# XDX, XDY, XDI, XUB, XUA, XUR
+set cf_shunt_w 8               ;# XS, XC
+set cf_shunt_l 2
+set cf_bias_w 2                ;# XPB
+set cf_half_w 1                ;# XPR, XRD
+set cf_dump_w 0.4              ;# XPD
+set cf_bias_l 2
+set cf_follower_w 10           ;# one of the two fingers of XM1 or XMC
+set cf_follower_l 1
+set cf_cut_p_w 4               ;# XSWM
+set cf_resistor_w 0.5
+set cf_segment_l 20            ;# XRLV in 3 and XRZ in 4 series segments
+set cf_zero_cap 30             ;# XCZ
+set cf_gate_cap 25             ;# XCG
+set cf_ports {IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS}
+
+# FOLLOWER
+load kb_cf
+reset_routes
+
+# NMOS sinks, the matched pair between dummies
+set y [channel ch0 0 {} {NY DUMP VSS}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch0 ch1
+dummy nmos dn1 $cf_sink_w $cf_sink_l VSS
+mos nmos xnba $cf_sink_w $cf_sink_l DA NY VSS
+mos nmos xnbo $cf_sink_w $cf_sink_l DO NY VSS
+dummy nmos dn2 $cf_sink_w $cf_sink_l VSS
+mos nmos xnb0 $cf_reference_w $cf_sink_l NZ0 NY VSS
+mos nmos xnr $cf_reference_w $cf_sink_l RS NY VSS
+mos nmos xnd $cf_sink_w $cf_sink_l DUMP DUMP VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# NMOS cascodes and switches
+set y [channel ch1 [expr {$row(top) + 0.3}] {DA DO NZ0 RS DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch1 ch2
+dummy nmos dn3 $cf_cascode_w $cf_cascode_l VSS
+mos nmos xnca $cf_cascode_w $cf_cascode_l AC NX DA
+mos nmos xnco $cf_cascode_w $cf_cascode_l S NX DO
+dummy nmos dn4 $cf_cascode_w $cf_cascode_l VSS
+mos nmos xnc0 $cf_reference_cascode_w $cf_cascode_l NY NX NZ0
+mos nmos xswa $cf_cut_w $cf_switch_l A PDXB AC
+mos nmos xho $cf_steer_w $cf_switch_l S HOLDB OUTC
+mos nmos xhd $cf_steer_w $cf_switch_l S HOLD DUMP
+mos nmos xswr $cf_steer_w $cf_switch_l VGR PDXB RS
+mos nmos xdx $cf_pull_w $cf_switch_l NX PDX VSS
+mos nmos xdy $cf_pull_w $cf_switch_l NY PDX VSS
+mos nmos xdi $cf_pull_w $cf_switch_l IN PDX VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# Resistors in series segments
+set y [channel ch2 [expr {$row(top) + 0.3}] {AC DA S DO NY NZ0 A OUTC DUMP VGR RS NX VSS IN} {RL1 NY RZ1 RZ3}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch2 ch3
+rppd xrlv_1 $cf_resistor_w $cf_segment_l NX RL1
+rppd xrlv_2 $cf_resistor_w $cf_segment_l RL2 RL1
+rppd xrlv_3 $cf_resistor_w $cf_segment_l RL2 NY
+skip 2.0
+rppd xrz_1 $cf_resistor_w $cf_segment_l A RZ1
+rppd xrz_2 $cf_resistor_w $cf_segment_l RZ2 RZ1
+rppd xrz_3 $cf_resistor_w $cf_segment_l RZ2 RZ3
+rppd xrz_4 $cf_resistor_w $cf_segment_l AZ RZ3
+
+# PMOS shunt and copy, bias diodes
+set y [channel ch3 [expr {$row(top) + 0.3}] {NX RL2 A RZ2 AZ} {IB A VGR VDD}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch3 ch4
+dummy pmos dp1 $cf_shunt_w $cf_shunt_l VDD
+mos pmos xs $cf_shunt_w $cf_shunt_l IN A VDD
+mos pmos xc $cf_shunt_w $cf_shunt_l C A VDD
+dummy pmos dp2 $cf_shunt_w $cf_shunt_l VDD
+mos pmos xpb $cf_bias_w $cf_bias_l IB IB VDD
+mos pmos xpr $cf_half_w $cf_bias_l NX IB VDD
+mos pmos xpd $cf_dump_w $cf_bias_l DUMP IB VDD
+mos pmos xrd $cf_half_w $cf_bias_l VGR VGR VDD
+set well_x $row(x)
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# PMOS follower and its copy, common centroid, and the power-down pull-ups
+set y [channel ch4 [expr {$row(top) + 0.3}] {IN C VDD IB NX DUMP VGR} {VGR VDD PDX PDXB}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch4 ch5
+dummy pmos dp3 $cf_follower_w $cf_follower_l VDD
+mos pmos xm1_1 $cf_follower_w $cf_follower_l AM VGR INS
+mos pmos xmc_1 $cf_follower_w $cf_follower_l S VGR C
+mos pmos xmc_2 $cf_follower_w $cf_follower_l S VGR C
+mos pmos xm1_2 $cf_follower_w $cf_follower_l AM VGR INS
+dummy pmos dp4 $cf_follower_w $cf_follower_l VDD
+mos pmos xswm $cf_cut_p_w $cf_switch_l A PDX AM
+mos pmos xub $cf_pull_w $cf_switch_l IB PDXB VDD
+mos pmos xua $cf_pull_w $cf_switch_l A PDXB VDD
+mos pmos xur $cf_pull_w $cf_switch_l VGR PDXB VDD
+set well_x [expr {max($well_x, $row(x))}]
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
+
+# Compensation and bypass capacitors
+set y [channel ch5 [expr {$row(top) + 0.3}] {AM INS S C A VDD IB VGR} {AZ VGR VDD}]
+row_begin 0 [expr {$y + 4.0}] ch5 none
+mim xcz $cf_zero_cap AZ VDD
+mim xcg $cf_gate_cap VGR VDD
+set top [expr {$row(top) + 1.0}]
+
+set spine [route -2.0 $cf_ports $top]
+label_spines $spine $cf_ports $top
+select top cell
+gds write build/layout/kb_cf.gds
+set cf_top $top
+
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
 set c2_units 15                ;# C2 on N2
