@@ -199,6 +199,7 @@ set track_width 0.3
 set track_pitch 0.7
 set spine_width 0.3
 set spine_pitch 0.8
+set least_track 0.6            ;# keeps a lone via's track above the Metal3 area
 
 proc reset_routes {} {
     global track reaches feeds spans spine_order
@@ -234,7 +235,7 @@ proc tie_strip {kind net x1 y1 x2 y2} {
 }
 
 proc route {spine_x ports top} {
-    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways
+    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways least_track
     foreach item $reaches {
         lassign $item name side net x y
         set key $name,$side,$net
@@ -274,7 +275,8 @@ proc route {spine_x ports top} {
             via via3 $sx $ty {*}$sideways
             dict lappend rungs $net $ty
         } else {
-            wire metal3 $track_width [lindex $xs 0] $ty [lindex $xs end] $ty
+            set x2 [expr {max([lindex $xs end], [lindex $xs 0] + $least_track)}]
+            wire metal3 $track_width [lindex $xs 0] $ty $x2 $ty
         }
     }
     foreach item $feeds {

@@ -98,8 +98,9 @@ rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$row(x) + 0.5}] [expr {$row_y + $o
 set spine [route -2.0 $ota_ports $top]
 label_spines $spine $ota_ports $top
 select top cell
-gds write build/layout/kb_ota.gds
 set ota_top $top
+set ota_spine $spine
+set ota_box [box values]
 
 # FOLLOWER SIZES
 set cf_sink_l 4                ;# NMOS sinks and diodes
@@ -219,8 +220,9 @@ set top [expr {$row(top) + 1.0}]
 set spine [route -2.0 $cf_ports $top]
 label_spines $spine $cf_ports $top
 select top cell
-gds write build/layout/kb_cf.gds
 set cf_top $top
+set cf_spine $spine
+set cf_box [box values]
 
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
@@ -232,7 +234,8 @@ set track_offset 5.0           ;# feed distance from the column centre
 set strap_width 4.0            ;# TopMetal1 strap between dummies
 
 # CAPACITOR ARRAY
-load kb_core
+load kb_caps
+
 # ARRAY GRID
 # The smallest odd by odd grid, at most three times as wide as high, that
 # holds both capacitors with point symmetry. Its centre takes the odd count.
@@ -371,15 +374,130 @@ foreach net {N1 N2} {
     wire metal7 $track_width_top $feed_x($net,1) $bus_y($net) $feed_x($net,$last) $bus_y($net)
 }
 
-# PORTS
-set h [expr {$track_width_top / 2.0}]
+# Links to the core channel
+# N2 comes down the right side on TopMetal2. Each link ends on a Metal4 pad
+# below the array, from which the core drops to its channel.
+set right_x [expr {$array_x2 + 3.0}]
+set link_y [expr {$array_y1 - 2.0 * $track_width_top}]
+wire metal7 $track_width_top $feed_x(N2,$last) $bus_y(N2) $right_x $bus_y(N2)
+wire metal7 $track_width_top $right_x $bus_y(N2) $right_x $link_y
+set cap_link(N1) [list $feed_x(N1,1) $link_y]
+set cap_link(N2) [list $right_x $link_y]
 foreach net {N1 N2} {
-    set x $feed_x($net,1)
-    pin $net metal7 [expr {$x - $h}] [expr {$bus_y($net) - $h}] [expr {$x + $h}] [expr {$bus_y($net) + $h}]
+    lassign $cap_link($net) x y
+    via via6 $x $y
+    via via5 $x $y
+    via via4 $x $y
 }
-pin VSS metal5 $array_x1 $array_y1 [expr {$array_x1 + 2.0}] [expr {$array_y1 + 2.0}]
+set x [expr {$array_x1 + 2.0}]
+rect metal5 [expr {$x - 1.0}] [expr {$link_y - 1.0}] [expr {$x + 1.0}] [expr {$array_y1 + 1.0}]
+via via4 $x $link_y
+set cap_link(VSS) [list $x $link_y]
+select top cell
+set caps_box [box values]
+
+# CORE SIZES
+set block_gap 6.0              ;# between the follower and the OTAs
+set channel_gap 3.0            ;# between the blocks and the core channel
+set array_gap 4.0              ;# between the core channel and the array links
+set core_nets {VSS VDD N1 N2 IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB}
+set core_ports {IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS}
+
+# CORE
+load kb_core
+reset_routes
+
+# Places a block's cell with its lower left corner at x y and returns its
+# offset from the cell's own coordinates.
+proc place {cell name x y bounds} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    return [list [expr {$x1 - [lindex $bounds 0]}] [expr {$y1 - [lindex $bounds 1]}]]
+}
+
+set blocks {
+    xcf   kb_cf  {IN IN INS IN OUTC N1 IB IBC PDX PDX PDXB PDXB HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+    xota1 kb_ota {INP N1 INN VSG OUTP N2 OUTM N1 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+    xota2 kb_ota {INP N2 INN VSG OUTP OUT OUTM N1 IB IBF2 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+}
+set block_box(kb_cf) $cf_box
+set block_box(kb_ota) $ota_box
+set block_spine(kb_cf) $cf_spine
+set block_spine(kb_ota) $ota_spine
+set block_top(kb_cf) $cf_top
+set block_top(kb_ota) $ota_top
+
+set x 0.0
+set channel_y 0.0
+foreach {name cell nets} $blocks {
+    lassign [place $cell $name $x 0 $block_box($cell)] dx dy
+    foreach {port net} $nets {
+        lappend drops [list $net [expr {$dx + [dict get $block_spine($cell) $port]}] [expr {$dy + $block_top($cell)}]]
+    }
+    lassign $block_box($cell) x1 y1 x2 y2
+    set x [expr {$x + $x2 - $x1 + $block_gap}]
+    set channel_y [expr {max($channel_y, $dy + $block_top($cell))}]
+}
+set core_x2 [expr {$x - $block_gap}]
+
+# Core channel
+set y [expr {$channel_y + $channel_gap}]
+foreach net $core_nets {
+    set core_track($net) $y
+    set y [expr {$y + $track_pitch}]
+}
+
+# Array above the channel, centred over the blocks
+lassign $caps_box x1 y1 x2 y2
+set ax [expr {($core_x2 - ($x2 - $x1)) / 2.0}]
+set ay [expr {$y + $array_gap}]
+lassign [place kb_caps xcaps $ax $ay $caps_box] dx dy
+foreach net {N1 N2 VSS} {
+    lassign $cap_link($net) cx cy
+    lappend drops [list $net [expr {$dx + $cx}] [expr {$dy + $cy}]]
+}
+
+# Drops on Metal4, each to its net's track
+foreach item $drops {
+    lassign $item net x y
+    foreach other $drops {
+        lassign $other other_net other_x
+        if {$other_net ne $net && abs($other_x - $x) < 0.7} {
+            error "kb_core: drops for $net and $other_net are too close at x = $x"
+        }
+    }
+    wire metal4 $spine_width $x $y $x $core_track($net)
+    via via3 $x $core_track($net) {*}$sideways
+    lappend core_span($net) $x
+}
+foreach net $core_nets {
+    set xs [lsort -real $core_span($net)]
+    set x2 [expr {max([lindex $xs end], [lindex $xs 0] + $least_track)}]
+    wire metal3 $track_width [lindex $xs 0] $core_track($net) $x2 $core_track($net)
+}
+
+# PORTS
+foreach net $core_ports {
+    set x [lindex [lsort -real $core_span($net)] 0]
+    set y $core_track($net)
+    pin $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+foreach net {N1 N2} {
+    set x [lindex [lsort -real $core_span($net)] 0]
+    set y $core_track($net)
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    label $net c metal3
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "kb_core: core %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 
 # OUTPUT
-select top cell
 gds write build/layout/kb_core_magic.gds
 quit -noprompt
