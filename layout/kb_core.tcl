@@ -162,9 +162,10 @@ mos nmos xdx $cf_pull_w $cf_switch_l NX PDX VSS
 mos nmos xdy $cf_pull_w $cf_switch_l NY PDX VSS
 mos nmos xdi $cf_pull_w $cf_switch_l IN PDX VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+tie_strip p VSS 0 [expr {$row(top) + 0.6}] $row(x) [expr {$row(top) + 0.9}]
 
 # Resistors in series segments
-set y [channel ch2 [expr {$row(top) + 0.3}] {AC DA S DO NY NZ0 A OUTC DUMP VGR RS NX VSS IN} {RL1 NY RZ1 RZ3}]
+set y [channel ch2 [expr {$row(top) + 1.2}] {AC DA S DO NY NZ0 A OUTC DUMP VGR RS NX VSS IN} {RL1 NY RZ1 RZ3}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch2 ch3
 rppd xrlv_1 $cf_resistor_w $cf_segment_l NX RL1
