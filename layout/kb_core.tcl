@@ -76,24 +76,36 @@ mos pmos xma_2 $ota_pair_w $ota_pair_l DA INP SA
 dummy pmos dp2 $ota_pair_w $ota_pair_l VDD
 tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 
-# PMOS current sources, common centroid about XPC
-# Units in order: P A M B D A B P M, then XPC, then the mirror image.
+# PMOS current sources, common centroid over two rows
+# The upper row is the lower one turned end for end, with a dummy in place
+# of XPC, so every group of four has its centroid at the middle.
+set lower_units {OUTP SA OUTM SB IB SA SB OUTP OUTM VCD}
+set upper_units [lreplace [lreverse $lower_units] 0 0 VDD]
+set well_x $row(x)
 set y [channel ch3 [expr {$row_y + $ota_pair_w + 0.8}] {DA DB SA SB VDD} {IB VDD}]
-set row_y [expr {$y + 2.0}]
-row_begin 0 $row_y ch3 ch4
-set left {OUTP SA OUTM SB IB SA SB OUTP OUTM}
-set order [concat $left VCD [lreverse $left]]
-dummy pmos dp3 $ota_source_w $ota_source_l VDD
 set k 0
-foreach net $order {
-    mos pmos xp_$k $ota_source_w $ota_source_l $net IB VDD
-    incr k
+foreach units [list $lower_units $upper_units] lower {ch3 ch4} upper {ch4 ch5} {
+    set row_y [expr {$y + 2.0}]
+    row_begin 0 $row_y $lower $upper
+    dummy pmos dl_$lower $ota_source_w $ota_source_l VDD
+    foreach net $units {
+        if {$net eq "VDD"} {
+            dummy pmos dp_$k $ota_source_w $ota_source_l VDD
+        } else {
+            mos pmos xp_$k $ota_source_w $ota_source_l $net IB VDD
+        }
+        incr k
+    }
+    dummy pmos dr_$lower $ota_source_w $ota_source_l VDD
+    tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+    set well_x [expr {max($well_x, $row(x))}]
+    if {$lower eq "ch3"} {
+        set y [channel ch4 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {IB VDD}]
+    }
 }
-dummy pmos dp4 $ota_source_w $ota_source_l VDD
-tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
-set top [channel ch4 [expr {$row_y + $ota_source_w + 0.8}] {VDD IB SA SB OUTP OUTM VCD} {}]
+set top [channel ch5 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {}]
 set top [expr {$top + 1.0}]
-rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$row(x) + 0.5}] [expr {$row_y + $ota_source_w + 1.0}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
 
 set spine [route -2.0 $ota_ports $top]
 label_spines $spine $ota_ports $top

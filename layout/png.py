@@ -36,12 +36,12 @@ def main(argv):
         node.source = f"{layer}/{datatype}"
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 1
+        node.dither_pattern = 0 if layer in (31, 1, 36) else 5
         view.insert_layer(view.end_layers(), node)
     view.zoom_fit()
     box = view.box()
     height = int(WIDTH_PX * box.height() / box.width())
-    view.save_image_with_options(argv[2], WIDTH_PX, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(argv[2], WIDTH_PX, height, 0, 0, 0, db.DBox(), False)
     print(f"png.py: {argv[2]}, {WIDTH_PX} x {height} px")
 
 
