@@ -362,29 +362,38 @@ for {set j 0} {$j < $all_rows} {incr j} {
 }
 
 # Top plate feeds
-# Every inner column carries one TopMetal2 feed for N1 and one for N2, so
-# each unit has the same metal above it. N1 leaves below the array, N2 above.
+# A column carries a TopMetal2 feed for each capacitor that has units in it,
+# from the bus only as far as its last unit, to keep N1 and N2 from running
+# over each other's plates. N1 leaves below the array, N2 above.
 set bus_y(N1) [expr {$array_y1 - 2.0 * $track_width_top}]
 set bus_y(N2) [expr {$array_y2 + 2.0 * $track_width_top}]
-set feed_end(N1) [lindex $centre(1,[expr {$all_rows - 2}]) 1]
-set feed_end(N2) [lindex $centre(1,1) 1]
 set side(N1) -1
 set side(N2) 1
+set fed(N1) {}
+set fed(N2) {}
 for {set i 1} {$i < $all_cols - 1} {incr i} {
     set x [lindex $centre($i,0) 0]
     foreach net {N1 N2} {
-        set feed_x($net,$i) [expr {$x + $side($net) * $track_offset}]
-        wire metal7 $track_width_top $feed_x($net,$i) $bus_y($net) $feed_x($net,$i) $feed_end($net)
-    }
-    for {set j 1} {$j < $all_rows - 1} {incr j} {
-        set net $unit($i,$j)
-        if {$net eq "VSS"} continue
-        via via6 $feed_x($net,$i) [lindex $centre($i,$j) 1]
+        set ys {}
+        for {set j 1} {$j < $all_rows - 1} {incr j} {
+            if {$unit($i,$j) eq $net} {
+                lappend ys [lindex $centre($i,$j) 1]
+            }
+        }
+        if {$ys eq ""} continue
+        set ys [lsort -real $ys]
+        set feed_x [expr {$x + $side($net) * $track_offset}]
+        set end [expr {$net eq "N1" ? [lindex $ys end] : [lindex $ys 0]}]
+        wire metal7 $track_width_top $feed_x $bus_y($net) $feed_x $end
+        foreach y $ys {
+            via via6 $feed_x $y
+        }
+        lappend fed($net) $feed_x
     }
 }
-set last [expr {$all_cols - 2}]
 foreach net {N1 N2} {
-    wire metal7 $track_width_top $feed_x($net,1) $bus_y($net) $feed_x($net,$last) $bus_y($net)
+    set fed($net) [lsort -real $fed($net)]
+    wire metal7 $track_width_top [lindex $fed($net) 0] $bus_y($net) [lindex $fed($net) end] $bus_y($net)
 }
 
 # Links to the core channel
@@ -392,9 +401,9 @@ foreach net {N1 N2} {
 # below the array, from which the core drops to its channel.
 set right_x [expr {$array_x2 + 3.0}]
 set link_y [expr {$array_y1 - 2.0 * $track_width_top}]
-wire metal7 $track_width_top $feed_x(N2,$last) $bus_y(N2) $right_x $bus_y(N2)
+wire metal7 $track_width_top [lindex $fed(N2) end] $bus_y(N2) $right_x $bus_y(N2)
 wire metal7 $track_width_top $right_x $bus_y(N2) $right_x $link_y
-set cap_link(N1) [list $feed_x(N1,1) $link_y]
+set cap_link(N1) [list [lindex $fed(N1) 0] $link_y]
 set cap_link(N2) [list $right_x $link_y]
 foreach net {N1 N2} {
     lassign $cap_link($net) x y
