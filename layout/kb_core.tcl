@@ -1,0 +1,525 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+snap internal
+units microns
+file mkdir build/layout
+
+# OTA SIZES
+set ota_source_w 2             ;# PMOS current source unit, about 1 uA
+set ota_source_l 4
+set ota_pair_w 12              ;# one of the two fingers of XMA or XMB
+set ota_pair_l 1
+set ota_cascode_w 8
+set ota_cascode_l 1
+set ota_mirror_w 6
+set ota_mirror_l 4
+set ota_diode_w 1              ;# XNC
+set ota_diode_l 4
+set ota_clamp_w 1              ;# XSH
+set ota_clamp_dummy_w 0.5      ;# XSD
+set ota_switch_l 0.13
+set ota_degeneration_w 0.5     ;# XRD
+set ota_degeneration_l 21
+set ota_ports {INP INN OUTP OUTM IB HOLD HOLDB VDD VSS}
+
+# OTA
+load kb_ota
+reset_routes
+
+# NMOS mirrors, interdigitated A P M B
+set y [channel ch0 0 {} {SB DA DB VCD VSS}]
+set row_y [expr {$y + 2.0}]
+set mirror_y $row_y
+row_begin 0 $row_y ch0 ch1
+dummy nmos dn1 $ota_mirror_w $ota_mirror_l VSS
+mos nmos xnma $ota_mirror_w $ota_mirror_l XA DA VSS
+mos nmos xnmp $ota_mirror_w $ota_mirror_l YP DA VSS
+mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
+mos nmos xnmb $ota_mirror_w $ota_mirror_l XB DB VSS
+dummy nmos dn2 $ota_mirror_w $ota_mirror_l VSS
+mos nmos xnc $ota_diode_w $ota_diode_l VCD VCD VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set resistor_x $row(x)
+
+# NMOS cascodes and the hold clamp
+set y [channel ch1 [expr {$row_y + $ota_mirror_w + 0.8}] {XA YP YM XB VCD VSS} {VCD HOLD HOLDB VSS}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch1 ch2
+dummy nmos dn3 $ota_cascode_w $ota_cascode_l VSS
+mos nmos xnca $ota_cascode_w $ota_cascode_l DA VCD XA
+mos nmos xncp $ota_cascode_w $ota_cascode_l OUTP VCD YP
+mos nmos xncm $ota_cascode_w $ota_cascode_l OUTM VCD YM
+mos nmos xncb $ota_cascode_w $ota_cascode_l DB VCD XB
+dummy nmos dn4 $ota_cascode_w $ota_cascode_l VSS
+mos nmos xsh $ota_clamp_w $ota_switch_l INP HOLD INN
+mos nmos xsd $ota_clamp_dummy_w $ota_switch_l INP HOLDB INP
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set resistor_x [expr {max($resistor_x, $row(x)) + 1.0}]
+set nmos_top [expr {$row_y + $ota_cascode_w + 0.8}]
+
+# Degeneration resistor, upright beside both NMOS rows
+row_begin $resistor_x $mirror_y ch0 ch2
+lassign [rppd xrd $ota_degeneration_w $ota_degeneration_l SA SB] - - - resistor_top
+if {$resistor_top > $nmos_top} {
+    error "kb_ota: the degeneration resistor reaches into the channel above the NMOS rows"
+}
+
+# PMOS input pair, common centroid A B B A
+set y [channel ch2 $nmos_top {DA DB OUTP OUTM XA YP YM XB INP INN SA VSS} {INP INN VDD}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch2 ch3
+dummy pmos dp1 $ota_pair_w $ota_pair_l VDD
+mos pmos xma_1 $ota_pair_w $ota_pair_l DA INP SA
+mos pmos xmb_1 $ota_pair_w $ota_pair_l DB INN SB
+mos pmos xmb_2 $ota_pair_w $ota_pair_l DB INN SB
+mos pmos xma_2 $ota_pair_w $ota_pair_l DA INP SA
+dummy pmos dp2 $ota_pair_w $ota_pair_l VDD
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# PMOS current sources, common centroid over two rows
+# The upper row is the lower one turned end for end, with a dummy in place
+# of XPC, so every group of four has its centroid at the middle.
+set lower_units {OUTP SA OUTM SB IB SA SB OUTP OUTM VCD}
+set upper_units [lreplace [lreverse $lower_units] 0 0 VDD]
+set well_x $row(x)
+set y [channel ch3 [expr {$row_y + $ota_pair_w + 0.8}] {DA DB SA SB VDD} {IB VDD}]
+set k 0
+foreach units [list $lower_units $upper_units] lower {ch3 ch4} upper {ch4 ch5} {
+    set row_y [expr {$y + 2.0}]
+    row_begin 0 $row_y $lower $upper
+    dummy pmos dl_$lower $ota_source_w $ota_source_l VDD
+    foreach net $units {
+        if {$net eq "VDD"} {
+            dummy pmos dp_$k $ota_source_w $ota_source_l VDD
+        } else {
+            mos pmos xp_$k $ota_source_w $ota_source_l $net IB VDD
+        }
+        incr k
+    }
+    dummy pmos dr_$lower $ota_source_w $ota_source_l VDD
+    tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+    set well_x [expr {max($well_x, $row(x))}]
+    if {$lower eq "ch3"} {
+        set y [channel ch4 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {IB VDD}]
+    }
+}
+set top [channel ch5 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {}]
+set top [expr {$top + 1.0}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
+
+set spine [route -2.0 $ota_ports $top]
+label_spines $spine $ota_ports $top
+select top cell
+set ota_top $top
+set ota_spine $spine
+set ota_box [box values]
+
+# FOLLOWER SIZES
+set cf_sink_l 4                ;# NMOS sinks and diodes
+set cf_sink_w 2                ;# XNBA, XNBO, XND
+set cf_reference_w 1           ;# XNB0, XNR
+set cf_cascode_l 1
+set cf_cascode_w 16            ;# XNCA, XNCO
+set cf_reference_cascode_w 8   ;# XNC0
+set cf_switch_l 0.13
+set cf_cut_w 2                 ;# XSWA
+set cf_steer_w 1               ;# XHO, XHD, XSWR
+set cf_pull_w 0.5              ;# XDX, XDY, XDI, XUB, XUA, XUR
+set cf_shunt_w 8               ;# XS, XC
+set cf_shunt_l 2
+set cf_bias_w 2                ;# XPB
+set cf_half_w 1                ;# XPR, XRD
+set cf_dump_w 0.4              ;# XPD
+set cf_bias_l 2
+set cf_follower_w 10           ;# one of the two fingers of XM1 or XMC
+set cf_follower_l 1
+set cf_cut_p_w 4               ;# XSWM
+set cf_resistor_w 0.5
+set cf_segment_l 20            ;# XRLV in 3 and XRZ in 4 series segments
+set cf_zero_cap 30             ;# XCZ
+set cf_gate_cap 25             ;# XCG
+set cf_ports {IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS}
+
+# FOLLOWER
+load kb_cf
+reset_routes
+
+# NMOS sinks, the matched pair between dummies
+set y [channel ch0 0 {} {NY DUMP VSS}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch0 ch1
+dummy nmos dn1 $cf_sink_w $cf_sink_l VSS
+mos nmos xnba $cf_sink_w $cf_sink_l DA NY VSS
+mos nmos xnbo $cf_sink_w $cf_sink_l DO NY VSS
+dummy nmos dn2 $cf_sink_w $cf_sink_l VSS
+mos nmos xnb0 $cf_reference_w $cf_sink_l NZ0 NY VSS
+mos nmos xnr $cf_reference_w $cf_sink_l RS NY VSS
+mos nmos xnd $cf_sink_w $cf_sink_l DUMP DUMP VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# NMOS cascodes and switches
+set y [channel ch1 [expr {$row(top) + 0.3}] {DA DO NZ0 RS DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch1 ch2
+dummy nmos dn3 $cf_cascode_w $cf_cascode_l VSS
+mos nmos xnca $cf_cascode_w $cf_cascode_l AC NX DA
+mos nmos xnco $cf_cascode_w $cf_cascode_l S NX DO
+dummy nmos dn4 $cf_cascode_w $cf_cascode_l VSS
+mos nmos xnc0 $cf_reference_cascode_w $cf_cascode_l NY NX NZ0
+mos nmos xswa $cf_cut_w $cf_switch_l A PDXB AC
+mos nmos xho $cf_steer_w $cf_switch_l S HOLDB OUTC
+mos nmos xhd $cf_steer_w $cf_switch_l S HOLD DUMP
+mos nmos xswr $cf_steer_w $cf_switch_l VGR PDXB RS
+mos nmos xdx $cf_pull_w $cf_switch_l NX PDX VSS
+mos nmos xdy $cf_pull_w $cf_switch_l NY PDX VSS
+mos nmos xdi $cf_pull_w $cf_switch_l IN PDX VSS
+tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+tie_strip p VSS 0 [expr {$row(top) + 0.6}] $row(x) [expr {$row(top) + 0.9}]
+
+# Resistors in series segments
+set y [channel ch2 [expr {$row(top) + 1.2}] {AC DA S DO NY NZ0 A OUTC DUMP VGR RS NX VSS IN} {RL1 NY RZ1 RZ3}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch2 ch3
+rppd xrlv_1 $cf_resistor_w $cf_segment_l NX RL1
+rppd xrlv_2 $cf_resistor_w $cf_segment_l RL2 RL1
+rppd xrlv_3 $cf_resistor_w $cf_segment_l RL2 NY
+skip 2.0
+rppd xrz_1 $cf_resistor_w $cf_segment_l A RZ1
+rppd xrz_2 $cf_resistor_w $cf_segment_l RZ2 RZ1
+rppd xrz_3 $cf_resistor_w $cf_segment_l RZ2 RZ3
+rppd xrz_4 $cf_resistor_w $cf_segment_l AZ RZ3
+
+# PMOS shunt and copy, bias diodes
+set y [channel ch3 [expr {$row(top) + 0.3}] {NX RL2 A RZ2 AZ} {IB A VGR VDD}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch3 ch4
+dummy pmos dp1 $cf_shunt_w $cf_shunt_l VDD
+mos pmos xs $cf_shunt_w $cf_shunt_l IN A VDD
+mos pmos xc $cf_shunt_w $cf_shunt_l C A VDD
+dummy pmos dp2 $cf_shunt_w $cf_shunt_l VDD
+mos pmos xpb $cf_bias_w $cf_bias_l IB IB VDD
+mos pmos xpr $cf_half_w $cf_bias_l NX IB VDD
+mos pmos xpd $cf_dump_w $cf_bias_l DUMP IB VDD
+mos pmos xrd $cf_half_w $cf_bias_l VGR VGR VDD
+set well_x $row(x)
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+
+# PMOS follower and its copy, common centroid, and the power-down pull-ups
+set y [channel ch4 [expr {$row(top) + 0.3}] {IN C VDD IB NX DUMP VGR} {VGR VDD PDX PDXB}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch4 ch5
+dummy pmos dp3 $cf_follower_w $cf_follower_l VDD
+mos pmos xm1_1 $cf_follower_w $cf_follower_l AM VGR INS
+mos pmos xmc_1 $cf_follower_w $cf_follower_l S VGR C
+mos pmos xmc_2 $cf_follower_w $cf_follower_l S VGR C
+mos pmos xm1_2 $cf_follower_w $cf_follower_l AM VGR INS
+dummy pmos dp4 $cf_follower_w $cf_follower_l VDD
+mos pmos xswm $cf_cut_p_w $cf_switch_l A PDX AM
+mos pmos xub $cf_pull_w $cf_switch_l IB PDXB VDD
+mos pmos xua $cf_pull_w $cf_switch_l A PDXB VDD
+mos pmos xur $cf_pull_w $cf_switch_l VGR PDXB VDD
+set well_x [expr {max($well_x, $row(x))}]
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
+
+# Compensation and bypass capacitors
+set y [channel ch5 [expr {$row(top) + 0.3}] {AM INS S C A VDD IB VGR} {AZ VGR VDD}]
+row_begin 0 [expr {$y + 4.0}] ch5 none
+mim xcz $cf_zero_cap AZ VDD
+mim xcg $cf_gate_cap VGR VDD
+set top [expr {$row(top) + 1.0}]
+
+set spine [route -2.0 $cf_ports $top]
+label_spines $spine $cf_ports $top
+select top cell
+set cf_top $top
+set cf_spine $spine
+set cf_box [box values]
+
+# CAPACITOR ARRAY SIZES
+set c1_units 4                 ;# C1 on N1
+set c2_units 15                ;# C2 on N2
+set cap_side 22.3              ;# cap_cmim unit, 0.75 pF
+set cap_pitch 25.0             ;# leaves 1.64 um between TopMetal1 plates
+set track_width_top 2.0        ;# TopMetal2 feed over every inner column
+set track_offset 5.0           ;# feed distance from the column centre
+set strap_width 4.0            ;# TopMetal1 strap between dummies
+
+# CAPACITOR ARRAY
+load kb_caps
+
+# ARRAY GRID
+# The smallest odd by odd grid, at most three times as wide as high, that
+# holds both capacitors with point symmetry. Its centre takes the odd count.
+proc pick_grid {n1 n2} {
+    for {set cells 1} {$cells < 200} {incr cells 2} {
+        for {set rows 1} {$rows * $rows <= $cells} {incr rows 2} {
+            if {$cells % $rows} continue
+            set cols [expr {$cells / $rows}]
+            if {$cols > 3 * $rows} continue
+            set filler [expr {$cells - $n1 - $n2}]
+            if {$filler < 0} continue
+            if {($n1 % 2) + ($n2 % 2) + ($filler % 2) != 1} continue
+            return [list $cols $rows $filler]
+        }
+    }
+    error "no common-centroid grid for $n1 and $n2 units"
+}
+lassign [pick_grid $c1_units $c2_units] cols rows filler
+
+# UNIT ASSIGNMENT
+# Mirror pairs about the centre, nearest first, go to C1, then C2, then the
+# fillers, so every capacitor has its centroid at the array centre.
+set pairs {}
+for {set j 0} {$j < $rows} {incr j} {
+    for {set i 0} {$i < $cols} {incr i} {
+        set mi [expr {$cols - 1 - $i}]
+        set mj [expr {$rows - 1 - $j}]
+        if {$j * $cols + $i >= $mj * $cols + $mi} continue
+        set dx [expr {$i - ($cols - 1) / 2.0}]
+        set dy [expr {$j - ($rows - 1) / 2.0}]
+        lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $i $j $mi $mj]
+    }
+}
+set pairs [lsort -real -index 0 [lsort -integer -index 1 $pairs]]
+set want(N1) $c1_units
+set want(N2) $c2_units
+set want(VSS) $filler
+foreach net {N1 N2 VSS} {
+    if {$want($net) % 2} {
+        set role([expr {$cols / 2}],[expr {$rows / 2}]) $net
+        incr want($net) -1
+    }
+}
+foreach pair $pairs {
+    lassign $pair distance i j mi mj
+    foreach net {N1 N2 VSS} {
+        if {$want($net) > 0} {
+            set role($i,$j) $net
+            set role($mi,$mj) $net
+            incr want($net) -2
+            break
+        }
+    }
+}
+
+# Dummy ring one unit wide
+set all_cols [expr {$cols + 2}]
+set all_rows [expr {$rows + 2}]
+for {set j 0} {$j < $all_rows} {incr j} {
+    for {set i 0} {$i < $all_cols} {incr i} {
+        if {$i == 0 || $j == 0 || $i == $all_cols - 1 || $j == $all_rows - 1} {
+            set unit($i,$j) VSS
+        } else {
+            set unit($i,$j) $role([expr {$i - 1}],[expr {$j - 1}])
+        }
+    }
+}
+
+# CAPACITOR UNITS
+set count(N1) 0
+set count(N2) 0
+set count(VSS) 0
+for {set j 0} {$j < $all_rows} {incr j} {
+    for {set i 0} {$i < $all_cols} {incr i} {
+        set net $unit($i,$j)
+        set name [format "c_%s_%d" [string tolower $net] $count($net)]
+        incr count($net)
+        lassign [device cap_cmim $name [expr {$i * $cap_pitch}] [expr {$j * $cap_pitch}] w $cap_side l $cap_side] x1 y1 x2 y2
+        set centre($i,$j) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        set plate_edge [expr {($x2 - $x1) / 2.0}]
+    }
+}
+puts "kb_core: capacitor array $cols x $rows in a dummy ring, C1 $count(N1), C2 $count(N2), dummies $count(VSS)"
+lassign $centre(0,0) array_x1 array_y1
+lassign $centre([expr {$all_cols - 1}],[expr {$all_rows - 1}]) array_x2 array_y2
+set array_x1 [expr {$array_x1 - $plate_edge}]
+set array_y1 [expr {$array_y1 - $plate_edge}]
+set array_x2 [expr {$array_x2 + $plate_edge}]
+set array_y2 [expr {$array_y2 + $plate_edge}]
+
+# Bottom plates
+# Every bottom plate is VSS, so the Metal5 plates are merged into one sheet.
+rect metal5 $array_x1 $array_y1 $array_x2 $array_y2
+
+# Dummy top plates
+# Each strap between neighbouring dummies drops to the sheet through TopVia1
+# in the middle of the gap.
+for {set j 0} {$j < $all_rows} {incr j} {
+    for {set i 0} {$i < $all_cols} {incr i} {
+        if {$unit($i,$j) ne "VSS"} continue
+        lassign $centre($i,$j) x y
+        if {$i + 1 < $all_cols && $unit([expr {$i + 1}],$j) eq "VSS"} {
+            wire metal6 $strap_width $x $y [expr {$x + $cap_pitch}] $y
+            via via5 [expr {$x + $cap_pitch / 2.0}] $y
+        }
+        if {$j + 1 < $all_rows && $unit($i,[expr {$j + 1}]) eq "VSS"} {
+            wire metal6 $strap_width $x $y $x [expr {$y + $cap_pitch}]
+            via via5 $x [expr {$y + $cap_pitch / 2.0}]
+        }
+    }
+}
+
+# Top plate feeds
+# A column carries a TopMetal2 feed for each capacitor that has units in it,
+# from the bus only as far as its last unit, to keep N1 and N2 from running
+# over each other's plates. N1 leaves below the array, N2 above.
+set bus_y(N1) [expr {$array_y1 - 2.0 * $track_width_top}]
+set bus_y(N2) [expr {$array_y2 + 2.0 * $track_width_top}]
+set side(N1) -1
+set side(N2) 1
+set fed(N1) {}
+set fed(N2) {}
+for {set i 1} {$i < $all_cols - 1} {incr i} {
+    set x [lindex $centre($i,0) 0]
+    foreach net {N1 N2} {
+        set ys {}
+        for {set j 1} {$j < $all_rows - 1} {incr j} {
+            if {$unit($i,$j) eq $net} {
+                lappend ys [lindex $centre($i,$j) 1]
+            }
+        }
+        if {$ys eq ""} continue
+        set ys [lsort -real $ys]
+        set feed_x [expr {$x + $side($net) * $track_offset}]
+        set end [expr {$net eq "N1" ? [lindex $ys end] : [lindex $ys 0]}]
+        wire metal7 $track_width_top $feed_x $bus_y($net) $feed_x $end
+        foreach y $ys {
+            via via6 $feed_x $y
+        }
+        lappend fed($net) $feed_x
+    }
+}
+foreach net {N1 N2} {
+    set fed($net) [lsort -real $fed($net)]
+    wire metal7 $track_width_top [lindex $fed($net) 0] $bus_y($net) [lindex $fed($net) end] $bus_y($net)
+}
+
+# Links to the core channel
+# N2 comes down the right side on TopMetal2. Each link ends on a Metal4 pad
+# below the array, from which the core drops to its channel.
+set right_x [expr {$array_x2 + 3.0}]
+set link_y [expr {$array_y1 - 2.0 * $track_width_top}]
+wire metal7 $track_width_top [lindex $fed(N2) end] $bus_y(N2) $right_x $bus_y(N2)
+wire metal7 $track_width_top $right_x $bus_y(N2) $right_x $link_y
+set cap_link(N1) [list [lindex $fed(N1) 0] $link_y]
+set cap_link(N2) [list $right_x $link_y]
+foreach net {N1 N2} {
+    lassign $cap_link($net) x y
+    via via6 $x $y
+    via via5 $x $y
+    via via4 $x $y
+}
+set x [expr {$array_x1 + 2.0}]
+rect metal5 [expr {$x - 1.0}] [expr {$link_y - 1.0}] [expr {$x + 1.0}] [expr {$array_y1 + 1.0}]
+via via4 $x $link_y
+set cap_link(VSS) [list $x $link_y]
+select top cell
+set caps_box [box values]
+
+# CORE SIZES
+set block_gap 6.0              ;# between the follower and the OTAs
+set channel_gap 3.0            ;# between the blocks and the core channel
+set array_gap 4.0              ;# between the core channel and the array links
+set core_nets {VSS VDD N1 N2 IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB}
+set core_ports {IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS}
+
+# CORE
+load kb_core
+reset_routes
+
+# Places a block's cell with its lower left corner at x y and returns its
+# offset from the cell's own coordinates.
+proc place {cell name x y bounds} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1
+    select clear
+    return [list [expr {$x1 - [lindex $bounds 0]}] [expr {$y1 - [lindex $bounds 1]}]]
+}
+
+set blocks {
+    xcf   kb_cf  {IN IN INS IN OUTC N1 IB IBC PDX PDX PDXB PDXB HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+    xota1 kb_ota {INP N1 INN VSG OUTP N2 OUTM N1 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+    xota2 kb_ota {INP N2 INN VSG OUTP OUT OUTM N1 IB IBF2 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+}
+set block_box(kb_cf) $cf_box
+set block_box(kb_ota) $ota_box
+set block_spine(kb_cf) $cf_spine
+set block_spine(kb_ota) $ota_spine
+set block_top(kb_cf) $cf_top
+set block_top(kb_ota) $ota_top
+
+set x 0.0
+set channel_y 0.0
+foreach {name cell nets} $blocks {
+    lassign [place $cell $name $x 0 $block_box($cell)] dx dy
+    foreach {port net} $nets {
+        lappend drops [list $net [expr {$dx + [dict get $block_spine($cell) $port]}] [expr {$dy + $block_top($cell)}]]
+    }
+    lassign $block_box($cell) x1 y1 x2 y2
+    set x [expr {$x + $x2 - $x1 + $block_gap}]
+    set channel_y [expr {max($channel_y, $dy + $block_top($cell))}]
+}
+set core_x2 [expr {$x - $block_gap}]
+
+# Core channel
+set y [expr {$channel_y + $channel_gap}]
+foreach net $core_nets {
+    set core_track($net) $y
+    set y [expr {$y + $track_pitch}]
+}
+
+# Array above the channel, centred over the blocks
+lassign $caps_box x1 y1 x2 y2
+set ax [expr {($core_x2 - ($x2 - $x1)) / 2.0}]
+set ay [expr {$y + $array_gap}]
+lassign [place kb_caps xcaps $ax $ay $caps_box] dx dy
+foreach net {N1 N2 VSS} {
+    lassign $cap_link($net) cx cy
+    lappend drops [list $net [expr {$dx + $cx}] [expr {$dy + $cy}]]
+}
+
+# Drops on Metal4, each to its net's track
+foreach item $drops {
+    lassign $item net x y
+    foreach other $drops {
+        lassign $other other_net other_x
+        if {$other_net ne $net && abs($other_x - $x) < 0.7} {
+            error "kb_core: drops for $net and $other_net are too close at x = $x"
+        }
+    }
+    wire metal4 $spine_width $x $y $x $core_track($net)
+    via via3 $x $core_track($net) {*}$sideways
+    lappend core_span($net) $x
+}
+foreach net $core_nets {
+    set xs [lsort -real $core_span($net)]
+    set x2 [expr {max([lindex $xs end], [lindex $xs 0] + $least_track)}]
+    wire metal3 $track_width [lindex $xs 0] $core_track($net) $x2 $core_track($net)
+}
+
+# PORTS
+foreach net $core_ports {
+    set x [lindex [lsort -real $core_span($net)] 0]
+    set y $core_track($net)
+    pin $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+foreach net {N1 N2} {
+    set x [lindex [lsort -real $core_span($net)] 0]
+    set y $core_track($net)
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    label $net c metal3
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "kb_core: core %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+
+# OUTPUT
+gds write build/layout/kb_core_magic.gds
+quit -noprompt
