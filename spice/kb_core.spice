@@ -8,19 +8,29 @@ xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf
 xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
 xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
 
-* C1, 3 UNITS OF 0.75 PF
-* Centre and two opposite corners of the 3 x 3 array, so C1 and C2 share one centroid.
+* C1, 4 UNITS OF 0.75 PF
+* C2/C1 = 3.75 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
 xc1a N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1b N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1c N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc1d N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
-* C2, 6 UNITS OF 0.75 PF
+* C2, 15 UNITS OF 0.75 PF
 xc2a N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2b N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2c N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2d N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2e N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2f N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2g N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2h N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2i N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2j N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2k N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2l N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2m N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2n N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2o N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
 * WIRE LOADS
 * Estimates for routes across the 70 um array until the core is extracted.

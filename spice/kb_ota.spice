@@ -1,52 +1,56 @@
 .subckt kb_ota INP INN OUTP OUTM IB HOLD HOLDB VDD VSS
 
 * PMOS BIAS
-* Every PMOS current source is the same 2u/4u unit at about 1 uA, so IB scales all of them together.
-XPB1 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode, unit 1 of 2 for IB
-XPB2 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode, unit 2 of 2 for IB
+XPB1 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 1 of 2 for IB, about 0.2 V saturation voltage at 1 uA
+XPB2 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 2 of 2 for IB
 
 * SPLIT TAILS
-XTA1 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A, 2 IB in four units
-XTA2 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A
-XTA3 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A
-XTA4 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTB1 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B, matched to tail A
-XTB2 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B
-XTB3 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B
-XTB4 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
+XTA1 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A, 1.5 IB in three units
+XTA2 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
+XTA3 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
+XTB1 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B, matched to tail A
+XTB2 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
+XTB3 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
 
 * INPUT PAIR
-* The degeneration sits between the split tails, so it carries signal current only and costs no headroom.
-XMA DA INP SA VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; weak inversion for gm per uA, wide against offset
-XMB DB INN SB VDD sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; matched to XMA
-XRD SA SB VSS rppd w=0.5u l=21u b=0 ; degeneration, sets gm with the pair
+* Each device sits in its own n-well with the bulk on its source, which lowers the gate level the tails need.
+XMA DA INP SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, gm near I/(n UT) so gm follows IB
+XMB DB INN SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
+XRD SA SB VSS rppd w=0.5u l=10u b=0 ; light degeneration, gm R/2 near 0.2 so f0 still follows the trim
 
-* CASCODE MIRRORS
-XNCA DA VCD XA VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; low-voltage cascode, weak inversion for a low gate drop
-XNMA XA DA VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; mirror, long for matching and output resistance
-XNCB DB VCD XB VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matched to XNCA
-XNMB XB DB VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matched to XNMA
+* NMOS MIRRORS
+XNMA DA DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; diode A, overdrive the window bottom allows, short for a pole above 20 MHz
+XNMB DB DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; diode B, matched to XNMA
+
+* TURNAROUNDS
+* Each side is copied once more into a PMOS diode, so every output can source the other side's current.
+XNCTA TA VCD ZA VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, cascode in weak inversion for the least saturation voltage
+XNMTA ZA DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side A, 1:1
+XPTA TA TA RTA VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; diode, short for a pole above 20 MHz
+XRTA VDD RTA VSS rppd w=0.5u l=64u b=0 ; degeneration, 0.12 V at 3 uA leaves the NMOS copy saturated at the slow trim end
+XNCTB TB VCD ZB VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
+XNMTB ZB DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, 1:1
+XPTB TB TB RTB VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matched to XPTA
+XRTB VDD RTB VSS rppd w=0.5u l=64u b=0 ; matched to XRTA
 
 * OUTPUT P
-XNCP OUTP VCD YP VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side A, cascode
-XNMP YP DA VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy of side A, 1:1
-XPP1 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source equal to one tail
-XPP2 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
-XPP3 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
-XPP4 OUTP IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
+* iB - iA: the tail current and its noise reach both sides alike and cancel.
+XNCP OUTP VCD YP VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
+XNMP YP DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side A, 1:1
+XPOP OUTP TB RP VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side B, matched to XPTB
+XRP VDD RP VSS rppd w=0.5u l=64u b=0 ; matched to XRTB
 
 * OUTPUT M
-XNCM OUTM VCD YM VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, cascode
-XNMM YM DB VSS VSS sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy of side B, 1:1
-XPM1 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source equal to one tail
-XPM2 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
-XPM3 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source
-XPM4 OUTM IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
+XNCM OUTM VCD YM VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
+XNMM YM DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, 1:1
+XPOM OUTM TA RM VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side A, matched to XPTA
+XRM VDD RM VSS rppd w=0.5u l=64u b=0 ; matched to XRTA
 
 * CASCODE BIAS
-* The dense diode tracks the mirror's gate drop, so the mirror keeps about 0.15 V across it over corners.
-XPC VCD IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit, about 1 uA
-XNC VCD VCD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; dense diode above the mirror's gate drop
+* A dense diode at one unit sets VCD. Its Vgs rises over the cascodes' by about the copies' saturation voltage,
+* and the difference tracks it within 20 mV from -20 C to 85 C and across process.
+XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA
+XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; density sets the copies' drain level
 
 * HOLD CLAMP
 XSH INP HOLD INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ties the sensed node to VSG
@@ -54,8 +58,10 @@ XSD INP HOLDB INP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * WIRING
 XWPB IB VSS cparasitic c=5f
-XWVCD VCD VSS cparasitic c=3f
-XWDA DA VSS cparasitic c=4f
-XWDB DB VSS cparasitic c=4f
+XWVCD VCD VSS cparasitic c=5f
+XWDA DA VSS cparasitic c=5f
+XWDB DB VSS cparasitic c=5f
+XWTA TA VSS cparasitic c=3f
+XWTB TB VSS cparasitic c=3f
 
 .ends kb_ota

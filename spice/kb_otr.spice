@@ -1,50 +1,45 @@
 .subckt kb_otr OUT VSG IB HOLD HOLDB VDD VSS
 
 * PMOS BIAS
-* The same 2u/4u unit as kb_ota, at about 1 uA.
-XPB1 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode, unit 1 of 2 for IB
-XPB2 IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode, unit 2 of 2 for IB
+XPB1 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 1 of 2 for IB, the kb_ota unit
+XPB2 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 2 of 2 for IB
 
 * SPLIT TAILS
-* Three times IB per side, so the pair's 2/gm is small beside the resistor.
-XTA1 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A, 3 IB in six units
-XTA2 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTA3 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTA4 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTA5 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTA6 SA IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail A unit
-XTB1 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B, matched to tail A
-XTB2 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
-XTB3 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
-XTB4 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
-XTB5 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
-XTB6 SB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail B unit
+XTA1 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A, 2 IB in four units
+XTA2 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
+XTA3 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
+XTA4 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
+XTB1 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B, matched to tail A
+XTB2 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
+XTB3 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
+XTB4 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
 
 * INPUT PAIR
 * VSG on side A and OUT on side B, so the output sinks gm (OUT - VSG) like a resistor to signal ground.
-XMA DA VSG SA VDD sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; deep weak inversion, gm near 1/(n UT) per A
-XMB DB OUT SB VDD sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
-XRD SA SB VSS rppd w=0.5u l=60u b=0 ; about 31 kohm against the pair's 2/gm of 18 kohm, so R_T rests mostly on rppd
+XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well, gm about 100 uS
+XMB DB OUT SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
+XRD SA SB VSS rppd w=0.5u l=38u b=0 ; about 20 kohm, gm R/2 near 1 for the least noise per unit of R_T spread
 
-* CASCODE MIRRORS
-XNCA DA VCD XA VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; low-voltage cascode, density of kb_ota
-XNMA XA DA VSS VSS sg13_lv_nmos w=12u l=4u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; mirror, density of kb_ota
-XNCB DB VCD XB VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; matched to XNCA
-XNMB XB DB VSS VSS sg13_lv_nmos w=12u l=4u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; matched to XNMA
+* NMOS MIRRORS
+XNMA DA DA VSS VSS sg13_lv_nmos w=10.5u l=1.5u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; diode A, density of kb_ota
+XNMB DB DB VSS VSS sg13_lv_nmos w=10.5u l=1.5u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; diode B, matched to XNMA
+
+* TURNAROUND
+XNCT TB VCD ZB VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; cascode, density of kb_ota
+XNMT ZB DB VSS VSS sg13_lv_nmos w=10.5u l=1.5u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; copy of side B, 1:1
+XPT TB TB RT VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode, density of kb_ota
+XRT VDD RT VSS rppd w=0.5u l=48u b=0 ; degeneration, 0.1 V at 4 uA
 
 * OUTPUT
-XNCO OUT VCD YO VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; copy of side A, cascode
-XNMO YO DA VSS VSS sg13_lv_nmos w=12u l=4u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; copy of side A, 1:1
-XPO1 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source equal to one tail
-XPO2 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
-XPO3 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
-XPO4 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
-XPO5 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
-XPO6 OUT IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fixed source unit
+* iB - iA: the tail current and its noise reach both sides alike and cancel.
+XNCO OUT VCD YO VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; cascode, matched to XNCT
+XNMO YO DA VSS VSS sg13_lv_nmos w=10.5u l=1.5u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; copy of side A, 1:1
+XPO OUT TB RO VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of side B, matched to XPT
+XRO VDD RO VSS rppd w=0.5u l=48u b=0 ; matched to XRT
 
 * CASCODE BIAS
-XPC VCD IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit, about 1 uA
-XNC VCD VCD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; dense diode above the mirror's gate drop
+XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA
+XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; the kb_ota diode
 
 * HOLD CLAMP
 XSH OUT HOLD VSG VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ties OUT to VSG
@@ -53,7 +48,8 @@ XSD OUT HOLDB OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 * WIRING
 XWIB IB VSS cparasitic c=5f
 XWVCD VCD VSS cparasitic c=3f
-XWDA DA VSS cparasitic c=6f
-XWDB DB VSS cparasitic c=6f
+XWDA DA VSS cparasitic c=5f
+XWDB DB VSS cparasitic c=5f
+XWTB TB VSS cparasitic c=3f
 
 .ends kb_otr
