@@ -23,28 +23,28 @@ XNMA DA DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=
 XNMB DB DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; diode B, matched to XNMA
 
 * TURNAROUNDS
-* Each side is copied once more into a PMOS diode, so every output can source the other side's current.
-XNCTA TA VCD ZA VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, cascode in weak inversion for the least saturation voltage
-XNMTA ZA DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side A, 1:1
-XPTA TA TA RTA VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; diode, short for a pole above 20 MHz
-XRTA VDD RTA VSS rppd w=0.5u l=64u b=0 ; degeneration, 0.12 V at 3 uA leaves the NMOS copy saturated at the slow trim end
-XNCTB TB VCD ZB VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
-XNMTB ZB DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, 1:1
-XPTB TB TB RTB VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matched to XPTA
-XRTB VDD RTB VSS rppd w=0.5u l=64u b=0 ; matched to XRTA
+* Each side is copied again into a PMOS diode at twice the output current, which halves the turnaround's noise at the output.
+XNCTA TA VCD ZA VSS sg13_lv_nmos w=24u l=1u ng=4 ad=4.08p as=6.12p pd=13.36u ps=20.04u ; cascode, density of XNCP
+XNMTA ZA DA VSS VSS sg13_lv_nmos w=16u l=1.5u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; copy of side A, 2:1
+XPTA TA TA RTA VDD sg13_lv_pmos w=6u l=1u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u ; diode, short for a pole above 20 MHz
+XRTA VDD RTA VSS rppd w=0.5u l=32u b=0 ; 0.1 V at 6 uA leaves the NMOS copy saturated at the slow trim end
+XNCTB TB VCD ZB VSS sg13_lv_nmos w=24u l=1u ng=4 ad=4.08p as=6.12p pd=13.36u ps=20.04u ; matched to XNCTA
+XNMTB ZB DB VSS VSS sg13_lv_nmos w=16u l=1.5u ng=2 ad=2.72p as=5.44p pd=8.68u ps=17.36u ; copy of side B, 2:1
+XPTB TB TB RTB VDD sg13_lv_pmos w=6u l=1u ng=2 ad=1.02p as=2.04p pd=3.68u ps=7.36u ; matched to XPTA
+XRTB VDD RTB VSS rppd w=0.5u l=32u b=0 ; matched to XRTA
 
 * OUTPUT P
 * iB - iA: the tail current and its noise reach both sides alike and cancel.
 XNCP OUTP VCD YP VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
 XNMP YP DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side A, 1:1
-XPOP OUTP TB RP VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side B, matched to XPTB
-XRP VDD RP VSS rppd w=0.5u l=64u b=0 ; matched to XRTB
+XPOP OUTP TB RP VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side B, half of XPTB
+XRP VDD RP VSS rppd w=0.5u l=64u b=0 ; twice XRTB, same drop
 
 * OUTPUT M
 XNCM OUTM VCD YM VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=6.68u ps=13.36u ; cascode, matched to XNCA
 XNMM YM DB VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; copy of side B, 1:1
-XPOM OUTM TA RM VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side A, matched to XPTA
-XRM VDD RM VSS rppd w=0.5u l=64u b=0 ; matched to XRTA
+XPOM OUTM TA RM VDD sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of side A, half of XPTA
+XRM VDD RM VSS rppd w=0.5u l=64u b=0 ; twice XRTA, same drop
 
 * CASCODE BIAS
 * A dense diode at one unit sets VCD. Its Vgs rises over the cascodes' by about the copies' saturation voltage,
