@@ -16,7 +16,7 @@ XTB3 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3
 * Each device sits in its own n-well with the bulk on its source, which lowers the gate level the tails need.
 XMA DA INP SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, gm near I/(n UT) so gm follows IB
 XMB DB INN SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
-XRD SA SB VSS rppd w=0.5u l=10u b=0 ; light degeneration, gm R/2 near 0.2 so f0 still follows the trim
+XRD SA SB VSS rppd w=0.5u l=19u b=0 ; light degeneration, gm R/2 near 0.35 so f0 still follows the trim
 
 * NMOS MIRRORS
 XNMA DA DA VSS VSS sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; diode A, overdrive the window bottom allows, short for a pole above 20 MHz

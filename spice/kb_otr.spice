@@ -41,7 +41,7 @@ XRO VDD RO VSS rppd w=0.5u l=38u b=0 ; matched to XRT
 
 * CASCODE BIAS
 XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA
-XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; longer than in kb_ota for the denser mirrors
+XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=6.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; longer than in kb_ota for the denser mirrors
 
 * HOLD CLAMP
 XSH OUT HOLD VSG VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ties OUT to VSG
