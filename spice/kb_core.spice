@@ -9,6 +9,7 @@ xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
 xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
 
 * C1, 4 UNITS OF 0.75 PF
+* C2/C1 = 3.75 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
 * C1 and C2 share one centroid in a 7 x 3 array inside a ring of dummies.
 xc1a N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1b N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
