@@ -96,7 +96,8 @@ def phase_margin(freq, real, imag):
     if gain[0] <= 1:
         raise MeasureError("loop gain is below 1 at the first frequency")
     phase = phase_deg(real, imag)
-    if abs(phase[0]) > 45.0:
+    # A dominant pole under the first frequency leaves up to -90 degrees there; a sign slip shows as 180.
+    if abs(phase[0]) > 120.0:
         raise MeasureError(f"loop gain phase starts at {phase[0]:.1f} deg: the loop is not negative feedback")
     below = np.nonzero(gain < 1)[0]
     if below.size == 0:

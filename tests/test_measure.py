@@ -82,6 +82,17 @@ def test_phase_margin_of_two_pole_loop():
     assert margin == pytest.approx(180 + math.degrees(np.angle(reference[k])), abs=0.3)
 
 
+def test_phase_margin_with_dominant_pole_under_the_sweep():
+    # First pole at 100 Hz, so the loop starts near -84 degrees at 1 kHz.
+    freq = np.logspace(3, 9, 2001)
+    s = 2j * np.pi * freq
+    loop = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 3e6)))
+    margin, unity = measure.phase_margin(freq, loop.real, loop.imag)
+    # |T| = 1 where f sqrt(1 + (f / 3 MHz)^2) = 1 MHz, at 0.9535 MHz.
+    assert unity == pytest.approx(0.9535e6, rel=5e-3)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(unity / 3e6)), abs=0.5)
+
+
 def test_phase_margin_refuses_positive_feedback():
     freq = np.logspace(2, 9, 400)
     loop = -two_pole_loop(freq)
