@@ -4,6 +4,8 @@
 * The PD factor is a smooth step, because a max() or min() kink at the operating point stops Newton.
 * The last factor is the source's compliance at VDD; without it Newton's first steps can drive IREF far above the supply.
 Bref VDD IREF I = iref_nom*(273.15+temper)/300.15 * ({iref_on} + (1 - {iref_on})/(1 + exp((v(pd_drive) - vdd/2)/0.02))) * (1 - exp((v(IREF) - v(VDD))/0.05))
+* The reference's own output resistance. Without it IREF floats once the compliance factor shuts the source, and Newton loses the node.
+Rref VDD IREF 100meg
 Btemp temp_probe 0 V = temper
 Rtemp temp_probe 0 1meg
 
