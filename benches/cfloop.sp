@@ -12,8 +12,8 @@ Iinject 0 IN dc 0 ac {inject_i}
 * LOADS
 * N1 as the filter presents it: 1/gm1 to signal ground, C1 and the idle bias sinks.
 Vprobe_out cf_out N1 0
-Rn1 N1 VSG 44k
-Cn1 N1 0 2.25p
+Rn1 N1 VSG 18k
+Cn1 N1 0 3p
 Rbf1 VDD IBF1 200k
 Rbf2 VDD IBF2 200k
 Rbr VDD IBR 200k

@@ -24,10 +24,12 @@ echo "mark: step 2e-6"
 
 * VSG SWEEP
 * Gain at 1 kHz holds the DC path, gain at 1 MHz holds both OTAs and the follower.
+* The sweep runs to 1.05 V, because the top edge passes 0.85 V at the fast corner.
 setplot const
-echo "mark: nominal 0.35"
+let nominal = @Vsg[dc]
+echo "mark: nominal $&nominal"
 let level = 0.05
-while level < 0.8501
+while level < 1.0501
   set level_text = "$&level"
   alter @Vsg[dc] = $level_text
   ac dec 1 1k 1meg

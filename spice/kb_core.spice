@@ -9,14 +9,14 @@ xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
 xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
 
 * C1, 4 UNITS OF 0.75 PF
-* C2/C1 = 3.75 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
-* C1 and C2 share one centroid in a 7 x 3 array inside a ring of dummies.
+* C2/C1 = 3.5 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
+* C1 and C2 share one centroid in one array inside a ring of dummies.
 xc1a N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1b N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1c N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1d N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
-* C2, 15 UNITS OF 0.75 PF
+* C2, 14 UNITS OF 0.75 PF
 xc2a N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2b N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2c N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
@@ -31,12 +31,11 @@ xc2k N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perime
 xc2l N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2m N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2n N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
-xc2o N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
 * WIRE LOADS
-* Estimates for routes across the 70 um array until the core is extracted.
-xw_n1 N1 VSS cparasitic c=25f
-xw_n2 N2 VSS cparasitic c=25f
-xw_out OUT VSS cparasitic c=15f
-xw_in IN VSS cparasitic c=20f
+* Schematic runs only. The values come from the first extraction of the drawn core, whose top-plate feeds cross the array.
+xw_n1 N1 VSS cparasitic c=170f
+xw_n2 N2 VSS cparasitic c=240f
+xw_out OUT VSS cparasitic c=50f
+xw_in IN VSS cparasitic c=30f
 .ends kb_core
