@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window op supply
 CORNER ?= tt
 
-.PHONY: setup test unit signoff job bench plots crossings clean layout rules layout-png $(BENCHES)
+.PHONY: setup test unit signoff job bench plots results crossings clean layout rules layout-png $(BENCHES)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -42,6 +42,10 @@ $(BENCHES): setup
 # Plots come from the folders of the last full sign-off run.
 plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# The README's results section is rewritten from the same run.
+results: setup
+	$(PYTHON) scripts/results.py --readme
 
 # The block benches at the crossings of the supply, temperature and passive ranges, once, outside CI.
 crossings: setup
