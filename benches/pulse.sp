@@ -23,5 +23,6 @@ echo "mark: ambient1 8e-6"
 echo "mark: led1 12e-6"
 echo "mark: ambient2 28e-6"
 echo "mark: led2 32e-6"
+echo "job: ambient 0.25 uA, LED pulses 1.0 uA then 0.5 uA, LED minus ambient expected at 50 mV and 25 mV"
 .endc
 .end

@@ -168,6 +168,8 @@ def pulse(folder):
         ambient = measure.sample(time, output, marks[f"ambient{cycle}"], 50e-9)
         led = measure.sample(time, output, marks[f"led{cycle}"], 50e-9)
         expected = RT_TARGET_OHM * amplitude
+        emit(f"led_input{cycle}_ua", amplitude * 1e6)
+        emit(f"expected{cycle}_mv", expected * 1e3)
         emit(f"ambient{cycle}_mv", ambient * 1e3)
         emit(f"led{cycle}_mv", led * 1e3)
         errors.append(100 * ((led - ambient) - expected) / expected)
