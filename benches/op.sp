@@ -14,14 +14,14 @@ Iph IN 0 dc 0 ac 1
 * AT REST
 op
 echo "op: rest"
-show n : vds vdss ids l
+show n : vds vgs vdss ids l
 echo "op: end"
 
 * AT FULL SCALE
 alter iph dc = 1.25u
 op
 echo "op: full"
-show n : vds vdss ids l
+show n : vds vgs vdss ids l
 echo "op: end"
 .endc
 .end

@@ -18,6 +18,7 @@ TRIM_CODES = 16
 # ones are switches and gates, which work in triode.
 SATURATED_MIN_LENGTH_M = 0.6e-6
 CONDUCTING_MIN_A = 20e-9
+DIODE_TOLERANCE_V = 1e-3
 # Series stacks in the bias make one long device from several; their lower members work in triode.
 STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch")
 
@@ -244,6 +245,10 @@ def saturation_margins(devices):
         if length < SATURATED_MIN_LENGTH_M or abs(ids) < CONDUCTING_MIN_A:
             continue
         if any(part in device["name"] for part in STACKED):
+            continue
+        # A diode-connected device is saturated by its connection, whatever PSP's vdss says in weak inversion.
+        vgs = device.get("vgs")
+        if vgs is not None and abs(vds - vgs) < DIODE_TOLERANCE_V:
             continue
         margins[device["name"]] = abs(vds) - abs(vdss)
     if not margins:

@@ -199,13 +199,15 @@ def show_block(names, rows):
 def write_op(path, rest, full):
     text = TRIM_LOG
     for state, margins in (("rest", rest), ("full", full)):
-        names = list(margins) + ["n.xdut.xbias.xsw.n", "n.xdut.xbias.xoff.n", "n.xdut.xbias.xmte3.n"]
-        vds = [0.2 + margin for margin in margins.values()] + [0.01, 0.0, 0.05]
+        names = list(margins) + ["n.xdut.xbias.xsw.n", "n.xdut.xbias.xoff.n", "n.xdut.xbias.xmte3.n",
+                                 "n.xdut.xcore.xcf.xn0.n"]
+        vds = [0.2 + margin for margin in margins.values()] + [0.01, 0.0, 0.05, 0.25]
         text += f"op: {state}\n" + show_block(names, {
             "vds": vds,
-            "vdss": [0.2] * len(margins) + [0.15, 0.15, 0.12],
-            "ids": [2e-6] * len(margins) + [2e-6, 1e-12, 2e-7],
-            "l": [1e-6] * len(margins) + [1.3e-7, 4e-6, 4e-6],
+            "vgs": [0.5] * len(margins) + [1.2, 0.0, 0.3, 0.25],
+            "vdss": [0.2] * len(margins) + [0.15, 0.15, 0.12, 0.3],
+            "ids": [2e-6] * len(margins) + [2e-6, 1e-12, 2e-7, 2e-6],
+            "l": [1e-6] * len(margins) + [1.3e-7, 4e-6, 4e-6, 4e-6],
         }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xr\n        vds ?????????\n" \
             "          l 2e-05\n\nop: end\n"
     (path / "run.log").write_text(text)
@@ -223,7 +225,7 @@ def test_op_least_margin_in_both_orders(tmp_path, capsys):
     assert figures["margin_full_mv"] == pytest.approx(30, abs=1e-6)
 
 
-def test_op_skips_switches_off_devices_and_stacks(tmp_path, capsys):
+def test_op_skips_switches_off_devices_stacks_and_diodes(tmp_path, capsys):
     write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
     assert post.main(["post", "op", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
