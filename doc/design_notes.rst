@@ -56,7 +56,7 @@ The trim search first set each code with ``alterparam`` and ``reset``. After a r
 Rise constant
 -------------
 
-The tester's 10-90% rise from the 0.25 uA step gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. The constant in ``kaybiq/post.py`` comes from the tt schematic run named there, and the row then holds what moves with corner and mismatch.
+The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The post step now uses the ideal 0.342, and the predistorted C2/C1 brings the response close enough to Q = 0.707 that it holds.
 
 Noise shares
 ------------
@@ -67,3 +67,65 @@ Transconductor degeneration
 ---------------------------
 
 The plan asked for gm R/2 near 3 in ``kb_otr``. At 6 uA a side the pair's 2/gm is about 18 kohm, so the 31 kohm of rppd that gives 20 uS reaches gm R/2 of about 1.7 only. A larger ratio needs more tail current or a wider pair, and costs noise at OUT, which refers to the input one to one. R_T stays within 44 to 52 kohm over the three corners, and THD at 0.5 uA is under -47 dB, so the first cut keeps this ratio.
+
+Second circuit
+==============
+
+The second circuit follows the second version of the plan: a follower of current gain K = 2.5, OTAs and a transconductor whose outputs are formed as iA - iB, a filtered follower gate, and C2/C1 predistorted for the phase outside the biquad. The notes below record what its runs changed.
+
+Follower phase at 1 MHz
+-----------------------
+
+The plan expected about 12 degrees from the follower at 1 MHz. With the 2.5-fold copy on node A and a shunt long enough for its flicker noise, the follower gives 20 to 23 degrees (block deck and ``cfloop``, ``phase_1mhz_deg``), and the trim search at the slow corner ran out of codes (code 15, f0 0.926 MHz). The shunt length trades the two directly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - shunt length
+     - phase at 1 MHz, tt
+     - margin, tt
+     - follower noise share, ss, 1.14 V, 85 C
+   * - 2 um
+     - 14 deg
+     - 53 deg
+     - 2.26 nA
+   * - 2.5 um (kept)
+     - 20 deg
+     - 63 deg
+     - 2.05 nA
+   * - 3 um
+     - 23 deg
+     - 53 deg
+     - 1.90 nA
+
+The shunt's flicker noise at fixed overdrive grows with its current and falls with its area, while the loop's speed grows with current and overdrive and falls with length, so only overdrive helps both. The IN drop (0.24 to 0.35 V below VDD over temperature) caps it near 0.2 V. The extra phase is absorbed by C2/C1 (3.5) and by OTA gm, not by the follower.
+
+No return cascode in the follower
+---------------------------------
+
+A cascode over a degenerated return sink needs more than the 0.29 V that N1's bottom edge leaves at ss, 1.14 V, 85 C, because PSP puts the saturation voltage near 0.13 V there even in weak inversion. The return sink is five degenerated low-density units without a cascode, and their output resistance suffices.
+
+Cascodes on the OTA copies only
+-------------------------------
+
+A cascode on the diode side of the OTA's NMOS mirrors cannot stay saturated at ff and ss at 85 C, because the diode's gate voltage falls under the mirror's drain level plus the cascode's saturation voltage. Only the copies are cascoded, biased by one unit of current into a dense diode whose level tracks the copies' saturation voltage within about 20 mV from -20 C to 85 C.
+
+Reference node lost in the operating point
+------------------------------------------
+
+With the new blocks, the window bench's VSG sweep failed one operating point in about eighty at tt, -20 C ("trouble with node iref"). The bench's reference is a behavioural current source whose compliance factor shuts it near VDD, which left IREF without a conductance once Newton pushed it there. The bench now gives the reference 100 Mohm of output resistance, as a real one has, and the sweep converges at every point.
+
+Window sweep end
+----------------
+
+At the fast corner the window's top edge passes 0.85 V, where the first sweep ended, and the post step rightly refused to report an edge. The sweep now runs to 1.05 V.
+
+Loop-gain sign check
+--------------------
+
+The loop-gain measure refused any loop whose phase at 1 kHz exceeded 45 degrees, as a guard against a sign slip. The new follower's high-resistance sinks put a pole near 1 kHz on node A, so a sound loop starts near -45 degrees. The guard now refuses only a phase beyond 120 degrees, where a sign slip lands (180 degrees).
+
+Diode-connected devices in the saturation row
+---------------------------------------------
+
+PSP's vdss in weak inversion can exceed the gate-source voltage of a diode-connected device when hot, so the ``op`` row read a negative margin for diodes that are saturated by their connection. Devices whose drain and gate voltages agree within 1 mV are left out.
