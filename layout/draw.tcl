@@ -102,7 +102,7 @@ set device_gap 0.7
 
 proc row_begin {x y lower upper} {
     global row
-    array set row [list x $x y $y lower $lower upper $upper top $y]
+    array set row [list x $x y $y lower $lower upper $upper top $y right $x well $x]
 }
 
 proc grow_row {y2} {
@@ -115,7 +115,13 @@ proc grow_row {y2} {
 # on a Metal2 bar that is carried down to the channel below.
 proc mos {type name w l drain gate source} {
     global row device_gap
-    lassign [device sg13_lv_$type $name $row(x) $row(y) w $w l $l nf 1 topc 0 botc 1 viagate 0] x1 y1 x2 y2
+    # On the narrowest devices a full-width gate contact comes too close to
+    # the drain and source Metal1, so it is narrowed.
+    set options {}
+    if {$w < 0.25} {
+        lappend options polycov 50
+    }
+    lassign [device sg13_lv_$type $name $row(x) $row(y) w $w l $l nf 1 topc 0 botc 1 viagate 0 {*}$options] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
 
     # The gate's via sits below its contact bar, because on a short gate the
@@ -127,10 +133,12 @@ proc mos {type name w l drain gate source} {
     set top [expr {$y1 + 0.37 + $w - 0.15}]
 
     # The generator's drain and source Metal1 is under the minimum area on
-    # narrow devices, so it is lengthened over the gate end.
+    # narrow devices, so it is lengthened over the gate end. On the narrowest
+    # it starts higher to keep clear of the gate contact.
     if {$w < 0.5} {
+        set y [expr {$w < 0.25 ? $top + 0.1 : $top - 0.1}]
         foreach x [list [expr {$xc - $strip}] [expr {$xc + $strip}]] {
-            rect metal1 [expr {$x - 0.15}] [expr {$top - 0.1}] [expr {$x + 0.15}] [expr {$top + 0.25}]
+            rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.35}]
         }
     }
     reach $row(upper) below $drain [expr {$xc - $strip}] $top
@@ -138,6 +146,7 @@ proc mos {type name w l drain gate source} {
     reach $row(lower) above $gate $xc $gate_y
     set active [expr {$l / 2.0 + 0.34}]
     set row(x) [expr {$xc + $active + $device_gap}]
+    set row(right) $x2
     grow_row $y2
     return [list $x1 $y1 $x2 $y2]
 }
@@ -147,19 +156,61 @@ proc dummy {type name w l net} {
     mos $type $name $w $l $net $net $net
 }
 
-# Generated rppd, upright, with its first terminal on top. Magic's box
-# leaves out the pSD and the EXTBlock added later, which reach 0.2 um
-# further on each side.
-proc rppd {name w l top bottom} {
+# Generated rppd or rhigh in an even number of upright segments, so both
+# ends reach the channel above. Neighbouring segments are joined on Metal2
+# at alternate ends.
+proc resistor {kind name w l longest first last} {
     global row device_gap
-    set x [expr {$row(x) + 0.2}]
-    lassign [device rppd $name $x $row(y) w $w l $l bar 0 guard 0] x1 y1 x2 y2
+    set count [expr {int(ceil($l / double($longest)))}]
+    incr count [expr {$count % 2}]
+    set piece [expr {$l / double($count)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$row(x) + 0.2}]
+        lassign [device $kind ${name}_$k $x $row(y) w $w l $piece bar 0 guard 0] x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set top_y [expr {$y2 - 0.19}]
+        set bottom_y [expr {$y1 + 0.19}]
+        if {$k == 0} {
+            reach $row(upper) below $first $xc $top_y
+        } else {
+            set join_y [expr {$k % 2 ? $bottom_y : $top_y}]
+            wire metal2 0.3 $previous $join_y $xc $join_y
+        }
+        if {$k == $count - 1} {
+            reach $row(upper) below $last $xc $top_y
+        }
+        set previous $xc
+        set row(x) [expr {$x2 + 0.2 + $device_gap}]
+        grow_row $y2
+    }
+}
+
+# N-well tap standing in a row, for a well on its own net. Its Metal1 is
+# taken up to the channel above through a via at the top.
+proc well_tap {net height} {
+    global row device_gap
+    set x1 [expr {$row(x) + 0.4}]
+    set x2 [expr {$x1 + 0.3}]
+    set y1 [expr {$row(y) + 0.3}]
+    set y2 [expr {$row(y) + $height}]
+    tie n $x1 $y1 $x2 $y2
     set xc [expr {($x1 + $x2) / 2.0}]
-    reach $row(upper) below $top $xc [expr {$y2 - 0.19}]
-    reach $row(lower) above $bottom $xc [expr {$y1 + 0.19}]
-    set row(x) [expr {$x2 + 0.2 + $device_gap}]
+    via via1 $xc [expr {$y2 - 0.2}] {0.4 0.38} {0.38 0.38}
+    reach $row(upper) below $net $xc [expr {$y2 - 0.2}]
+    set row(right) [expr {$x2 + 0.4}]
+    set row(x) [expr {$x2 + 0.07 + $device_gap}]
     grow_row $y2
-    return [list $x1 $y1 $x2 $y2]
+}
+
+# N-well over the devices placed since the last well_begin
+proc well_begin {} {
+    global row
+    set row(well) $row(x)
+}
+
+proc well_end {y1} {
+    global row
+    rect nwell $row(well) $y1 $row(right) [expr {$row(top) + 0.5}]
 }
 
 # Generated cap_cmim. Both plates are taken down below the cap to the
@@ -167,7 +218,8 @@ proc rppd {name w l top bottom} {
 # TopVia1 outside the bottom plate, the bottom plate through a Metal5 tab.
 proc mim {name side top bottom} {
     global row
-    lassign [device cap_cmim $name $row(x) $row(y) w $side l $side] x1 y1 x2 y2
+    # The generator clips a side to 30 um unless its own limit is raised.
+    lassign [device cap_cmim $name $row(x) $row(y) w $side l $side wmax $side lmax $side] x1 y1 x2 y2
     set x [expr {$x2 - 2.9}]
     set y [expr {$y1 - 2.3}]
     rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y1 + 1.5}]

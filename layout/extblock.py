@@ -4,6 +4,8 @@ import klayout.db as db
 
 GATPOLY = (5, 0)
 EXTBLOCK = (111, 0)
+PSD = (14, 0)
+NSD = (7, 0)
 MARGIN_UM = 0.2    # as far as the kit's own rppd cell draws its pSD
 
 
@@ -14,6 +16,8 @@ def main(argv):
     layout.read(argv[1])
     poly = layout.layer(*GATPOLY)
     extblock = layout.layer(*EXTBLOCK)
+    psd = layout.layer(*PSD)
+    nsd = layout.layer(*NSD)
     margin = int(round(MARGIN_UM / layout.dbu))
 
     # Magic leaves the block layer out of rppd and rhigh, so the deck reads
@@ -26,6 +30,10 @@ def main(argv):
         if body.is_empty():
             sys.exit(f"extblock.py: {cell.name} has no poly")
         cell.shapes(extblock).insert(body.bbox().enlarged(margin, margin))
+
+        # rhigh also needs nSD, drawn identical to its pSD, which Magic leaves out as well.
+        if cell.name.startswith("rhigh"):
+            cell.shapes(nsd).insert(cell.shapes(psd))
         marked += 1
 
     layout.write(argv[2])

@@ -4,51 +4,65 @@ units microns
 file mkdir build/layout
 
 # OTA SIZES
-set ota_source_w 2             ;# PMOS current source unit, about 1 uA
-set ota_source_l 4
-set ota_pair_w 12              ;# one of the two fingers of XMA or XMB
+# Widths are per finger or unit, as the rows below place them.
+set ota_bias_w 1.5             ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
+set ota_bias_l 2
+set ota_pair_w 12              ;# XMA and XMB, four fingers each
 set ota_pair_l 1
-set ota_cascode_w 8
+set ota_mirror_w 8             ;# XNMA, XNMB, XNMP, XNMM
+set ota_copy_w 8               ;# XNMTA and XNMTB, two fingers each
+set ota_mirror_l 1.5
+set ota_cascode_w 6            ;# XNCTA and XNCTB four fingers, XNCP and XNCM two
 set ota_cascode_l 1
-set ota_mirror_w 6
-set ota_mirror_l 4
-set ota_diode_w 1              ;# XNC
-set ota_diode_l 4
+set ota_turn_w 3               ;# XPTA and XPTB two fingers, XPOP, XPOM
+set ota_turn_l 1
+set ota_vcd_w 1                ;# XND
+set ota_vcd_l 5
 set ota_clamp_w 1              ;# XSH
 set ota_clamp_dummy_w 0.5      ;# XSD
 set ota_switch_l 0.13
-set ota_degeneration_w 0.5     ;# XRD
-set ota_degeneration_l 21
+set ota_resistor_w 0.5
+set ota_degeneration_l 19      ;# XRD
+set ota_turn_r_l 32            ;# XRTA, XRTB
+set ota_out_r_l 64             ;# XRP, XRM
+set ota_segment_l 20           ;# longest resistor segment
 set ota_ports {INP INN OUTP OUTM IB HOLD HOLDB VDD VSS}
 
 # OTA
 load kb_ota
 reset_routes
 
-# NMOS mirrors, interdigitated A P M B
-set y [channel ch0 0 {} {SB DA DB VCD VSS}]
+# NMOS mirrors, interdigitated with both diodes at the centre
+set y [channel ch0 0 {} {DA DB VCD VSS}]
 set row_y [expr {$y + 2.0}]
 set mirror_y $row_y
 row_begin 0 $row_y ch0 ch1
 dummy nmos dn1 $ota_mirror_w $ota_mirror_l VSS
-mos nmos xnma $ota_mirror_w $ota_mirror_l XA DA VSS
+mos nmos xnmta_1 $ota_copy_w $ota_mirror_l ZA DA VSS
+mos nmos xnmtb_1 $ota_copy_w $ota_mirror_l ZB DB VSS
 mos nmos xnmp $ota_mirror_w $ota_mirror_l YP DA VSS
+mos nmos xnmb $ota_mirror_w $ota_mirror_l DB DB VSS
 mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
-mos nmos xnmb $ota_mirror_w $ota_mirror_l XB DB VSS
+mos nmos xnma $ota_mirror_w $ota_mirror_l DA DA VSS
+mos nmos xnmtb_2 $ota_copy_w $ota_mirror_l ZB DB VSS
+mos nmos xnmta_2 $ota_copy_w $ota_mirror_l ZA DA VSS
 dummy nmos dn2 $ota_mirror_w $ota_mirror_l VSS
-mos nmos xnc $ota_diode_w $ota_diode_l VCD VCD VSS
+mos nmos xnd $ota_vcd_w $ota_vcd_l VCD VCD VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 set resistor_x $row(x)
 
-# NMOS cascodes and the hold clamp
-set y [channel ch1 [expr {$row_y + $ota_mirror_w + 0.8}] {XA YP YM XB VCD VSS} {VCD HOLD HOLDB VSS}]
+# NMOS cascodes, common centroid, and the hold clamp
+set y [channel ch1 [expr {$row(top) + 0.8}] {ZA ZB YP DB YM DA VCD VSS} {VCD VSS HOLD HOLDB}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch1 ch2
 dummy nmos dn3 $ota_cascode_w $ota_cascode_l VSS
-mos nmos xnca $ota_cascode_w $ota_cascode_l DA VCD XA
-mos nmos xncp $ota_cascode_w $ota_cascode_l OUTP VCD YP
-mos nmos xncm $ota_cascode_w $ota_cascode_l OUTM VCD YM
-mos nmos xncb $ota_cascode_w $ota_cascode_l DB VCD XB
+foreach {name drain source} {
+    xncta_1 TA ZA  xnctb_1 TB ZB  xncta_2 TA ZA  xnctb_2 TB ZB
+    xncp_1 OUTP YP  xncm_1 OUTM YM  xncm_2 OUTM YM  xncp_2 OUTP YP
+    xnctb_3 TB ZB  xncta_3 TA ZA  xnctb_4 TB ZB  xncta_4 TA ZA
+} {
+    mos nmos $name $ota_cascode_w $ota_cascode_l $drain VCD $source
+}
 dummy nmos dn4 $ota_cascode_w $ota_cascode_l VSS
 mos nmos xsh $ota_clamp_w $ota_switch_l INP HOLD INN
 mos nmos xsd $ota_clamp_dummy_w $ota_switch_l INP HOLDB INP
@@ -56,56 +70,79 @@ tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 set resistor_x [expr {max($resistor_x, $row(x)) + 1.0}]
 set nmos_top [expr {$row_y + $ota_cascode_w + 0.8}]
 
-# Degeneration resistor, upright beside both NMOS rows
+# Resistors, upright beside both NMOS rows
 row_begin $resistor_x $mirror_y ch0 ch2
-lassign [rppd xrd $ota_degeneration_w $ota_degeneration_l SA SB] - - - resistor_top
-if {$resistor_top > $nmos_top} {
-    error "kb_ota: the degeneration resistor reaches into the channel above the NMOS rows"
+resistor rppd xrta $ota_resistor_w $ota_turn_r_l $ota_segment_l VDD RTA
+resistor rppd xrp $ota_resistor_w $ota_out_r_l $ota_segment_l VDD RP
+resistor rppd xrd $ota_resistor_w $ota_degeneration_l $ota_segment_l SA SB
+resistor rppd xrm $ota_resistor_w $ota_out_r_l $ota_segment_l VDD RM
+resistor rppd xrtb $ota_resistor_w $ota_turn_r_l $ota_segment_l VDD RTB
+if {$row(top) > $nmos_top} {
+    error "kb_ota: the resistors reach into the channel above the NMOS rows"
 }
 
 # PMOS input pair, common centroid A B B A
-set y [channel ch2 $nmos_top {DA DB OUTP OUTM XA YP YM XB INP INN SA VSS} {INP INN VDD}]
-set well_y $y
+# XMA and XMB sit in wells of their own with the bulk on the source, so
+# side A takes the two outer wells and side B the middle one.
+set y [channel ch2 $nmos_top {TA TB OUTP OUTM ZA ZB YP YM VSS INP INN SA SB VDD RTA RTB RP RM} {INP INN SA}]
+set well_y [expr {$y - 0.3}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch2 ch3
-dummy pmos dp1 $ota_pair_w $ota_pair_l VDD
+well_begin
+well_tap SA $ota_pair_w
+dummy pmos dpa_1 $ota_pair_w $ota_pair_l SA
 mos pmos xma_1 $ota_pair_w $ota_pair_l DA INP SA
-mos pmos xmb_1 $ota_pair_w $ota_pair_l DB INN SB
-mos pmos xmb_2 $ota_pair_w $ota_pair_l DB INN SB
 mos pmos xma_2 $ota_pair_w $ota_pair_l DA INP SA
-dummy pmos dp2 $ota_pair_w $ota_pair_l VDD
-tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
-
-# PMOS current sources, common centroid over two rows
-# The upper row is the lower one turned end for end, with a dummy in place
-# of XPC, so every group of four has its centroid at the middle.
-set lower_units {OUTP SA OUTM SB IB SA SB OUTP OUTM VCD}
-set upper_units [lreplace [lreverse $lower_units] 0 0 VDD]
-set well_x $row(x)
-set y [channel ch3 [expr {$row_y + $ota_pair_w + 0.8}] {DA DB SA SB VDD} {IB VDD}]
-set k 0
-foreach units [list $lower_units $upper_units] lower {ch3 ch4} upper {ch4 ch5} {
-    set row_y [expr {$y + 2.0}]
-    row_begin 0 $row_y $lower $upper
-    dummy pmos dl_$lower $ota_source_w $ota_source_l VDD
-    foreach net $units {
-        if {$net eq "VDD"} {
-            dummy pmos dp_$k $ota_source_w $ota_source_l VDD
-        } else {
-            mos pmos xp_$k $ota_source_w $ota_source_l $net IB VDD
-        }
-        incr k
-    }
-    dummy pmos dr_$lower $ota_source_w $ota_source_l VDD
-    tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
-    set well_x [expr {max($well_x, $row(x))}]
-    if {$lower eq "ch3"} {
-        set y [channel ch4 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {IB VDD}]
-    }
+well_end $well_y
+skip 2.0
+well_begin
+well_tap SB $ota_pair_w
+foreach k {1 2 3 4} {
+    mos pmos xmb_$k $ota_pair_w $ota_pair_l DB INN SB
 }
-set top [channel ch5 [expr {$row(top) + 0.3}] {VDD IB SA SB OUTP OUTM VCD} {}]
-set top [expr {$top + 1.0}]
+well_end $well_y
+skip 2.0
+well_begin
+mos pmos xma_3 $ota_pair_w $ota_pair_l DA INP SA
+mos pmos xma_4 $ota_pair_w $ota_pair_l DA INP SA
+dummy pmos dpa_2 $ota_pair_w $ota_pair_l SA
+well_tap SA $ota_pair_w
+well_end $well_y
+set well_x $row(x)
+
+# PMOS bias units, common centroid
+set y [channel ch3 [expr {$row(top) + 0.8}] {DA DB SA SB} {IB VDD}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch3 ch4
+dummy pmos dp1 $ota_bias_w $ota_bias_l VDD
+foreach {name drain} {
+    xta_1 SA  xtb_1 SB  xpb_1 IB  xtb_2 SB  xpc VCD
+    xta_2 SA  xpb_2 IB  xta_3 SA  xtb_3 SB
+} {
+    mos pmos $name $ota_bias_w $ota_bias_l $drain IB VDD
+}
+dummy pmos dp2 $ota_bias_w $ota_bias_l VDD
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set well_x [expr {max($well_x, $row(x))}]
+
+# PMOS turnarounds and output sources, interdigitated
+set y [channel ch4 [expr {$row(top) + 0.3}] {SA SB IB VCD VDD} {TA TB VDD}]
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch4 ch5
+dummy pmos dp3 $ota_turn_w $ota_turn_l VDD
+mos pmos xpta_1 $ota_turn_w $ota_turn_l TA TA RTA
+mos pmos xptb_1 $ota_turn_w $ota_turn_l TB TB RTB
+mos pmos xpom $ota_turn_w $ota_turn_l OUTM TA RM
+mos pmos xpop $ota_turn_w $ota_turn_l OUTP TB RP
+mos pmos xptb_2 $ota_turn_w $ota_turn_l TB TB RTB
+mos pmos xpta_2 $ota_turn_w $ota_turn_l TA TA RTA
+dummy pmos dp4 $ota_turn_w $ota_turn_l VDD
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+set well_x [expr {max($well_x, $row(x))}]
 rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
+set top [channel ch5 [expr {$row(top) + 0.8}] {TA TB RTA RTB OUTM OUTP RM RP VDD} {}]
+set top [expr {$top + 1.0}]
 
 set spine [route -2.0 $ota_ports $top]
 label_spines $spine $ota_ports $top
@@ -115,119 +152,141 @@ set ota_spine $spine
 set ota_box [box values]
 
 # FOLLOWER SIZES
-set cf_sink_l 4                ;# NMOS sinks and diodes
-set cf_sink_w 2                ;# XNBA, XNBO, XND
-set cf_reference_w 1           ;# XNB0, XNR
+set cf_sink_w 32               ;# XNA1, XNA2, XNO1-5
+set cf_sink_l 4
+set cf_reference_w 12          ;# XN0
+set cf_dump_w 2                ;# XND
+set cf_cascode_w 8             ;# XKA1, XKA2
+set cf_reference_cascode_w 4   ;# XK0
 set cf_cascode_l 1
-set cf_cascode_w 16            ;# XNCA, XNCO
-set cf_reference_cascode_w 8   ;# XNC0
 set cf_switch_l 0.13
-set cf_cut_w 2                 ;# XSWA
-set cf_steer_w 1               ;# XHO, XHD, XSWR
-set cf_pull_w 0.5              ;# XDX, XDY, XDI, XUB, XUA, XUR
-set cf_shunt_w 8               ;# XS, XC
-set cf_shunt_l 2
-set cf_bias_w 2                ;# XPB
-set cf_half_w 1                ;# XPR, XRD
-set cf_dump_w 0.4              ;# XPD
-set cf_bias_l 2
-set cf_follower_w 10           ;# one of the two fingers of XM1 or XMC
-set cf_follower_l 1
-set cf_cut_p_w 4               ;# XSWM
-set cf_resistor_w 0.5
-set cf_segment_l 20            ;# XRLV in 3 and XRZ in 4 series segments
-set cf_zero_cap 30             ;# XCZ
-set cf_gate_cap 25             ;# XCG
+set cf_cut_w 4                 ;# XSWA
+set cf_steer_w 2               ;# XHO, XHD
+set cf_bypass_w 1              ;# XSFN, XSFP
+set cf_pull_w 0.5              ;# XDX, XDY, XDI, XUB, XUG, XUA, XPDS
+set cf_shunt_w 3.75            ;# XS1, XS2, XC1-5
+set cf_shunt_l 2.5
+set cf_follower_w 10           ;# XF1, XF2, XMC1-5
+set cf_follower_l 0.5
+set cf_bias_w 0.45             ;# XPB
+set cf_bias_l 0.5
+set cf_replica_w 0.6           ;# XPR
+set cf_replica_l 2
+set cf_dump_bias_w 0.15        ;# XPD
+set cf_dump_bias_l 0.5
+set cf_resistor_w 1            ;# XR0, XRA1, XRA2, XRO1-5
+set cf_reference_r_l 70        ;# XR0
+set cf_sink_r_l 150            ;# XRA1, XRA2, XRO1-5
+set cf_zero_r_w 0.5            ;# XRZ
+set cf_zero_r_l 90
+set cf_filter_r_w 0.5          ;# XRF, rhigh
+set cf_filter_r_l 45           ;# per leg of the schematic's meander
+set cf_filter_r_bends 19
+set rhigh_bend_l 1.18          ;# length LVS counts for each bend
+set cf_segment_l 40            ;# longest resistor segment
+set cf_filter_cap 44.7         ;# XCF
+set cf_zero_cap 40             ;# XCZ
 set cf_ports {IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS}
 
 # FOLLOWER
 load kb_cf
 reset_routes
 
-# NMOS sinks, the matched pair between dummies
-set y [channel ch0 0 {} {NY DUMP VSS}]
+# NMOS sinks, interdigitated O A O O O A O, and the reference diode
+set y [channel ch0 0 {} {NY VSS DUMP}]
 set row_y [expr {$y + 2.0}]
+set sink_y $row_y
 row_begin 0 $row_y ch0 ch1
 dummy nmos dn1 $cf_sink_w $cf_sink_l VSS
-mos nmos xnba $cf_sink_w $cf_sink_l DA NY VSS
-mos nmos xnbo $cf_sink_w $cf_sink_l DO NY VSS
+foreach {name drain source} {
+    xno1 S SO  xna1 DA SA  xno2 S SO  xno3 S SO  xno4 S SO  xna2 DA SA  xno5 S SO
+} {
+    mos nmos $name $cf_sink_w $cf_sink_l $drain NY $source
+}
 dummy nmos dn2 $cf_sink_w $cf_sink_l VSS
-mos nmos xnb0 $cf_reference_w $cf_sink_l NZ0 NY VSS
-mos nmos xnr $cf_reference_w $cf_sink_l RS NY VSS
-mos nmos xnd $cf_sink_w $cf_sink_l DUMP DUMP VSS
+mos nmos xn0 $cf_reference_w $cf_sink_l NY NY S0
+mos nmos xnd $cf_dump_w $cf_sink_l DUMP DUMP VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+tie_strip p VSS 0 [expr {$row(top) + 0.6}] $row(x) [expr {$row(top) + 0.9}]
+set resistor_x $row(x)
 
 # NMOS cascodes and switches
-set y [channel ch1 [expr {$row(top) + 0.3}] {DA DO NZ0 RS DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
+set y [channel ch1 [expr {$row(top) + 1.2}] {S SO DA SA NY S0 DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch1 ch2
 dummy nmos dn3 $cf_cascode_w $cf_cascode_l VSS
-mos nmos xnca $cf_cascode_w $cf_cascode_l AC NX DA
-mos nmos xnco $cf_cascode_w $cf_cascode_l S NX DO
+mos nmos xka1 $cf_cascode_w $cf_cascode_l AC NX DA
+mos nmos xka2 $cf_cascode_w $cf_cascode_l AC NX DA
 dummy nmos dn4 $cf_cascode_w $cf_cascode_l VSS
-mos nmos xnc0 $cf_reference_cascode_w $cf_cascode_l NY NX NZ0
+mos nmos xk0 $cf_reference_cascode_w $cf_cascode_l NX NX NY
 mos nmos xswa $cf_cut_w $cf_switch_l A PDXB AC
 mos nmos xho $cf_steer_w $cf_switch_l S HOLDB OUTC
 mos nmos xhd $cf_steer_w $cf_switch_l S HOLD DUMP
-mos nmos xswr $cf_steer_w $cf_switch_l VGR PDXB RS
+mos nmos xsfn $cf_bypass_w $cf_switch_l IB HOLD VG
 mos nmos xdx $cf_pull_w $cf_switch_l NX PDX VSS
 mos nmos xdy $cf_pull_w $cf_switch_l NY PDX VSS
 mos nmos xdi $cf_pull_w $cf_switch_l IN PDX VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 tie_strip p VSS 0 [expr {$row(top) + 0.6}] $row(x) [expr {$row(top) + 0.9}]
+set resistor_x [expr {max($resistor_x, $row(x)) + 1.0}]
+set nmos_top [expr {$row(top) + 1.2}]
 
-# Resistors in series segments
-set y [channel ch2 [expr {$row(top) + 1.2}] {AC DA S DO NY NZ0 A OUTC DUMP VGR RS NX VSS IN} {RL1 NY RZ1 RZ3}]
-set row_y [expr {$y + 2.0}]
-row_begin 0 $row_y ch2 ch3
-rppd xrlv_1 $cf_resistor_w $cf_segment_l NX RL1
-rppd xrlv_2 $cf_resistor_w $cf_segment_l RL2 RL1
-rppd xrlv_3 $cf_resistor_w $cf_segment_l RL2 NY
-skip 2.0
-rppd xrz_1 $cf_resistor_w $cf_segment_l A RZ1
-rppd xrz_2 $cf_resistor_w $cf_segment_l RZ2 RZ1
-rppd xrz_3 $cf_resistor_w $cf_segment_l RZ2 RZ3
-rppd xrz_4 $cf_resistor_w $cf_segment_l AZ RZ3
+# Resistors, upright beside both NMOS rows, the sink units interleaved
+row_begin $resistor_x $sink_y ch0 ch2
+resistor rppd xr0 $cf_resistor_w $cf_reference_r_l $cf_segment_l S0 VSS
+foreach {name net} {xro1 SO  xra1 SA  xro2 SO  xro3 SO  xro4 SO  xra2 SA  xro5 SO} {
+    resistor rppd $name $cf_resistor_w $cf_sink_r_l $cf_segment_l $net VSS
+}
+resistor rppd xrz $cf_zero_r_w $cf_zero_r_l $cf_segment_l A AZ
+skip 1.0
+# XRF is drawn as straight segments with the meander's whole length.
+set length [expr {($cf_filter_r_bends + 1) * $cf_filter_r_l + $cf_filter_r_bends * $rhigh_bend_l}]
+resistor rhigh xrf $cf_filter_r_w $length $cf_segment_l IB VG
+if {$row(top) > $nmos_top} {
+    error "kb_cf: the resistors reach into the channel above the NMOS rows"
+}
 
-# PMOS shunt and copy, bias diodes
-set y [channel ch3 [expr {$row(top) + 0.3}] {NX RL2 A RZ2 AZ} {IB A VGR VDD}]
+# PMOS shunt and copy units, bias, bypass and power-down switches
+set y [channel ch2 $nmos_top {AC DA NX NY A S OUTC DUMP IB VG VSS IN SO SA S0 AZ} {A VDD IB HOLDB PDXB}]
 set well_y $y
 set row_y [expr {$y + 2.0}]
-row_begin 0 $row_y ch3 ch4
+row_begin 0 $row_y ch2 ch3
 dummy pmos dp1 $cf_shunt_w $cf_shunt_l VDD
-mos pmos xs $cf_shunt_w $cf_shunt_l IN A VDD
-mos pmos xc $cf_shunt_w $cf_shunt_l C A VDD
+foreach {name drain} {xc1 C  xs1 IN  xc2 C  xc3 C  xc4 C  xs2 IN  xc5 C} {
+    mos pmos $name $cf_shunt_w $cf_shunt_l $drain A VDD
+}
 dummy pmos dp2 $cf_shunt_w $cf_shunt_l VDD
 mos pmos xpb $cf_bias_w $cf_bias_l IB IB VDD
-mos pmos xpr $cf_half_w $cf_bias_l NX IB VDD
-mos pmos xpd $cf_dump_w $cf_bias_l DUMP IB VDD
-mos pmos xrd $cf_half_w $cf_bias_l VGR VGR VDD
+mos pmos xpr $cf_replica_w $cf_replica_l NX IB VDD
+mos pmos xpd $cf_dump_bias_w $cf_dump_bias_l PDM IB VDD
+mos pmos xsfp $cf_bypass_w $cf_switch_l IB HOLDB VG
+mos pmos xpds $cf_pull_w $cf_switch_l DUMP HOLDB PDM
+mos pmos xub $cf_pull_w $cf_switch_l IB PDXB VDD
+mos pmos xug $cf_pull_w $cf_switch_l VG PDXB VDD
+mos pmos xua $cf_pull_w $cf_switch_l A PDXB VDD
 set well_x $row(x)
 tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 
-# PMOS follower and its copy, common centroid, and the power-down pull-ups
-set y [channel ch4 [expr {$row(top) + 0.3}] {IN C VDD IB NX DUMP VGR} {VGR VDD PDX PDXB}]
+# PMOS followers and their copies, interdigitated like the shunt row
+set y [channel ch3 [expr {$row(top) + 0.3}] {C IN VDD IB NX PDM VG DUMP A} {VG VDD}]
 set row_y [expr {$y + 2.0}]
-row_begin 0 $row_y ch4 ch5
+row_begin 0 $row_y ch3 ch4
 dummy pmos dp3 $cf_follower_w $cf_follower_l VDD
-mos pmos xm1_1 $cf_follower_w $cf_follower_l AM VGR INS
-mos pmos xmc_1 $cf_follower_w $cf_follower_l S VGR C
-mos pmos xmc_2 $cf_follower_w $cf_follower_l S VGR C
-mos pmos xm1_2 $cf_follower_w $cf_follower_l AM VGR INS
+foreach {name drain source} {
+    xmc1 S C  xf1 A INS  xmc2 S C  xmc3 S C  xmc4 S C  xf2 A INS  xmc5 S C
+} {
+    mos pmos $name $cf_follower_w $cf_follower_l $drain VG $source
+}
 dummy pmos dp4 $cf_follower_w $cf_follower_l VDD
-mos pmos xswm $cf_cut_p_w $cf_switch_l A PDX AM
-mos pmos xub $cf_pull_w $cf_switch_l IB PDXB VDD
-mos pmos xua $cf_pull_w $cf_switch_l A PDXB VDD
-mos pmos xur $cf_pull_w $cf_switch_l VGR PDXB VDD
 set well_x [expr {max($well_x, $row(x))}]
 tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$well_x + 0.5}] [expr {$row(top) + 0.5}]
 
-# Compensation and bypass capacitors
-set y [channel ch5 [expr {$row(top) + 0.3}] {AM INS S C A VDD IB VGR} {AZ VGR VDD}]
-row_begin 0 [expr {$y + 4.0}] ch5 none
+# Gate filter and compensation capacitors
+set y [channel ch4 [expr {$row(top) + 0.8}] {S C A INS VDD} {VG AZ VDD}]
+row_begin 0 [expr {$y + 4.0}] ch4 none
+mim xcf $cf_filter_cap VG VDD
 mim xcz $cf_zero_cap AZ VDD
-mim xcg $cf_gate_cap VGR VDD
 set top [expr {$row(top) + 1.0}]
 
 set spine [route -2.0 $cf_ports $top]
@@ -239,7 +298,7 @@ set cf_box [box values]
 
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
-set c2_units 15                ;# C2 on N2
+set c2_units 14                ;# C2 on N2
 set cap_side 22.3              ;# cap_cmim unit, 0.75 pF
 set cap_pitch 25.0             ;# leaves 1.64 um between TopMetal1 plates
 set track_width_top 2.0        ;# TopMetal2 feed over every inner column
@@ -250,17 +309,18 @@ set strap_width 4.0            ;# TopMetal1 strap between dummies
 load kb_caps
 
 # ARRAY GRID
-# The smallest odd by odd grid, at most three times as wide as high, that
-# holds both capacitors with point symmetry. Its centre takes the odd count.
+# The smallest grid, at most three times as wide as high, that holds both
+# capacitors with point symmetry. Only an odd by odd grid has a centre cell,
+# and it takes the one odd count.
 proc pick_grid {n1 n2} {
-    for {set cells 1} {$cells < 200} {incr cells 2} {
-        for {set rows 1} {$rows * $rows <= $cells} {incr rows 2} {
+    for {set cells [expr {$n1 + $n2}]} {$cells < 200} {incr cells} {
+        for {set rows 1} {$rows * $rows <= $cells} {incr rows} {
             if {$cells % $rows} continue
             set cols [expr {$cells / $rows}]
             if {$cols > 3 * $rows} continue
             set filler [expr {$cells - $n1 - $n2}]
-            if {$filler < 0} continue
-            if {($n1 % 2) + ($n2 % 2) + ($filler % 2) != 1} continue
+            set odd [expr {($n1 % 2) + ($n2 % 2) + ($filler % 2)}]
+            if {$odd != ($cols % 2) * ($rows % 2)} continue
             return [list $cols $rows $filler]
         }
     }
