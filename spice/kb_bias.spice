@@ -93,9 +93,9 @@ XSF2T3 QF2T3 TEN3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p p
 XCR IBR NCAS SR VSS sg13_lv_nmos w=17.5u l=2u ng=35 ad=5.95p as=5.95p pd=58.8u ps=58.8u                                ; cascode, same density as the diode
 XMR SR NGATE QR VSS sg13_lv_nmos w=17.5u l=4u ng=35 ad=5.95p as=5.95p pd=58.8u ps=58.8u                                ; 35 fingers, 2.0 uA
 XSR QR PDXB VSS VSS sg13_lv_nmos w=2.625u l=0.13u ng=1 ad=0.8925p as=0.8925p pd=5.93u ps=5.93u                         ; source switch, same drop per finger
-XCC IBC NCAS SC VSS sg13_lv_nmos w=43.75u l=2u ng=87 ad=14.875p as=14.875p pd=146.66u ps=146.66u                       ; cascode, same density as the diode
-XMC SC NGATE QC VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                          ; 87.5 fingers, 5.0 uA
-XMCH1 SC NGATE HC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, upper
+* The IBC copy has no cascode, because the follower's replica diode leaves IBC near 0.27 V at ss, 1.14 V, 85 C.
+XMC IBC NGATE QC VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.16u ps=146.16u                          ; 87.5 fingers, 5.0 uA
+XMCH1 IBC NGATE HC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, upper
 XMCH2 HC NGATE QC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, lower
 XSC QC PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                        ; source switch, same drop per finger
 XCT IBT NCAS ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode, same density as the diode

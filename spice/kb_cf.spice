@@ -17,7 +17,7 @@ XSFP IB HOLDB VG VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 * NMOS REFERENCE
 * The diodes run at a higher density than the sink units, so they stay clear of their saturation
 * voltage at ff 85 C. The ratio K rests on the sink units alone, which share NY.
-XK0 NX NX NY VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode gate, holds DA near NY
+XK0 NX NX NY VSS sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; cascode gate, holds DA above NY by the sink units' saturation voltage at ff 1.14 V
 XN0 NY NY S0 VSS sg13_lv_nmos w=12u l=4u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; reference diode, long for matching
 XR0 S0 VSS VSS rppd w=1u l=70u b=0 ; 18 kohm, sets the sink units near 2.3 uA at tt
 
