@@ -2,7 +2,11 @@
 
 xbias IREF PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1 IBF2 IBR IBC IBT PDX PDXB HOLD HOLDB TSTX TSTXB VDD VSS kb_bias
 xcore IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS kb_core
-xotr OUT VSG IBR HOLD HOLDB VDD VSS kb_otr
+xotr OUT VSG IBR HOLD HOLDB VDDR VSS kb_otr
+
+* TRANSCONDUCTOR SUPPLY CUT
+* As for the OTAs, the transconductor's mirrors leak with the bias off, so its supply opens in power-down.
+xswr VDDR PDX VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=13.36u ps=13.36u ; about 1 mV drop at 25 uA
 xinject IBT IN TSTX TSTXB VDD VSS kb_inject
 
 * WIRE LOADS

@@ -5,8 +5,13 @@
 xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf
 
 * FILTER OTAS
-xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDD VSS kb_ota
-xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDD VSS kb_ota
+xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDDO VSS kb_ota
+xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDDO VSS kb_ota
+
+* OTA SUPPLY CUT
+* The OTAs have no power-down of their own. Their wide NMOS mirrors and cascodes leak about 100 nA
+* each at ff, 85 C with the bias off, so their supply opens in power-down.
+xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=26.72u ps=26.72u ; about 1 mV drop at 40 uA
 
 * C1, 4 UNITS OF 0.75 PF
 * C2/C1 = 3.5 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
