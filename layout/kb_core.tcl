@@ -9,23 +9,25 @@ set ota_bias_w 1.5             ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
 set ota_bias_l 2
 set ota_pair_w 12              ;# XMA and XMB, four fingers each
 set ota_pair_l 1
-set ota_mirror_w 8             ;# XNMA, XNMB, XNMP, XNMM
-set ota_copy_w 8               ;# XNMTA and XNMTB, two fingers each
-set ota_mirror_l 1.5
-set ota_cascode_w 6            ;# XNCTA and XNCTB four fingers, XNCP and XNCM two
+set ota_mirror_w 2             ;# XNMA, XNMB, XNMP, XNMM
+set ota_copy_w 2               ;# XNMTA and XNMTB, three fingers each
+set ota_mirror_l 2
+set ota_cascode_w 12           ;# XNCTA and XNCTB six fingers, XNCP and XNCM two
 set ota_cascode_l 1
-set ota_turn_w 3               ;# XPTA and XPTB two fingers, XPOP, XPOM
+set ota_turn_w 4               ;# XPTA and XPTB three fingers, XPOP, XPOM
 set ota_turn_l 1
 set ota_vcd_w 1                ;# XND
-set ota_vcd_l 5
+set ota_vcd_l 7.4
 set ota_clamp_w 1              ;# XSH
 set ota_clamp_dummy_w 0.5      ;# XSD
 set ota_switch_l 0.13
 set ota_resistor_w 0.5
-set ota_degeneration_l 19      ;# XRD
-set ota_turn_r_l 32            ;# XRTA, XRTB
-set ota_out_r_l 64             ;# XRP, XRM
-set ota_segment_l 20           ;# longest resistor segment
+set ota_degeneration_l 6       ;# XRD
+set ota_turn_r_l 17.5          ;# XRTA, XRTB
+set ota_out_r_l 52.5           ;# XRP, XRM
+# At 10 um every piece of XRTA to XRM is 8.75 um long, so their contact
+# heads keep the three-to-one ratio.
+set ota_segment_l 10           ;# longest resistor segment
 set ota_ports {INP INN OUTP OUTM IB HOLD HOLDB VDD VSS}
 
 # OTA
@@ -40,12 +42,14 @@ row_begin 0 $row_y ch0 ch1
 dummy nmos dn1 $ota_mirror_w $ota_mirror_l VSS
 mos nmos xnmta_1 $ota_copy_w $ota_mirror_l ZA DA VSS
 mos nmos xnmtb_1 $ota_copy_w $ota_mirror_l ZB DB VSS
+mos nmos xnmta_2 $ota_copy_w $ota_mirror_l ZA DA VSS
 mos nmos xnmp $ota_mirror_w $ota_mirror_l YP DA VSS
 mos nmos xnmb $ota_mirror_w $ota_mirror_l DB DB VSS
-mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
 mos nmos xnma $ota_mirror_w $ota_mirror_l DA DA VSS
+mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
 mos nmos xnmtb_2 $ota_copy_w $ota_mirror_l ZB DB VSS
-mos nmos xnmta_2 $ota_copy_w $ota_mirror_l ZA DA VSS
+mos nmos xnmta_3 $ota_copy_w $ota_mirror_l ZA DA VSS
+mos nmos xnmtb_3 $ota_copy_w $ota_mirror_l ZB DB VSS
 dummy nmos dn2 $ota_mirror_w $ota_mirror_l VSS
 mos nmos xnd $ota_vcd_w $ota_vcd_l VCD VCD VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
@@ -57,9 +61,9 @@ set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch1 ch2
 dummy nmos dn3 $ota_cascode_w $ota_cascode_l VSS
 foreach {name drain source} {
-    xncta_1 TA ZA  xnctb_1 TB ZB  xncta_2 TA ZA  xnctb_2 TB ZB
+    xncta_1 TA ZA  xnctb_1 TB ZB  xncta_2 TA ZA  xnctb_2 TB ZB  xncta_3 TA ZA  xnctb_3 TB ZB
     xncp_1 OUTP YP  xncm_1 OUTM YM  xncm_2 OUTM YM  xncp_2 OUTP YP
-    xnctb_3 TB ZB  xncta_3 TA ZA  xnctb_4 TB ZB  xncta_4 TA ZA
+    xnctb_4 TB ZB  xncta_4 TA ZA  xnctb_5 TB ZB  xncta_5 TA ZA  xnctb_6 TB ZB  xncta_6 TA ZA
 } {
     mos nmos $name $ota_cascode_w $ota_cascode_l $drain VCD $source
 }
@@ -133,10 +137,12 @@ row_begin 0 $row_y ch4 ch5
 dummy pmos dp3 $ota_turn_w $ota_turn_l VDD
 mos pmos xpta_1 $ota_turn_w $ota_turn_l TA TA RTA
 mos pmos xptb_1 $ota_turn_w $ota_turn_l TB TB RTB
+mos pmos xpta_2 $ota_turn_w $ota_turn_l TA TA RTA
 mos pmos xpom $ota_turn_w $ota_turn_l OUTM TA RM
 mos pmos xpop $ota_turn_w $ota_turn_l OUTP TB RP
 mos pmos xptb_2 $ota_turn_w $ota_turn_l TB TB RTB
-mos pmos xpta_2 $ota_turn_w $ota_turn_l TA TA RTA
+mos pmos xpta_3 $ota_turn_w $ota_turn_l TA TA RTA
+mos pmos xptb_3 $ota_turn_w $ota_turn_l TB TB RTB
 dummy pmos dp4 $ota_turn_w $ota_turn_l VDD
 tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 set well_x [expr {max($well_x, $row(x))}]
