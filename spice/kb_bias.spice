@@ -118,7 +118,7 @@ XPDIO PG PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 XPCHG CAPN PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  ; long for a steady charge current
 XPGUP PG PDXB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              ; parks PG at VDD in power-down
 XNRST CAPN PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            ; cap reset, short for low leakage
-XCHOLD CAPN VSS cap_cmim w=12.3u l=12.3u ; 0.23 pF sets t_hold with the charge current
+XCHOLD CAPN VSS cap_cmim w=19u l=19u ; 0.54 pF sets t_hold with the charge current, long enough for IBC and the follower gate to settle
 XCP3 PG VSS cparasitic c=5f
 XCP4 CAPN VSS cparasitic c=5f
 
