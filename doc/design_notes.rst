@@ -129,3 +129,54 @@ Diode-connected devices in the saturation row
 ---------------------------------------------
 
 PSP's vdss in weak inversion can exceed the gate-source voltage of a diode-connected device when hot, so the ``op`` row read a negative margin for diodes that are saturated by their connection. Devices whose drain and gate voltages agree within 1 mV are left out.
+
+Trades
+------
+
+Each line below compares two schematic states, with noise at ss, wcs passives, 1.14 V and 85 C (``noise --corner slow --at temp=85``, .noise estimates) and supply current at tt (``idd``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - from
+     - to
+     - noise
+     - supply current
+     - other effect
+   * - follower current gain K
+     - 1 (first circuit)
+     - 2.5
+     - OTA and transconductor shares divided by 2.5 in amplitude; follower's shunt and sink unchanged
+     - 87 to about 102 uA with the first OTA cut
+     - follower phase at 1 MHz 13 to 21 degrees, C2 from 4.5 to 11.25 pF
+   * - transconductor degeneration, gm R/2
+     - 1.7 (first circuit)
+     - about 0.5
+     - transconductor share 2.58 to 1.25 nA (with K)
+     - 20 to 25 uA in the block
+     - THD at 0.5 uA, tt, from -51 to -39.5 dB; R_T rests more on the pair's gm (46.7 to 54.9 kohm over the corners)
+   * - OTA pair degeneration, gm R/2
+     - 0.35
+     - 0.1
+     - none (OTA noise refers to the input through K, not gm)
+     - none
+     - tt trim code 12 to 6, slow code 15 (end) to 8
+   * - OTA NMOS mirrors, gm/I
+     - 15.3
+     - 9.2 (VSG raised from 0.35 to 0.41 V to make room)
+     - OTA1 1.26 to 0.98 nA, OTA2 1.49 to 1.18 nA
+     - 102 to 118 uA with three-to-one turnarounds
+     - window bottom margin at ss 85 C 80 to 66 mV
+   * - follower shunt length
+     - 2 um
+     - 2.5 um (3 um tried)
+     - follower 2.26 to 2.05 nA (1.90 at 3 um)
+     - none
+     - phase at 1 MHz 14 to 20 degrees (23 at 3 um), margin 53 to 63 degrees (53 at 3 um)
+   * - predistortion C2/C1
+     - 2
+     - 3.75
+     - none
+     - none
+     - gain at f0 from 0.94 of DC to about 0.70 (schematic) and 0.72 to 0.76 (extracted)
