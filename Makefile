@@ -49,7 +49,7 @@ results: setup
 
 # The block benches at the crossings of the supply, temperature and passive ranges, once, outside CI.
 crossings: setup
-	signoff run runs/crossings.toml
+	scripts/crossings.sh
 
 # LAYOUT OF THE CORE
 # LVS compares the drawn core with its blocks less their estimated wire loads,
