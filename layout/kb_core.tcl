@@ -163,7 +163,7 @@ set cf_sink_l 4
 set cf_reference_w 12          ;# XN0
 set cf_dump_w 2                ;# XND
 set cf_cascode_w 8             ;# XKA1, XKA2
-set cf_reference_cascode_w 4   ;# XK0
+set cf_reference_cascode_w 3   ;# XK0
 set cf_cascode_l 1
 set cf_switch_l 0.13
 set cf_cut_w 4                 ;# XSWA
@@ -302,9 +302,37 @@ set cf_top $top
 set cf_spine $spine
 set cf_box [box values]
 
+# SUPPLY SWITCH SIZES
+set switch_w 5                 ;# XSWO, four fingers
+set switch_l 0.13
+set switch_ports {VDDO PDX VDD}
+
+# SUPPLY SWITCH
+load kb_swo
+reset_routes
+
+set y [channel ch0 0 {} {PDX}]
+set well_y $y
+set row_y [expr {$y + 2.0}]
+row_begin 0 $row_y ch0 ch1
+foreach k {1 2 3 4} {
+    mos pmos xswo_$k $switch_w $switch_l VDDO PDX VDD
+}
+tie_strip n VDD 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
+rect nwell -1.0 [expr {$well_y - 0.3}] [expr {$row(x) + 0.5}] [expr {$row(top) + 0.5}]
+set top [channel ch1 [expr {$row(top) + 0.8}] {VDDO VDD} {}]
+set top [expr {$top + 1.0}]
+
+set spine [route -2.0 $switch_ports $top]
+label_spines $spine $switch_ports $top
+select top cell
+set swo_top $top
+set swo_spine $spine
+set swo_box [box values]
+
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
-set c2_units 14                ;# C2 on N2
+set c2_units 15                ;# C2 on N2
 set cap_side 22.3              ;# cap_cmim unit, 0.75 pF
 set cap_pitch 25.0             ;# leaves 1.64 um between TopMetal1 plates
 set track_width_top 2.0        ;# TopMetal2 feed over every inner column
@@ -485,10 +513,11 @@ select top cell
 set caps_box [box values]
 
 # CORE SIZES
-set block_gap 6.0              ;# between the follower and the OTAs
+set block_gap 8.0              ;# between neighbouring blocks
 set channel_gap 3.0            ;# between the blocks and the core channel
 set array_gap 4.0              ;# between the core channel and the array links
-set core_nets {VSS VDD N1 N2 IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB}
+set supply_width 1.0           ;# VDDO track, 40 uA from the switch to both OTAs
+set core_nets {VSS VDD VDDO N1 N2 IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB}
 set core_ports {IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS}
 
 # CORE
@@ -509,8 +538,9 @@ proc place {cell name x y bounds} {
 
 set blocks {
     xcf   kb_cf  {IN IN INS IN OUTC N1 IB IBC PDX PDX PDXB PDXB HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
-    xota1 kb_ota {INP N1 INN VSG OUTP N2 OUTM N1 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
-    xota2 kb_ota {INP N2 INN VSG OUTP OUT OUTM N1 IB IBF2 HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
+    xota1 kb_ota {INP N1 INN VSG OUTP N2 OUTM N1 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDDO VSS VSS}
+    xswo  kb_swo {VDDO VDDO PDX PDX VDD VDD}
+    xota2 kb_ota {INP N2 INN VSG OUTP OUT OUTM N1 IB IBF2 HOLD HOLD HOLDB HOLDB VDD VDDO VSS VSS}
 }
 set block_box(kb_cf) $cf_box
 set block_box(kb_ota) $ota_box
@@ -518,6 +548,9 @@ set block_spine(kb_cf) $cf_spine
 set block_spine(kb_ota) $ota_spine
 set block_top(kb_cf) $cf_top
 set block_top(kb_ota) $ota_top
+set block_box(kb_swo) $swo_box
+set block_spine(kb_swo) $swo_spine
+set block_top(kb_swo) $swo_top
 
 set x 0.0
 set channel_y 0.0
@@ -535,8 +568,11 @@ set core_x2 [expr {$x - $block_gap}]
 # Core channel
 set y [expr {$channel_y + $channel_gap}]
 foreach net $core_nets {
+    set core_width($net) [expr {$net eq "VDDO" ? $supply_width : $track_width}]
+    set extra [expr {($core_width($net) - $track_width) / 2.0}]
+    set y [expr {$y + $extra}]
     set core_track($net) $y
-    set y [expr {$y + $track_pitch}]
+    set y [expr {$y + $extra + $track_pitch}]
 }
 
 # Array above the channel, centred over the blocks
@@ -565,7 +601,7 @@ foreach item $drops {
 foreach net $core_nets {
     set xs [lsort -real $core_span($net)]
     set x2 [expr {max([lindex $xs end], [lindex $xs 0] + $least_track)}]
-    wire metal3 $track_width [lindex $xs 0] $core_track($net) $x2 $core_track($net)
+    wire metal3 $core_width($net) [lindex $xs 0] $core_track($net) $x2 $core_track($net)
 }
 
 # PORTS
