@@ -56,7 +56,7 @@ The trim search first set each code with ``alterparam`` and ``reset``. After a r
 Rise constant
 -------------
 
-The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The post step now uses the ideal 0.342, and the predistorted C2/C1 brings the response close enough to Q = 0.707 that it holds.
+The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant is now taken from the typical AC response: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted (0.3252), and the transient's own f0 times rise time at tt (0.321) differs from it by 1.3%. The gain-at-f0 row guards the Q that the constant assumes.
 
 Noise shares
 ------------

@@ -47,7 +47,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR7
      - A 1 uA test step drives OTA2 to 80% of its range and its gm falls by 10% over the step, so the rise-time estimate reads up to 8.5% low at the fast corner.
      - serious
-     - Itest = 0.25 uA, a 1:20 copy of IREF. The rise constant was first calibrated from the typical schematic run, and DR15 replaced it with the ideal 0.342.
+     - Itest = 0.25 uA, a 1:20 copy of IREF. The rise constant was first fitted on the typical tester transient, and DR15 replaced it with one from the typical AC response.
      - ``tester`` at every corner and under mismatch
    * - DR8
      - With degeneration f0 moves by about half the change in bias current, so a trim of 0.70 to 1.30 of nominal spans -18% to +13% and the slow corner runs out of codes.
@@ -87,7 +87,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR15
      - The tester's constant (0.2327) was fitted on the tester bench's own typical run, so tt read 0.02% by construction and the constant hid DR14.
      - serious
-     - The tester uses k = 0.342, the ideal constant of a Q = 0.707 response.
+     - The tester's constant comes from the typical AC response, never from the tester transient: f0 times the 10-90% rise of the step response computed from the tester bench's AC at tt with the extracted core, 0.3252 against the ideal 0.342. Each tester run also prints the constant of its own AC (``rise_constant_ac``).
      - ``tester`` at every corner and under mismatch; post-step tests in ``tests/test_post.py``
    * - DR16
      - The trim search ran at each bench's own input, so benches at one corner chose different codes and the rows judged different chips.

@@ -242,6 +242,51 @@ def rise_time(time, value, start, low=0.1, high=0.9, baseline=None, final=None):
 # Ideal second-order low-pass with Q = 0.707: the 10-90 % rise time is 0.342 / f0.
 RISE_CONSTANT_IDEAL = 0.342
 
+# The tester's constant: f0 times the 10-90 % rise of the step response that rise_constant_from_ac
+# computes from the tester bench's AC response at tt with the extracted core (0.3252). The phase
+# outside the biquad shortens the rise against the ideal response.
+RISE_CONSTANT_TYPICAL = 0.3252
+
+
+def step_from_ac(freq, real, imag, time, points=20000):
+    """Step response of a causal, real system from its frequency response.
+
+    g(t) = (2/pi) * integral of Re H(w) sin(w t) / w dw. Below the first frequency Re H is taken as
+    flat, which adds H(0) Si(w_min t); above the last the response is taken as gone."""
+    freq, real, imag = _vectors(freq, real, imag, length=8)
+    _ascending(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    time = np.asarray(time, dtype=float)
+    omega = 2 * np.pi * np.logspace(math.log10(freq[0]), math.log10(freq[-1]), points)
+    response = np.interp(np.log(omega), np.log(2 * np.pi * freq), real)
+    log_step = np.diff(np.log(omega))
+    step = np.empty(time.shape)
+    for k, t in enumerate(time):
+        # sin(w t)/w dw = sin(w t) d(ln w), so the log grid integrates evenly
+        integrand = response * np.sin(omega * t)
+        body = np.sum(0.5 * (integrand[1:] + integrand[:-1]) * log_step)
+        step[k] = (2 / np.pi) * (body + real[0] * _sine_integral(omega[0] * t))
+    return step
+
+
+def _sine_integral(x):
+    """Si(x) for the small arguments met below the first frequency, by its series."""
+    total, term, n = 0.0, x, 0
+    while abs(term) > 1e-15 * max(abs(total), 1e-300) and n < 60:
+        total += term / (2 * n + 1)
+        n += 1
+        term = -term * x * x / ((2 * n) * (2 * n + 1))
+    return total
+
+
+def rise_constant_from_ac(freq, real, imag):
+    """f0 times the 10-90 % rise time of the step response computed from an AC response."""
+    f0 = f0_at_phase(freq, real, imag)
+    time = np.linspace(0, 8 / f0, 1601)
+    step = step_from_ac(freq, real, imag, time)
+    return f0 * rise_time(time, step, 0.0, baseline=0.0, final=float(real[0]))
+
 
 def tester_f0(rise, constant=RISE_CONSTANT_IDEAL):
     if rise <= 0:

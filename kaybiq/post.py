@@ -86,7 +86,8 @@ def block_shares(totals):
             continue
         block = path[2]
         if block == "xcore" and len(path) > 4:
-            block = path[3]
+            # The extracted core renumbers its devices, so they count as one block.
+            block = path[3] if path[3].startswith("x") else "core"
         block = block[1:] if block.startswith("x") else block
         if block.startswith(("c1", "c2")):
             block = "capacitors"
@@ -147,11 +148,13 @@ def startup(folder):
 def tester(folder):
     check_trim(folder)
     table = read_table(folder / "ac.txt")
-    f0 = measure.f0_at_phase(column(table, "frequency"), column(table, "v(out).re"), column(table, "v(out).im"))
+    freq, real, imag = column(table, "frequency"), column(table, "v(out).re"), column(table, "v(out).im")
+    f0 = measure.f0_at_phase(freq, real, imag)
     step = read_table(folder / "step.txt")
     start = read_marks(folder / "run.log")["step"]
     rise = measure.rise_time(column(step, "time"), column(step, "v_out_sg"), start)
-    estimate = measure.tester_f0(rise, measure.RISE_CONSTANT_IDEAL)
+    estimate = measure.tester_f0(rise, measure.RISE_CONSTANT_TYPICAL)
+    emit("rise_constant_ac", measure.rise_constant_from_ac(freq, real, imag))
     emit("f0_ac_mhz", f0 / 1e6)
     emit("rise_ns", rise * 1e9)
     emit("f0_step_mhz", estimate / 1e6)

@@ -112,3 +112,13 @@ def test_post_pulse_error_sign_and_worst(tmp_path, capsys):
     assert figures["error1_pct"] == pytest.approx(10, abs=0.01)
     assert figures["error2_pct"] == pytest.approx(-5, abs=0.01)
     assert figures["error_pct"] == pytest.approx(10, abs=0.01)
+
+
+def test_block_shares_put_the_extracted_core_in_one_block():
+    totals = {
+        "inoise_total_n.xdut.xcore.104.nsg13_lv_nmos": 3e-10,
+        "inoise_total_n.xdut.xcore.7.nsg13_lv_pmos": 4e-10,
+        "inoise_total_n.xdut.xotr.xnmo.nsg13_lv_nmos": 1e-10,
+    }
+    shares = post.block_shares(totals)
+    assert shares == {"core": pytest.approx(5e-10), "otr": pytest.approx(1e-10)}

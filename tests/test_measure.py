@@ -323,3 +323,26 @@ def test_excursion_both_ways_from_reference():
     assert measure.excursion(time, value, 6.0, 1.0) == pytest.approx((-0.3, 0.0))
     with pytest.raises(MeasureError):
         measure.excursion(time, value, 11.0, 1.0)
+
+
+# STEP RESPONSE FROM AC
+
+def test_rise_constant_of_ideal_butterworth_from_ac():
+    freq = np.logspace(3, 9, 601)
+    s = 2j * np.pi * freq / 1e6
+    response = 50e3 / (s * s + math.sqrt(2) * s + 1)
+    assert measure.rise_constant_from_ac(freq, response.real, response.imag) == pytest.approx(0.342, rel=5e-3)
+
+
+def test_step_from_ac_of_single_pole():
+    freq = np.logspace(2, 10, 801)
+    tau = 1e-6
+    response = 1 / (1 + 2j * np.pi * freq * tau)
+    time = np.array([0.5e-6, 1e-6, 3e-6])
+    step = measure.step_from_ac(freq, response.real, response.imag, time)
+    assert step == pytest.approx(1 - np.exp(-time / tau), abs=2e-3)
+
+
+def test_step_from_ac_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.step_from_ac([1e3, 1e4], [1, 1], [0, 0], [1e-6])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kaybiq import post
+from kaybiq import measure, post
 from kaybiq.measure import MeasureError
 
 TRIM_LOG = "trim_code = 6\ntrim_f0_mhz = 1.00021\ntrim_at_end = 0\n"
@@ -62,16 +62,19 @@ def test_end_codes_are_found_codes(tmp_path):
 # TESTER
 
 @pytest.mark.parametrize("f0", [1e6, 2e6])
-def test_tester_reads_f0_from_the_rise_with_the_ideal_constant(tmp_path, capsys, f0):
+def test_tester_reads_f0_from_the_rise_with_the_typical_constant(tmp_path, capsys, f0):
     write_ac(tmp_path / "ac.txt", f0)
     time = np.linspace(0, 4e-6, 40001)
     write_record(tmp_path / "step.txt", ["time", "v_out_sg"], time, butterworth(f0, time))
     (tmp_path / "run.log").write_text(TRIM_LOG + "mark: step 1e-6\n")
     assert post.main(["post", "tester", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
+    # An ideal response rises in 0.342 / f0, so the typical constant reads it 4.9% low.
+    ratio = measure.RISE_CONSTANT_TYPICAL / measure.RISE_CONSTANT_IDEAL
     assert figures["f0_ac_mhz"] == pytest.approx(f0 / 1e6, rel=3e-3)
-    assert figures["f0_step_mhz"] == pytest.approx(f0 / 1e6, rel=1e-2)
-    assert figures["f0_error_pct"] < 1.0
+    assert figures["rise_constant_ac"] == pytest.approx(0.342, rel=5e-3)
+    assert figures["f0_step_mhz"] == pytest.approx(ratio * f0 / 1e6, rel=1e-2)
+    assert figures["f0_error_pct"] == pytest.approx(100 * (1 - ratio), abs=1)
 
 
 def test_tester_sees_a_response_slower_than_its_ac(tmp_path, capsys):
@@ -80,7 +83,8 @@ def test_tester_sees_a_response_slower_than_its_ac(tmp_path, capsys):
     write_record(tmp_path / "step.txt", ["time", "v_out_sg"], time, butterworth(0.8e6, time))
     (tmp_path / "run.log").write_text(TRIM_LOG + "mark: step 1e-6\n")
     assert post.main(["post", "tester", str(tmp_path)]) == 0
-    assert printed(capsys.readouterr().out)["f0_error_pct"] == pytest.approx(20, abs=1)
+    ratio = measure.RISE_CONSTANT_TYPICAL / measure.RISE_CONSTANT_IDEAL
+    assert printed(capsys.readouterr().out)["f0_error_pct"] == pytest.approx(100 * (1 - 0.8 * ratio), abs=1)
 
 
 # SUPPLY CURRENT
