@@ -180,3 +180,75 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
      - none
      - none
      - gain at f0 from 0.94 of DC to about 0.70 (schematic) and 0.72 to 0.76 (extracted)
+
+Crossings
+---------
+
+The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, schematic with the wire loads of the second extraction, C2 at 15 units, before the tester's constant changed). Every bench ran, and every figure but one tester reading is inside its limit. The tester column gives the error with the ideal constant 0.342 that the run used, and in brackets the error recomputed from the same run's rise time and AC f0 with the typical constant 0.3252 now in use. At ff, bcs, 1.14 V, 85 C the ideal constant read 8.96% against 8%, which the typical constant brings to 3.6%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - follower margin (deg)
+     - follower phase at 1 MHz (deg)
+     - trim code, f0 (MHz)
+     - gain at f0
+     - R_T (kohm)
+     - bias start-up (us)
+     - tester error (%)
+     - least saturation margin (mV)
+   * - ss, wcs, 1.14 V, -20 C
+     - 65.5
+     - -20.3
+     - 10, 1.000
+     - 0.681
+     - 55.0
+     - 2.66
+     - 3.17 (7.93)
+     - 2.1
+   * - ff, bcs, 1.14 V, 85 C
+     - 66.7
+     - -21.2
+     - 4, 1.006
+     - 0.728
+     - 46.9
+     - 1.37
+     - 8.96 (3.60)
+     - 14.1
+   * - ss, wcs, 1.14 V, 85 C
+     - 68.6
+     - -22.5
+     - 10, 0.998
+     - 0.699
+     - 51.5
+     - 1.80
+     - 0.23 (5.14)
+     - 20.4
+   * - ff, bcs, 1.32 V, -20 C
+     - 63.9
+     - -18.1
+     - 4, 1.016
+     - 0.695
+     - 49.5
+     - 2.27
+     - 3.76 (1.33)
+     - 8.1
+   * - ss, bcs, 1.14 V, 27 C
+     - 64.4
+     - -19.9
+     - 5, 1.012
+     - 0.715
+     - 49.7
+     - 1.84
+     - 7.24 (1.97)
+     - 10.1
+   * - ff, wcs, 1.32 V, 27 C
+     - 66.6
+     - -20.3
+     - 8, 0.999
+     - 0.684
+     - 51.0
+     - 2.25
+     - 3.09 (7.85)
+     - 15.4
