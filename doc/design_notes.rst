@@ -252,3 +252,81 @@ The block benches ran once at the crossings of the ranges with ``make crossings`
      - 2.25
      - 3.09 (7.85)
      - 15.4
+
+Noise before and after
+----------------------
+
+Both columns are .noise estimates at ss, wcs passives, 1.14 V and 85 C, integrated from 1 kHz to 1 MHz and referred to the input, on the schematic (``signoff sim signoff/kaybiq.toml noise --corner slow --at temp=85``, with ``--schematic`` for the second circuit, so that the core's devices keep their names; the extracted core gives 2.88 nA at that corner). The first circuit trimmed to code 13, the second to code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - first circuit (nA)
+     - second circuit (nA)
+   * - follower (kb_cf)
+     - 3.78
+     - 2.08
+   * - OTA1
+     - 3.43
+     - 1.00
+   * - OTA2
+     - 3.21
+     - 1.22
+   * - transconductor (kb_otr)
+     - 2.58
+     - 1.26
+   * - bias
+     - 1.06
+     - 0.16
+   * - total
+     - 6.61
+     - 2.87
+
+The largest devices of each circuit, in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - first circuit
+     - nA
+     - second circuit
+     - nA
+   * - cf.xs (shunt)
+     - 1.69
+     - cf.xs1, cf.xs2 (shunt units)
+     - 1.00 each
+   * - cf.xc (copy)
+     - 1.69
+     - otr.xnmo (output copy)
+     - 0.59
+   * - cf.xrd (gate replica)
+     - 1.56
+     - cf.xra1, cf.xra2 (sink degeneration)
+     - 0.52 each
+   * - otr.xnmo, otr.xnma (mirror)
+     - 1.19 each
+     - otr.xnmt (turnaround copy)
+     - 0.51
+   * - ota1.xnmp (output copy)
+     - 1.11
+     - ota2.xnmm, ota1.xnmp (output copies)
+     - 0.49, 0.48
+   * - ota1.xnma (mirror)
+     - 1.10
+     - ota1.xnmm, ota2.xnmp (output copies)
+     - 0.46, 0.45
+   * - cf.xnr, cf.xpr (replica sink and mirror)
+     - 1.09 each
+     - cf.xf1, cf.xf2 (follower units)
+     - 0.43 each
+   * - cf.xnba (follower sink)
+     - 1.06
+     - ota2.xma (pair)
+     - 0.42
+   * - ota2.xnmm (output copy)
+     - 1.03
+     - cf.xc1 to cf.xc5 (copy units)
+     - 0.41 each
+
+The gate filter took the replica off the list (the 2.7 Mohm resistor gives 0.19 nA), K divided every OTA and transconductor device by 2.5, and the iA - iB outputs removed the fixed PMOS sources and the tails. What remains on top is the follower's shunt, whose noise K does not divide.
