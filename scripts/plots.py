@@ -68,12 +68,7 @@ def noise_plot():
         cumulative = np.sqrt(np.concatenate(([0.0], np.cumsum(np.diff(freq) * 0.5 * (density[1:] ** 2 + density[:-1] ** 2)))))
         axis.semilogx(freq, cumulative * 1e9, color=COLOURS[corner], label=corner)
     axis.axhline(limit("noise", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise from 1 kHz (nA rms)")
-    axis.set_title("noise, .noise estimate, integrated")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "noise.png")
+    finish(figure, axis, "frequency (Hz)", "input noise from 1 kHz (nA rms)", "noise, .noise estimate, integrated", "noise.png")
 
 
 def wake_plot():
@@ -87,12 +82,7 @@ def wake_plot():
         axis.plot((time - release) * 1e6, output * 1e3, color=COLOURS[corner], label=corner)
     axis.axvline(limit("wake", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
     axis.set_xlim(-0.5, 8)
-    axis.set_xlabel("time after PD release (us)")
-    axis.set_ylabel("V(OUT) - V(VSG) (mV)")
-    axis.set_title("wake, 1 uA input")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "wake.png")
+    finish(figure, axis, "time after PD release (us)", "V(OUT) - V(VSG) (mV)", "wake, 1 uA input", "wake.png")
 
 
 def pulse_plot():
@@ -100,12 +90,16 @@ def pulse_plot():
     for corner in CORNERS:
         table = read_table(folder("pulse", corner) / "pulse.txt")
         axis.plot(column(table, "time") * 1e6, column(table, "v_out_sg") * 1e3, color=COLOURS[corner], label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V(OUT) - V(VSG) (mV)")
-    axis.set_title("pulse, two wake cycles")
-    axis.grid(True, linewidth=0.3)
+    finish(figure, axis, "time (us)", "V(OUT) - V(VSG) (mV)", "pulse, two wake cycles", "pulse.png")
+
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    save(figure, "pulse.png")
+    save(figure, name)
 
 
 def save(figure, name):
