@@ -98,7 +98,7 @@ The plan expected about 12 degrees from the follower at 1 MHz. With the 2.5-fold
      - 53 deg
      - 1.90 nA
 
-The shunt's flicker noise at fixed overdrive grows with its current and falls with its area, while the loop's speed grows with current and overdrive and falls with length, so only overdrive helps both. The IN drop (0.24 to 0.35 V below VDD over temperature) caps it near 0.2 V. The extra phase is absorbed by C2/C1 (3.5) and by OTA gm, not by the follower.
+The shunt's flicker noise at fixed overdrive grows with its current and falls with its area, while the loop's speed grows with current and overdrive and falls with length, so only overdrive helps both. The IN drop (0.24 to 0.35 V below VDD over temperature) caps it near 0.2 V. The extra phase is absorbed by C2/C1 (3.75, with the extracted core's wiring) and by OTA gm, not by the follower.
 
 No return cascode in the follower
 ---------------------------------
@@ -155,7 +155,7 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
      - about 0.5
      - transconductor share 2.58 to 1.25 nA (with K)
      - 20 to 25 uA in the block
-     - THD at 0.5 uA, tt, from -51 to -39.5 dB; R_T rests more on the pair's gm (46.7 to 54.9 kohm over the corners)
+     - THD at 0.5 uA, tt, from -51 to -39.9 dB; R_T rests more on the pair's gm (46.7 to 54.9 kohm over the corners)
    * - OTA pair degeneration, gm R/2
      - 0.35
      - 0.1
@@ -176,10 +176,10 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
      - phase at 1 MHz 14 to 20 degrees (23 at 3 um), margin 53 to 63 degrees (53 at 3 um)
    * - predistortion C2/C1
      - 2
-     - 3.75
+     - 3.75 (3.5 on the schematic was tried first; the extracted core read 0.743 at tt and 0.777 at fast with it)
      - none
      - none
-     - gain at f0 from 0.94 of DC to about 0.70 (schematic) and 0.72 to 0.76 (extracted)
+     - gain at f0 from 0.94 of DC to 0.694 to 0.742 over the corners with the core extracted (C2/C1 = 3.75)
 
 Crossings
 ---------

@@ -46,20 +46,34 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise ResultsError(f"{path}: unreadable value {record['value']!r} in row {record['row']}")
-            corner = record["where"].split()[0]
+            corner = re.split(r"[ ,]", record["where"])[0]
+            if corner not in CORNERS:
+                corner = "tt"
             values.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
     return values
 
 
-def read_status(path, about_to_name):
+def read_status(path, about_to_names):
+    """Status of each row from signoff's table, matched by the row's about text; rows that share a
+    text are taken in the order of the configuration."""
     if not path.is_file():
         raise ResultsError(f"no {path}: run 'make signoff' first")
     status = {}
+    waiting = {about: list(names) for about, names in about_to_names.items()}
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 8 and cells[0] in about_to_name:
-            status[about_to_name[cells[0]]] = cells[-1]
+        if len(cells) >= 8 and waiting.get(cells[0]):
+            status[waiting[cells[0]].pop(0)] = cells[-1]
     return status
+
+
+def netlist_view(run, bench, found):
+    """'core extracted' where the bench's netlist holds the extracted core, else signoff's own label."""
+    for cells in sorted((run / bench).glob("*/cells.spice")):
+        if "extracted by Magic" in cells.read_text(errors="replace"):
+            return "core extracted"
+        break
+    return view_text(found)
 
 
 def figure_text(entries):
@@ -73,7 +87,7 @@ def view_text(entries):
     return "/".join(sorted({netlist for _, netlist in entries}))
 
 
-def table(specs, values, status):
+def table(specs, values, status, run=None):
     lines = ["| row | figure | limit | tt | slow | fast | view | status |", "|---|---|---|---|---|---|---|---|"]
     for row in specs:
         name = row["name"]
@@ -85,9 +99,12 @@ def table(specs, values, status):
         if "samples" in row:
             extras.append(f"{row['samples']} samples")
         label = name + (f" ({'; '.join(extras)})" if extras else "")
-        views = view_text([entry for entries in found.values() for entry in entries]) or "not run"
+        entries = [entry for entries in found.values() for entry in entries]
+        views = view_text(entries) or "not run"
+        if entries and run is not None:
+            views = netlist_view(run, row["figure"].split(".")[0], entries)
         state = status.get(name, "not run")
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in state:
             state += " (stretch)"
         lines.append(f"| {label} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + f" | {views} | {state} |")
     return "\n".join(lines)
@@ -95,10 +112,12 @@ def table(specs, values, status):
 
 def section(name, run):
     specs = rows((Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")))
-    about_to_name = {row.get("about", ""): row["name"] for row in specs}
+    about_to_names = {}
+    for row in specs:
+        about_to_names.setdefault(row.get("about", ""), []).append(row["name"])
     values = read_values(run / "values.csv")
-    status = read_status(run / "table.md", about_to_name)
-    return table(specs, values, status)
+    status = read_status(run / "table.md", about_to_names)
+    return table(specs, values, status, run)
 
 
 def main(argv):

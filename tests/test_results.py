@@ -25,7 +25,7 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
               ["| f0 after trim | 0.85 to 1.15 | 1.1 | MHz | fast | 0.95 | 1.1 | met on the schematic |",
                "| input noise | at most 3 | 2.9 | nA | slow | 2.5 | 2.9 | met extracted |"])
     values = results.read_values(tmp_path / "values.csv")
-    status = results.read_status(tmp_path / "table.md", {row["about"]: row["name"] for row in SPECS})
+    status = results.read_status(tmp_path / "table.md", {row["about"]: [row["name"]] for row in SPECS})
     text = results.table(SPECS, values, status).splitlines()
     assert "| 0.85 to 1.15 MHz | 1 | 0.95 | 1.1 | schematic | met on the schematic |" in text[2]
     assert "| at most 3 nA |  | 2.5 to 2.9 |  | extracted | met extracted |" in text[3]
