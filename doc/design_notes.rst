@@ -334,4 +334,4 @@ The gate filter took the replica off the list (the 2.7 Mohm resistor gives 0.19 
 Signal ground
 -------------
 
-VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured. In the sign-off run of 6a7f2e2 (core extracted) the window common to all corners runs from 0.318 V (ss, 85 C) to 0.575 V (ss, -20 C). N1 dips about 35 mV and OUT rises about 68 mV at full scale, so the swing-adjusted centre lies near 0.43 V, and VSG sits 20 mV under it. The least margins are 59 mV at the bottom (slow, 85 C) and 97 mV at the top (slow, -20 C), against the 15 mV the window rows keep. VSG was not moved again, because the OTA mirrors' overdrive was sized for 0.41 V.
+VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured. In the sign-off run of a66082c (core extracted) the window common to all corners runs from 0.318 V (ss, 85 C) to 0.575 V (ss, -20 C). N1 dips about 35 mV and OUT rises about 68 mV at full scale, so the swing-adjusted centre lies near 0.43 V, and VSG sits 20 mV under it. The least margins are 59 mV at the bottom (slow, 85 C) and 97 mV at the top (slow, -20 C), against the 15 mV the window rows keep. VSG was not moved again, because the OTA mirrors' overdrive was sized for 0.41 V.
