@@ -3,8 +3,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-CORNERS="ss_cold ff_low_hot ss_hot ff_high_cold ss_bcs ff_wcs"
-BENCHES="cfloop ac dc startup tester op"
+CONFIG=runs/crossings.toml
+names() { python3 -c "import sys, tomllib; print(' '.join(item['name'] for item in tomllib.load(open('$CONFIG', 'rb'))[sys.argv[1]]))" "$1"; }
+CORNERS=$(names corner)
+BENCHES=$(names bench)
 OUT=build/crossings
 mkdir -p "$OUT"
 

@@ -69,10 +69,9 @@ def read_status(path, about_to_names):
 
 def netlist_view(run, bench, found):
     """'core extracted' where the bench's netlist holds the extracted core, else signoff's own label."""
-    for cells in sorted((run / bench).glob("*/cells.spice")):
-        if "extracted by Magic" in cells.read_text(errors="replace"):
-            return "core extracted"
-        break
+    cells = next(iter(sorted((run / bench).glob("*/cells.spice"))), None)
+    if cells is not None and "extracted by Magic" in cells.read_text(errors="replace"):
+        return "core extracted"
     return view_text(found)
 
 

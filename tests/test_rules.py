@@ -124,22 +124,14 @@ def line_pair(tmp_path, layer, width, run, space):
     return sketch.write(tmp_path)
 
 
+@pytest.mark.parametrize("factor, violations", [(1.2, 0), (0.9, 1)], ids=["above", "below"])
 @pytest.mark.parametrize("rule", rules.SPACING_RULES, ids=lambda rule: rule[0])
-def test_space_above_limit_passes(tmp_path, rule):
+def test_space_either_side_of_the_limit(tmp_path, rule, factor, violations):
     name, layer, width, run, space = rule
-    path = line_pair(tmp_path, layer, width + 0.1, run + 0.5, 1.2 * space)
-    assert only(path, name) == 0
+    path = line_pair(tmp_path, layer, width + 0.1, run + 0.5, factor * space)
+    assert only(path, name) == violations
     least, _ = rules.wide_spacing(*rules.read_top(path), LAYERS[layer], width, run, space)
-    assert least == pytest.approx(1.2 * space, abs=0.002)
-
-
-@pytest.mark.parametrize("rule", rules.SPACING_RULES, ids=lambda rule: rule[0])
-def test_space_below_limit_fails(tmp_path, rule):
-    name, layer, width, run, space = rule
-    path = line_pair(tmp_path, layer, width + 0.1, run + 0.5, 0.9 * space)
-    assert only(path, name) == 1
-    least, _ = rules.wide_spacing(*rules.read_top(path), LAYERS[layer], width, run, space)
-    assert least == pytest.approx(0.9 * space, abs=0.002)
+    assert least == pytest.approx(factor * space, abs=0.002)
 
 
 @pytest.mark.parametrize("rule", rules.SPACING_RULES, ids=lambda rule: rule[0])
