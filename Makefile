@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window op supply
 CORNER ?= tt
 
-.PHONY: setup test unit signoff job bench plots results crossings clean layout rules layout-png $(BENCHES)
+.PHONY: setup test unit signoff job bench plots results crossings clean layout rules layout-png model model-bench records $(BENCHES)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -18,6 +18,19 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
+# MODEL
+# make model compiles it; make model-bench runs the sign-off bench named model at one corner.
+OSDI := build/model/kaybiq.osdi
+
+model: $(OSDI)
+
+model-bench: setup $(OSDI)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+$(OSDI): model/kaybiq.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # TESTS
 test: unit signoff rules
 
@@ -25,7 +38,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # signoff builds nothing, so the core's GDS is drawn first.
-signoff: setup layout
+signoff: setup layout $(OSDI)
 	signoff run $(CONFIG)
 	signoff run signoff/kb_core.toml
 
@@ -35,13 +48,23 @@ job: setup
 	signoff sim $(CONFIG) pulse --corner tt
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): setup
+$(BENCHES): setup $(OSDI)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RECORDS
 # Plots come from the folders of the last full sign-off run.
 plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# Records on the model: the model bench at each corner gives the parameters, the pulse and thd
+# benches at tt the transistor points they are compared with.
+RECORD_RUNS := build/records
+
+records: setup layout $(OSDI)
+	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --out $(RECORD_RUNS)/$$corner || exit 1; done
+	signoff sim $(CONFIG) pulse --corner tt --out $(RECORD_RUNS)/pulse
+	signoff sim $(CONFIG) thd --corner tt --out $(RECORD_RUNS)/thd
+	$(PYTHON) scripts/records.py all $(RECORD_RUNS)
 
 # The README's results section is rewritten from the same run.
 results: setup

@@ -335,3 +335,43 @@ Signal ground
 -------------
 
 VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured. In the sign-off run of a66082c (core extracted) the window common to all corners runs from 0.318 V (ss, 85 C) to 0.575 V (ss, -20 C). N1 dips about 35 mV and OUT rises about 68 mV at full scale, so the swing-adjusted centre lies near 0.43 V, and VSG sits 20 mV under it. The least margins are 59 mV at the bottom (slow, 85 C) and 97 mV at the top (slow, -20 C), against the 15 mV the window rows keep. VSG was not moved again, because the OTA mirrors' overdrive was sized for 0.41 V.
+
+Model
+=====
+
+The model (``model/kaybiq.va``) and its bench (``python3 -m kaybiq.modelbench``) were built on the second circuit with the extracted core. The notes below record what the bench's first runs at tt showed and how each was fixed. Figures are the f0 and gain at f0 of the model against the transistors at tt, code 7, in the same bench.
+
+A reserved word
+---------------
+
+OpenVAF refused an internal node named ``timer``, a Verilog-AMS keyword. The HOLD timer's node is ``holdtime``.
+
+The follower as one resistance and one inductance
+-------------------------------------------------
+
+The first model took the follower's input impedance at 1 MHz as a resistance in series with an inductance (1509 ohm and 267 uH). With the sensor's 10 pF that is a resonance at 3.1 MHz with a Q of 3.4, far sharper than the loop's 66 degrees of margin allows, and the model's gain at f0 read 0.80 against 0.72. The input impedance is 226 ohm at low frequency and grows resistive as the loop gain falls, so the branch is now the low-frequency resistance in series with an inductance that has a resistance across it (444 uH and 3.4 kohm at tt), which meets the measured impedance at both frequencies. The copy's current gain also falls faster than its phase would allow for a single pole (0.85 of its DC value at 14.7 degrees), so it has a pole and a zero.
+
+OTAs characterised alone
+------------------------
+
+With the OTAs simulated alone (schematic, with their estimated wire loads), the model's f0 was 1.1% above the transistors with the extracted core, but 0.9% below them when both were schematic. The drawn OTAs lag more at 1 MHz than their wire-load estimates say (8.6 to 11.3 ns against 7.2 to 7.4 ns). The bench now opens the extracted core's loops instead: N1 and N2 are brought out as ports of a copy of the extracted subcircuit, N1, N2 and OUT are held at the transistor run's levels, and each is driven in turn. The OTAs alone still give their DC curves, which extraction does not change. A check that solves the measured three-port at 1 MHz gave the transistors' V(N1), V(N2) and V(OUT) within 0.3% and 0.2 degrees.
+
+Offsets from the OTAs alone
+---------------------------
+
+With the extracted core's small-signal parameters, f0 was still 1.2% low and the gain at f0 read 0.712 against 0.719. The model's N2 rested at 23 mV above VSG against the transistors' 19 mV, because the offsets came from the OTAs alone and the follower's DC output was left out. OTA2's gm at the model's own operating point was 2% low. The offsets are now chosen so that the model rests at the levels the block runs were taken at: N2 balances at V(N1), OUT where OTA2 meets the transconductor, N1 where OTA2 takes what the follower gives less OTA1's share. The error fell to 0.16% at tt, 0.03% at slow and 0.24% at fast.
+
+Two-point AC sweep
+------------------
+
+``ac lin 2 1k 1meg`` gave one point, not two, and the bench stopped on its frequency check. The block runs now sweep ``ac dec 1`` from 1 kHz to 1 MHz and take the first and last points.
+
+The reference pin without capacitance
+-------------------------------------
+
+The first duty-cycle record failed on every power-down release ("timestep too small", node iref). In power-down the bench's reference lifts IREF to VDD, and the model's square-law diode then drew 1.8 mA with no capacitance to slow the pin. The model now has 2 pF on IREF, for the gates of the reference and cascode diodes and their copies.
+
+Model distortion
+----------------
+
+The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees. The fit now spans 60 mV, the nodes' full-scale swing, which gave -37.4 dB at that point (30 mV gave -37.9 dB, 100 mV -36.6 dB). The model's distortion stays pessimistic by the difference that ``doc/records/thd.md`` states.

@@ -60,15 +60,23 @@ def ac_plot():
 
 
 def noise_plot():
-    figure, axis = plt.subplots(figsize=(6, 3.2))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
         table = read_table(folder("noise", corner) / "noise.txt")
         freq = column(table, "frequency")
         density = column(table, "inoise_spectrum")
         cumulative = np.sqrt(np.concatenate(([0.0], np.cumsum(np.diff(freq) * 0.5 * (density[1:] ** 2 + density[:-1] ** 2)))))
-        axis.semilogx(freq, cumulative * 1e9, color=COLOURS[corner], label=corner)
-    axis.axhline(limit("noise", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
-    finish(figure, axis, "frequency (Hz)", "input noise from 1 kHz (nA rms)", "noise, .noise estimate, integrated", "noise.png")
+        top.loglog(freq, density * 1e12, color=COLOURS[corner], label=corner)
+        bottom.semilogx(freq, cumulative * 1e9, color=COLOURS[corner], label=corner)
+    bottom.axhline(limit("noise", "max"), color="black", linewidth=0.8, linestyle="--", label="limit")
+    top.set_ylabel("input noise (pA/rtHz)")
+    top.set_title("noise, .noise estimate: density and integral from 1 kHz")
+    top.grid(True, which="both", linewidth=0.3)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("integrated (nA rms)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(True, which="both", linewidth=0.3)
+    save(figure, "noise.png")
 
 
 def wake_plot():

@@ -46,3 +46,25 @@ def test_wrong_header_fails(tmp_path):
     (tmp_path / "values.csv").write_text("name,value\nf0,1\n")
     with pytest.raises(results.ResultsError, match="not a values table"):
         results.read_values(tmp_path / "values.csv")
+
+
+def test_datasheet_gives_least_typical_and_greatest_in_either_order(tmp_path):
+    for order in (["f0,tt,1.0,MHz,schematic", "f0,fast,1.1,MHz,schematic", "f0,slow,0.95,MHz,schematic"],
+                  ["f0,slow,0.95,MHz,schematic", "f0,fast,1.1,MHz,schematic", "f0,tt,1.0,MHz,schematic"]):
+        write_run(tmp_path, order, [])
+        text = results.datasheet_table(SPECS, results.read_values(tmp_path / "values.csv"), tmp_path).splitlines()
+        assert text[2] == "| f0 | 0.85 to 1.15 MHz | 0.95 | 1 | 1.1 | schematic |"
+
+
+def test_datasheet_labels_noise_as_an_estimate_and_the_model_as_model(tmp_path):
+    specs = SPECS + [{"name": "model_f0", "figure": "model.f0_error_pct", "max": 3, "unit": "%"}]
+    write_run(tmp_path, ["noise,slow,2.5,nA,schematic", "model_f0,tt,0.2,%,schematic"], [])
+    text = results.datasheet_table(specs, results.read_values(tmp_path / "values.csv"), tmp_path).splitlines()
+    assert text[3].startswith("| noise, .noise estimate |")
+    assert text[4].endswith("| model against transistors (core extracted) |")
+    assert "not run" in text[2]
+
+
+def test_datasheet_without_its_section_fails():
+    with pytest.raises(results.ResultsError, match="section"):
+        results.rewrite("no markers here", "table", "note")

@@ -1,0 +1,240 @@
+"""Model parameters from block measurements: lags, admittances, tanh curves and node capacitances."""
+
+import math
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .measure import MeasureError
+
+# Least lag that a pole can be fitted to.
+LAG_MIN_DEG = 0.01
+
+
+def _finite(*values):
+    for value in values:
+        if not np.all(np.isfinite(value)):
+            raise MeasureError("a measured value is not finite")
+
+
+def pole_zero(low, high, freq):
+    """Gain, zero share and pole time of H = g (alpha + (1 - alpha) / (1 + s tau)) through two points.
+
+    low and high are the complex transfer at a low frequency and at freq. The form holds a lag
+    (alpha = 0), a lag with a zero (alpha between 0 and 1) and the doublet of a fast and a slow
+    path. It fails where the high point has no lagging phase or gains in magnitude."""
+    _finite(low, high, freq)
+    if freq <= 0:
+        raise MeasureError("frequency must be positive")
+    if low.real == 0:
+        raise MeasureError("no transfer at low frequency")
+    ratio = complex(high) / complex(low.real)
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+    if abs(phase) > 60:
+        raise MeasureError(f"phase of {phase:.1f} deg at {freq:g} Hz is beyond a single pole")
+    if phase > -LAG_MIN_DEG:
+        raise MeasureError(f"the transfer does not lag at {freq:g} Hz ({phase:.3f} deg)")
+    if ratio.real >= 1:
+        raise MeasureError(f"the transfer grows to {abs(ratio):.4f} of its low-frequency value at {freq:g} Hz")
+    # alpha + (1 - alpha) / (1 + j x) = ratio, solved for x = omega tau and alpha
+    x = (ratio.real - 1) / ratio.imag
+    alpha = 1 - (1 - ratio.real) * (1 + x * x) / (x * x)
+    return float(low.real), alpha, x / (2 * math.pi * freq)
+
+
+def lag(low, high, freq):
+    """Gain and the time constant of a single lag that gives the phase at freq.
+
+    For transfers that lag by a few degrees, whose magnitude at freq cannot be told from that of
+    a lag."""
+    gain, _, _ = pole_zero(low, high, freq)
+    ratio = complex(high) / complex(low.real)
+    return gain, -ratio.imag / ratio.real / (2 * math.pi * freq)
+
+
+def pole_zero_response(gain, alpha, tau, freq):
+    """The same form evaluated at freq, for checks."""
+    return gain * (alpha + (1 - alpha) / (1 + 2j * math.pi * freq * tau))
+
+
+def lagged_admittance(low, high, freq):
+    """Conductance, lag and capacitance of Y = g / (1 + s tau) + s c through both points.
+
+    The real part at freq fixes the lag, the imaginary part what is left as capacitance."""
+    _finite(low, high, freq)
+    g = float(low.real)
+    if g <= 0:
+        raise MeasureError(f"conductance {g:g} S is not positive")
+    omega = 2 * math.pi * freq
+    share = high.real / g
+    if share > 1:
+        x = 0.0
+    elif share <= 0:
+        raise MeasureError("the conductance vanishes at the upper frequency")
+    else:
+        x = math.sqrt(1 / share - 1)
+    capacitance = (high.imag + g * x / (1 + x * x)) / omega
+    return g, x / omega, capacitance
+
+
+def follower(current_in, voltage_in, current_out, freqs, sensor_c, sensor_r):
+    """Input branch and copy of the current follower, driven by a current source beside its sensor.
+
+    current_in is the current drawn out of IN by the source, voltage_in the voltage it leaves at
+    IN and current_out the current delivered at the output, each a pair of complex values at the
+    two frequencies of freqs (low, high). The sensor's admittance is taken off to leave the
+    follower's own input impedance, which is fitted as rin in series with lin parallel rpar: rin
+    from the low point, lin and rpar from the high one. The copy's gain against the branch current
+    takes the pole-zero form."""
+    low_freq, high_freq = freqs
+    if not 0 < low_freq < high_freq:
+        raise MeasureError("the two frequencies must rise")
+    branches, impedances = [], []
+    for freq, drive, voltage, output in zip(freqs, current_in, voltage_in, current_out):
+        _finite(drive, voltage, output)
+        if voltage == 0:
+            raise MeasureError("no voltage at the follower's input")
+        sensor = 1 / sensor_r + 2j * math.pi * freq * sensor_c
+        admittance = -drive / voltage - sensor
+        branches.append(output / (-admittance * voltage))
+        impedances.append(1 / admittance)
+    rin = impedances[0].real
+    if rin <= 0:
+        raise MeasureError(f"input resistance {rin:g} ohm is not positive")
+    rest = 1 / (impedances[1] - rin)
+    if rest.real <= 0 or rest.imag >= 0:
+        raise MeasureError("the follower's input is not inductive above its low-frequency resistance")
+    result = {"rin": rin, "rpar": 1 / rest.real, "lin": -1 / (rest.imag * 2 * math.pi * high_freq)}
+    result["k0"], result["alphak"], result["tauk"] = pole_zero(branches[0], branches[1], high_freq)
+    return result
+
+
+def follower_impedance(rin, lin, rpar, freq):
+    """rin in series with lin parallel rpar, for checks."""
+    inductor = 2j * math.pi * freq * lin
+    return rin + inductor * rpar / (inductor + rpar)
+
+
+def tanh_curve(x, current, gm_op, x_op, window=0.06):
+    """Zero crossing, half range and gm of i = gm vs tanh((x - vos) / vs) from a DC sweep.
+
+    The curve must rise through zero. vs is fitted within window of the crossing, by default the
+    nodes' full-scale swing, since a degenerated pair is no tanh far out and a wider fit makes the
+    model's distortion too high. gm is then set so that the slope at x_op equals gm_op, the
+    small-signal value at the operating point."""
+    x = np.asarray(x, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _finite(x, current, gm_op, x_op)
+    if x.size < 5 or x.size != current.size:
+        raise MeasureError("too few points on the DC curve")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the DC sweep must rise")
+    if gm_op <= 0:
+        raise MeasureError(f"gm {gm_op:g} S is not positive")
+    sign = np.sign(current)
+    crossings = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    if crossings.size != 1:
+        raise MeasureError(f"the DC curve rises through zero {crossings.size} times, not once")
+    k = crossings[0]
+    vos = x[k] - current[k] * (x[k + 1] - x[k]) / (current[k + 1] - current[k])
+    inside = np.abs(x - vos) <= window
+    if inside.sum() < 5:
+        raise MeasureError("too few points near the crossing")
+    xs, cs = x[inside], current[inside]
+    slope = np.gradient(current, x)[k]
+    if slope <= 0:
+        raise MeasureError("the DC curve has no rising slope at its crossing")
+
+    def residual(params):
+        gm, vs = params
+        return (gm * vs * np.tanh((xs - vos) / vs) - cs) / max(np.max(np.abs(cs)), 1e-15)
+
+    fit = least_squares(residual, [slope, 0.1], bounds=([0.0, 1e-3], [np.inf, 10.0]))
+    if not fit.success:
+        raise MeasureError("the tanh fit did not converge")
+    vs = float(fit.x[1])
+    gm = gm_op * math.cosh((x_op - vos) / vs) ** 2
+    return {"gm": gm, "vs": vs, "vos": float(vos)}
+
+
+def trim_exponent(gm_a, gm_b, code_a, code_b, base=21, step=2):
+    """Exponent p of gm against the trimmed copy's fingers, base + step code, from two codes."""
+    _finite(gm_a, gm_b)
+    if code_a == code_b:
+        raise MeasureError("two different codes are needed")
+    if gm_a <= 0 or gm_b <= 0:
+        raise MeasureError("gm must be positive")
+    return math.log(gm_b / gm_a) / math.log((base + step * code_b) / (base + step * code_a))
+
+
+# NODE CAPACITANCE FROM THE NETLIST
+
+_VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.IGNORECASE)
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def value(text):
+    """A SPICE number with its scale suffix."""
+    match = _VALUE.match(text.strip())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    suffix = match[2].lower()
+    for key in ("meg", "f", "p", "n", "u", "m", "k"):
+        if suffix.startswith(key):
+            return float(match[1]) * _SCALE[key]
+    if suffix:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match[1])
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return body
+        if inside:
+            body.append(line.split(";")[0])
+    raise MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def node_capacitors(text, cell, node):
+    """Capacitors on one node of a cell: MIM units as {(w, l): count} and the sum of the others.
+
+    A capacitor between the node and any other net counts as grounded. MIM units with both plates
+    on the node are left out."""
+    node = node.lower()
+    units, others = {}, 0.0
+    for line in subcircuit(text, cell):
+        words = line.split()
+        name = words[0].lower()
+        if name.startswith("c") and len(words) >= 4:
+            nets = [words[1].lower(), words[2].lower()]
+            if node in nets and nets[0] != nets[1]:
+                others += value(words[3])
+        elif name.startswith("x") and len(words) >= 4:
+            model = [word.lower() for word in words[3:] if "=" not in word][-1:] or [""]
+            model = model[0]
+            nets = [words[1].lower(), words[2].lower()]
+            if node not in nets or nets[0] == nets[1]:
+                continue
+            params = dict(word.lower().split("=", 1) for word in words[3:] if "=" in word)
+            if model == "cap_cmim":
+                key = (value(params["w"]), value(params["l"]))
+                units[key] = units.get(key, 0) + 1
+            elif model == "cparasitic":
+                others += value(params["c"])
+    return units, others
