@@ -156,6 +156,12 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
      - transconductor share 2.58 to 1.25 nA (with K)
      - 20 to 25 uA in the block
      - THD at 0.5 uA, tt, from -51 to -39.9 dB; R_T rests more on the pair's gm (46.7 to 54.9 kohm over the corners)
+   * - transconductor tail
+     - 5 units a side, gm R/2 about 0.45
+     - 6 units, gm R/2 about 0.8
+     - 2.88 to 2.92 nA in all
+     - 120 to 125 uA
+     - THD at 0.5 uA, slow, from -35.0 to -41.2 dB (see Transconductor linearity)
    * - OTA pair degeneration, gm R/2
      - 0.35
      - 0.1
@@ -335,6 +341,59 @@ Signal ground
 -------------
 
 VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured. In the sign-off run of a66082c (core extracted) the window common to all corners runs from 0.318 V (ss, 85 C) to 0.575 V (ss, -20 C). N1 dips about 35 mV and OUT rises about 68 mV at full scale, so the swing-adjusted centre lies near 0.43 V, and VSG sits 20 mV under it. The least margins are 59 mV at the bottom (slow, 85 C) and 97 mV at the top (slow, -20 C), against the 15 mV the window rows keep. VSG was not moved again, because the OTA mirrors' overdrive was sized for 0.41 V.
+
+Transconductor linearity
+------------------------
+
+The THD stretch row read -39.9 dB at tt and -35.0 dB at slow (0.5 uA at 20 kHz on 0.75 uA). The model, with each block's tanh curve made linear in turn, put nearly all of it on the transconductor: -51.7 dB at slow with a linear transconductor, -34.8 dB with linear OTAs. At a fixed gm the linear range of the degenerated pair grows with its tail current, and the model asked for about 1.5 times the range. Four versions of ``kb_otr`` were run on the transistors with the core extracted (``thd``, ``noise --at temp=85``, ``op`` and ``dc`` at slow, ``idd`` at tt), each with its mirrors widened with the tail so that their densities stay, and the degeneration set for 50 kohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail units a side
+     - gm R/2
+     - THD at slow
+     - noise at ss, 85 C
+     - saturation margin at slow
+     - supply at tt
+     - outcome
+   * - 5 (before)
+     - 0.45
+     - -35.0 dB
+     - 2.88 nA
+     - 2.6 mV
+     - 120 uA
+     - stretch row missed
+   * - 8
+     - 1.3
+     - -51.0 dB
+     - 3.007 nA
+     - not run
+     - 134 uA
+     - noise row missed; R_T 59.0 kohm at slow, too close to 60
+   * - 7
+     - 1.1
+     - -45.5 dB
+     - 2.963 nA
+     - 1.7 mV
+     - 129 uA
+     - every row met, 1.2% left under the noise limit
+   * - 6, cascodes of four 7.8 um fingers
+     - 0.8
+     - -40.3 dB
+     - 2.918 nA
+     - -4.6 mV
+     - 125 uA
+     - the output copy left saturation at full scale
+   * - 6, cascodes of three 13 um fingers
+     - 0.8
+     - -41.2 dB
+     - 2.923 nA
+     - 8.3 mV
+     - 125 uA
+     - kept
+
+The narrow-fingered cascode needed more gate drive at the same density and pulled the output copy's drain down. With wider fingers at 0.8 of the density the copy keeps 8 mV at slow and the cascode 8.6 mV at fast.
 
 Model
 =====

@@ -26,10 +26,8 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     // OTA1 AND OTA2
     parameter real gm1p = 55u;            // into N2
     parameter real gm1m = 55u;            // out of N1
-    parameter real tau1p = 1n;            // mirror lags, each with a share alpha not lagged
+    parameter real tau1p = 1n;            // mirror lags
     parameter real tau1m = 1n;
-    parameter real alpha1p = 0.0;
-    parameter real alpha1m = 0.0;
     parameter real vs1p = 0.1;            // half linear range of the tanh curve
     parameter real vs1m = 0.1;
     parameter real vos1p = 0.0;           // input level at which the output gives no current
@@ -38,8 +36,6 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real gm2m = 55u;            // out of N1
     parameter real tau2p = 1n;
     parameter real tau2m = 1n;
-    parameter real alpha2p = 0.0;
-    parameter real alpha2m = 0.0;
     parameter real vs2p = 0.1;
     parameter real vs2m = 0.1;
     parameter real vos2p = 0.0;
@@ -136,7 +132,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(VDD, n1) <+ (1.0 - hold) * ik;
 
         // OTA1: N1 in, N2 out, damping at N1
-        // Each output is the pair's tanh curve through its mirror's pole and zero.
+        // Each output is the pair's tanh curve through its mirror's lag.
         v1 = V(n1, VSG);
         s1p = b * trim * gm1p * vs1p * tanh((v1 - vos1p) / vs1p);
         s1m = b * trim * gm1m * vs1m * tanh((v1 - vos1m) / vs1m);
@@ -144,8 +140,8 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(lag1p) <+ ddt(1e-3 * tau1p * V(lag1p));
         I(lag1m) <+ 1e-3 * (V(lag1m) - 1e6 * s1m);
         I(lag1m) <+ ddt(1e-3 * tau1m * V(lag1m));
-        i1p = alpha1p * s1p + (1.0 - alpha1p) * 1e-6 * V(lag1p);
-        i1m = alpha1m * s1m + (1.0 - alpha1m) * 1e-6 * V(lag1m);
+        i1p = 1e-6 * V(lag1p);
+        i1m = 1e-6 * V(lag1m);
         I(n2, VSS) <+ -i1p;
         I(n1, VSS) <+ i1m;
 
@@ -157,8 +153,8 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(lag2p) <+ ddt(1e-3 * tau2p * V(lag2p));
         I(lag2m) <+ 1e-3 * (V(lag2m) - 1e6 * s2m);
         I(lag2m) <+ ddt(1e-3 * tau2m * V(lag2m));
-        i2p = alpha2p * s2p + (1.0 - alpha2p) * 1e-6 * V(lag2p);
-        i2m = alpha2m * s2m + (1.0 - alpha2m) * 1e-6 * V(lag2m);
+        i2p = 1e-6 * V(lag2p);
+        i2m = 1e-6 * V(lag2m);
         I(OUT, VSS) <+ -i2p;
         I(n1, VSS) <+ i2m;
 

@@ -5,39 +5,41 @@ XPB1 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3
 XPB2 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 2 of 2 for IB
 
 * SPLIT TAILS
-XTA1 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A, about 4 IB in five units
+XTA1 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A, about 5 IB in six units, for a linear range that holds THD at slow
 XTA2 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A unit
 XTA3 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A unit
 XTA4 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A unit
 XTA5 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A unit
+XTA6 SA IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail A unit
 XTB1 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B, matched to tail A
 XTB2 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B unit
 XTB3 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B unit
 XTB4 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B unit
 XTB5 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B unit
+XTB6 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; tail B unit
 
 * INPUT PAIR
 * VSG on side A and OUT on side B, so the output sinks gm (OUT - VSG) like a resistor to signal ground.
-XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well, gm about 160 uS at 7.5 uA
+XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well, gm about 190 uS at 9 uA
 XMB DB OUT SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
-XRD SA SB VSS rppd w=0.5u l=11u b=0 ; about 6 kohm, gm R/2 near 0.5 with the copies at half the pair current
+XRD SA SB VSS rppd w=0.5u l=14.6u b=0 ; about 8 kohm, gm R/2 near 0.8 with the copies at half the pair current
 
 * NMOS MIRRORS
-XNMA DA DA VSS VSS sg13_lv_nmos w=4.4u l=2u ng=2 ad=0.748p as=1.496p pd=2.88u ps=5.76u ; diode A, density of the kb_ota copies
-XNMB DB DB VSS VSS sg13_lv_nmos w=4.4u l=2u ng=2 ad=0.748p as=1.496p pd=2.88u ps=5.76u ; diode B, matched to XNMA
+XNMA DA DA VSS VSS sg13_lv_nmos w=5.3u l=2u ng=2 ad=0.901p as=1.802p pd=3.38u ps=6.76u ; diode A, density of the kb_ota copies
+XNMB DB DB VSS VSS sg13_lv_nmos w=5.3u l=2u ng=2 ad=0.901p as=1.802p pd=3.38u ps=6.76u ; diode B, matched to XNMA
 
 * TURNAROUND
-XNCT TB VCD ZB VSS sg13_lv_nmos w=26u l=1u ng=2 ad=4.42p as=8.84p pd=13.68u ps=27.36u ; cascode, density of kb_ota
-XNMT ZB DB VSS VSS sg13_lv_nmos w=2.2u l=2u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; copy of side B, 1:2
-XPT TB TB RT VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode, density of the kb_ota output sources
-XRT VDD RT VSS rppd w=0.5u l=57u b=0 ; degeneration, 0.1 V at 3.5 uA
+XNCT TB VCD ZB VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, 13 um fingers at 0.8 of the kb_ota density, which keeps XNMO saturated at full scale
+XNMT ZB DB VSS VSS sg13_lv_nmos w=2.65u l=2u ng=1 ad=0.901p as=0.901p pd=5.98u ps=5.98u ; copy of side B, 1:2
+XPT TB TB RT VDD sg13_lv_pmos w=4.8u l=1u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; diode, density of the kb_ota output sources
+XRT VDD RT VSS rppd w=0.5u l=47.5u b=0 ; degeneration, 0.1 V at 4.2 uA
 
 * OUTPUT
 * iB - iA: the tail current and its noise reach both sides alike and cancel.
-XNCO OUT VCD YO VSS sg13_lv_nmos w=26u l=1u ng=2 ad=4.42p as=8.84p pd=13.68u ps=27.36u ; cascode, matched to XNCT
-XNMO YO DA VSS VSS sg13_lv_nmos w=2.2u l=2u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; copy of side A, 1:2, so the diode's and the pair's noise reach OUT halved
-XPO OUT TB RO VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of side B, matched to XPT
-XRO VDD RO VSS rppd w=0.5u l=57u b=0 ; matched to XRT
+XNCO OUT VCD YO VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, matched to XNCT
+XNMO YO DA VSS VSS sg13_lv_nmos w=2.65u l=2u ng=1 ad=0.901p as=0.901p pd=5.98u ps=5.98u ; copy of side A, 1:2, so the diode's and the pair's noise reach OUT halved
+XPO OUT TB RO VDD sg13_lv_pmos w=4.8u l=1u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; copy of side B, matched to XPT
+XRO VDD RO VSS rppd w=0.5u l=47.5u b=0 ; matched to XRT
 
 * CASCODE BIAS
 XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA

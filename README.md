@@ -125,16 +125,22 @@ Other figures from the same run, core extracted unless marked:
 
 ## Use
 
-The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the sign-off command that judges every row against `signoff/kaybiq.limits.toml` and the drawn core against `signoff/kb_core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model, GNU make, Python 3 with venv, and `signoff`, the sign-off command that judges every row against `signoff/kaybiq.limits.toml` and the drawn core against `signoff/kb_core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ```
 make setup    # Python packages into build/venv
 make job      # the pulse bench at tt: prints the input currents, the expected and the measured levels
 ```
 
-`make test` runs the pytest suite, draws the core (`make layout`), runs `signoff run` on `signoff/kaybiq.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner. `.ci/run` installs what CI needs and runs `make test`. `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), outside CI.
+`make test` runs the pytest suite, draws the core (`make layout`), compiles the model (`make model`), runs `signoff run` on `signoff/kaybiq.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner, and `make model-bench CORNER=slow` the model bench. `.ci/run` installs what CI needs and runs `make test`. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), and `make records` the model bench at each corner and the records on the model (`doc/records/`).
+
+## Model
+
+`model/kaybiq.va` is a continuous-time Verilog-A model of the whole IP with the IP's pins, compiled by OpenVAF into `build/model/kaybiq.osdi`. It reads as the biquad's node equations: the follower's input branch and copy, each OTA output as a tanh curve through its mirror's lag, the transconductor as a grounded tanh conductance, the node capacitances, the offsets, and PD, HOLD, TEST and TRIM as smooth functions of their pins. The bench `model` (`kaybiq/modelbench.py`) takes every parameter from block runs at the corner and the chosen code, with the extracted core's loops opened at N1, N2 and OUT, and prints how far the model's f0 lies from the transistors' (row `model_f0`) and the model's gain at f0 (row `model_gain_f0`). The planted fault `ibf2_base_copy` moves that gain out of its band. The duty-cycled pulse train, the THD sweeps, f0 against code and the sensor's capacitance run on the model (`make records`), each compared with the transistors at one point.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plans and in the first circuit's runs, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: the failures met while the circuits were built, with cause and fix, the per-device noise table and the trade table.
+- `doc/datasheet.md`: what the IP does, its pins and operating conditions, the results with their least, typical and greatest figures, curves and sensitivities.
+- `doc/records/`: the records on the model, each with the command that made it and its comparison with the transistors.
+- `doc/design_notes.rst`: the failures met while the circuits and the model were built, with cause and fix, the per-device noise table and the trade table.
