@@ -418,7 +418,7 @@ With the OTAs simulated alone (schematic, with their estimated wire loads), the 
 Offsets from the OTAs alone
 ---------------------------
 
-With the extracted core's small-signal parameters, f0 was still 1.2% low and the gain at f0 read 0.712 against 0.719. The model's N2 rested at 23 mV above VSG against the transistors' 19 mV, because the offsets came from the OTAs alone and the follower's DC output was left out. OTA2's gm at the model's own operating point was 2% low. The offsets are now chosen so that the model rests at the levels the block runs were taken at: N2 balances at V(N1), OUT where OTA2 meets the transconductor, N1 where OTA2 takes what the follower gives less OTA1's share. The error fell to 0.16% at tt, 0.03% at slow and 0.24% at fast.
+With the extracted core's small-signal parameters, f0 was still 1.2% low and the gain at f0 read 0.712 against 0.719. The model's N2 rested at 23 mV above VSG against the transistors' 19 mV, because the offsets came from the OTAs alone and the follower's DC output was left out. OTA2's gm at the model's own operating point was 2% low. The model now carries one offset current into each of N1, N2 and OUT, which the bench sets so that the model rests at the levels the block runs were taken at, and each gm is scaled so that the curve's slope there equals the core's. The error fell to 0.16% at tt, 0.04% at slow and 0.24% at fast.
 
 Two-point AC sweep
 ------------------
@@ -433,4 +433,4 @@ The first duty-cycle record failed on every power-down release ("timestep too sm
 Model distortion
 ----------------
 
-The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees. The fit now spans 60 mV, the nodes' full-scale swing, which gave -37.4 dB at that point (30 mV gave -37.9 dB, 100 mV -36.6 dB). The model's distortion stays pessimistic by the difference that ``doc/records/thd.md`` states.
+The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, with the centre at the crossing, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees, and a centre moved to balance the operating point changes the even harmonics. With the wider transconductor the gap grew to 4.5 dB (-41.5 against -46.0 dB). The fit now spans 40 mV below the crossing to 90 mV above it, the range the nodes swing through from rest to full scale, with the centre and an offset current free, and the model balances its operating point with the node offset currents instead. The model then read -44.7 dB, 1.2 dB above the transistors, as ``doc/records/thd.md`` states.

@@ -58,7 +58,7 @@ The last column names the bench or run that covers each case. The figures those 
      - With IN tied to VDD through the follower, a supply step reaches the input through the sensor's 10 pF (10 pA for each V/s, 63 nA for 10 mV at 100 kHz).
      - moderate
      - The sensitivity is measured and stated in the datasheet.
-     - ``supply`` at every corner (``out_peak_mv``, printed, not gated)
+     - ``supply`` at every corner (``out_peak_mv``, printed, not gated); ``doc/datasheet.md``, Sensitivities
    * - DR10
      - OTA1 run at a lower current than OTA2 for the same gm, with less degeneration, makes gm1 follow the bias linearly while gm2 follows its square root. Trim then moves Q by up to 13%.
      - serious
@@ -123,7 +123,7 @@ The last column names the bench or run that covers each case. The figures those 
      - The README did not give the verdict, left the window rows out, gave limits without direction or rms, showed tt-only plots older than the circuit, and ``make plots`` failed with a traceback.
      - moderate
      - README and plots from one named run, verdict first, every corner and the limit bands; ``make plots`` stops with a message when the run is missing.
-     - reading the README after a fresh clone
+     - reading the README after a fresh clone; ``doc/datasheet.md`` tables generated from the same run (``tests/test_results.py``)
    * - DR23
      - The follower's share could not reach its allocation, because K divides the noise of the copy and return sink only. A quarter density on both sinks raises their gm/I 1.7 times, and the follower comes to 2.6 nA.
      - serious

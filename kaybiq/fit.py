@@ -116,13 +116,14 @@ def follower_impedance(rin, lin, rpar, freq):
     return rin + inductor * rpar / (inductor + rpar)
 
 
-def tanh_curve(x, current, gm_op, x_op, window=0.06):
-    """Zero crossing, half range and gm of i = gm vs tanh((x - vos) / vs) from a DC sweep.
+def tanh_curve(x, current, gm_op, x_op, below=0.04, above=0.09):
+    """Centre, half range and gm of i = gm vs tanh((x - centre) / vs) + i0 from a DC sweep.
 
-    The curve must rise through zero. vs is fitted within window of the crossing, by default the
-    nodes' full-scale swing, since a degenerated pair is no tanh far out and a wider fit makes the
-    model's distortion too high. gm is then set so that the slope at x_op equals gm_op, the
-    small-signal value at the operating point."""
+    The curve must rise through zero once. The centre, vs, gm and the offset current i0 are fitted
+    from below the crossing to above it, the range that the nodes swing through from rest to full
+    scale, since a degenerated pair is no tanh far out. gm is then set so that the slope at x_op
+    equals gm_op, the small-signal value at the operating point; the model places its own offset
+    currents."""
     x = np.asarray(x, dtype=float)
     current = np.asarray(current, dtype=float)
     _finite(x, current, gm_op, x_op)
@@ -137,25 +138,27 @@ def tanh_curve(x, current, gm_op, x_op, window=0.06):
     if crossings.size != 1:
         raise MeasureError(f"the DC curve rises through zero {crossings.size} times, not once")
     k = crossings[0]
-    vos = x[k] - current[k] * (x[k + 1] - x[k]) / (current[k + 1] - current[k])
-    inside = np.abs(x - vos) <= window
-    if inside.sum() < 5:
+    crossing = x[k] - current[k] * (x[k + 1] - x[k]) / (current[k + 1] - current[k])
+    inside = (x >= crossing - below) & (x <= crossing + above)
+    if inside.sum() < 8:
         raise MeasureError("too few points near the crossing")
     xs, cs = x[inside], current[inside]
     slope = np.gradient(current, x)[k]
     if slope <= 0:
         raise MeasureError("the DC curve has no rising slope at its crossing")
+    scale_a = max(np.max(np.abs(cs)), 1e-15)
 
     def residual(params):
-        gm, vs = params
-        return (gm * vs * np.tanh((xs - vos) / vs) - cs) / max(np.max(np.abs(cs)), 1e-15)
+        gm, vs, centre, offset = params
+        return (gm * vs * np.tanh((xs - centre) / vs) + offset * scale_a - cs) / scale_a
 
-    fit = least_squares(residual, [slope, 0.1], bounds=([0.0, 1e-3], [np.inf, 10.0]))
+    fit = least_squares(residual, [slope, 0.1, crossing, 0.0],
+                        bounds=([0.0, 1e-3, crossing - 0.05, -1.0], [np.inf, 10.0, crossing + 0.05, 1.0]))
     if not fit.success:
         raise MeasureError("the tanh fit did not converge")
-    vs = float(fit.x[1])
-    gm = gm_op * math.cosh((x_op - vos) / vs) ** 2
-    return {"gm": gm, "vs": vs, "vos": float(vos)}
+    vs, centre = float(fit.x[1]), float(fit.x[2])
+    gm = gm_op * math.cosh((x_op - centre) / vs) ** 2
+    return {"gm": gm, "vs": vs, "vos": centre}
 
 
 def trim_exponent(gm_a, gm_b, code_a, code_b, base=21, step=2):

@@ -275,7 +275,7 @@ set wr_vecnames
 
 def read_params(path):
     """A model_params.txt that the bench wrote, as a dict."""
-    return {name: value for name, value in read_scalars(path).items()}
+    return dict(read_scalars(path))
 
 
 # RUNS
@@ -389,20 +389,21 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
         p[name] = sum(unit_c[key] * count for key, count in counted.items()) + others
         p[device] = total - p[name]
 
-    # offsets that put the model at the core's levels: N2 balances at v1, OUT where OTA2 meets the
-    # transconductor, N1 where OTA2 takes what the follower gives less OTA1's share. With the slope
-    # S at the level held, S vs sinh(u) cosh(u) = i gives u = (x - vos) / vs.
+    # gm from the core's slopes at its levels, on the curves of the blocks alone; then the offset
+    # current at each node that lets the model rest at those levels
     x1, x2, xo = (levels[name] - vsg for name in ("op_n1", "op_n2", "op_out"))
     p.update(v1c=x1, v2c=x2, voc=xo)
-    follower_dc = p["k0"] * (INPUT_DC + scalars["in_level"] / SENSOR_R)
-    p["vos1p"] = x1
-    i1m = p["gm1m"] * p["vs1m"] * math.sinh((x1 - p["vos1m"]) / p["vs1m"]) * math.cosh((x1 - p["vos1m"]) / p["vs1m"])
-    ir = p["gmr"] * p["vsr"] * math.tanh((xo - p["vosr"]) / p["vsr"])
-    for name, current in (("2p", ir), ("2m", follower_dc - i1m)):
-        u = 0.5 * math.asinh(2 * current / (p[f"gm{name}"] * p[f"vs{name}"]))
-        p[f"vos{name}"] = x2 - p[f"vs{name}"] * u
     for name, x in (("1p", x1), ("1m", x1), ("2p", x2), ("2m", x2)):
         p[f"gm{name}"] *= math.cosh((x - p[f"vos{name}"]) / p[f"vs{name}"]) ** 2
+
+    def static(name, x):
+        return p[f"gm{name}"] * p[f"vs{name}"] * math.tanh((x - p[f"vos{name}"]) / p[f"vs{name}"])
+
+    follower_dc = p["k0"] * (INPUT_DC + scalars["in_level"] / SENSOR_R)
+    ir = p["gmr"] * p["vsr"] * math.tanh((xo - p["vosr"]) / p["vsr"])
+    p["ioff1"] = static("1m", x1) + static("2m", x2) - follower_dc
+    p["ioff2"] = -static("1p", x1)
+    p["ioffo"] = ir - static("2p", x2)
 
     # bias start-up to 1 %, HOLD time and test current after a power-down release
     bias = read_table(folder / "bias.txt")

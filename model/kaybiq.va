@@ -30,7 +30,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real tau1m = 1n;
     parameter real vs1p = 0.1;            // half linear range of the tanh curve
     parameter real vs1m = 0.1;
-    parameter real vos1p = 0.0;           // input level at which the output gives no current
+    parameter real vos1p = 0.0;           // centre of the tanh curve
     parameter real vos1m = 0.0;
     parameter real gm2p = 55u;            // into OUT
     parameter real gm2m = 55u;            // out of N1
@@ -63,6 +63,9 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real v1c = 0.0;             // levels above VSG at which the conductances were taken
     parameter real v2c = 0.0;
     parameter real voc = 0.0;
+    parameter real ioff1 = 0.0;           // offset currents into each node that the blocks' offsets sum to
+    parameter real ioff2 = 0.0;
+    parameter real ioffo = 0.0;
 
     // BIAS, TRIM, HOLD, TEST AND SUPPLY
     parameter real code0 = 7;             // code at which the gm were taken
@@ -159,9 +162,9 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(n1, VSS) <+ i2m;
 
         // NODES
-        I(n1, VSS) <+ b * gd1 * (V(n1, VSG) - v1c) + ddt((c1 + cd1) * V(n1, VSS));
-        I(n2, VSS) <+ b * gd2 * (V(n2, VSG) - v2c) + ddt((c2 + cd2) * V(n2, VSS));
-        I(OUT, VSS) <+ b * gdo * (V(OUT, VSG) - voc) + ddt((cout + cdo) * V(OUT, VSS));
+        I(n1, VSS) <+ b * (gd1 * (V(n1, VSG) - v1c) - ioff1) + ddt((c1 + cd1) * V(n1, VSS));
+        I(n2, VSS) <+ b * (gd2 * (V(n2, VSG) - v2c) - ioff2) + ddt((c2 + cd2) * V(n2, VSS));
+        I(OUT, VSS) <+ b * (gdo * (V(OUT, VSG) - voc) - ioffo) + ddt((cout + cdo) * V(OUT, VSS));
 
         // TRANSCONDUCTOR AS A GROUNDED RESISTOR
         vo = V(OUT, VSG);

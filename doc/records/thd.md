@@ -6,26 +6,26 @@ The model at tt (code 7), a sine on 0.75 uA DC into the sensor, THD of V(OUT) - 
 
 | amplitude (uA peak), 20 kHz | THD (dB) |
 |---|---|
-| 0.1 | -50.7 |
-| 0.25 | -42.7 |
-| 0.5 | -36.6 |
-| 0.75 | -32.8 |
-| 1 | -30.0 |
-| 1.2 | -28.1 |
+| 0.1 | -58.9 |
+| 0.25 | -50.9 |
+| 0.5 | -44.7 |
+| 0.75 | -41.0 |
+| 1 | -38.1 |
+| 1.2 | -36.1 |
 
 | frequency (kHz), 0.5 uA peak | THD (dB) |
 |---|---|
-| 1 | -36.6 |
-| 5 | -36.6 |
-| 20 | -36.6 |
-| 100 | -35.6 |
-| 200 | -33.8 |
-| 500 | -31.1 |
+| 1 | -45.1 |
+| 5 | -45.1 |
+| 20 | -44.7 |
+| 100 | -39.9 |
+| 200 | -35.5 |
+| 500 | -30.9 |
 
 Against the transistors (thd bench at tt, core extracted):
 
 | point | transistors | model | difference |
 |---|---|---|---|
-| 0.5 uA at 20 kHz on 0.75 uA | -39.9 dB | -36.6 dB | +3.3 dB |
+| 0.5 uA at 20 kHz on 0.75 uA | -46.0 dB | -44.7 dB | +1.2 dB |
 
 Failures: none.
