@@ -37,10 +37,11 @@ test: unit signoff rules
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# signoff builds nothing, so the core's GDS is drawn first.
+# signoff builds nothing, so the core's GDS is drawn and the model compiled first. The runs hold
+# the release bars, so nothing may stay open but what signoff/pending lists as its own.
 signoff: setup layout $(OSDI)
-	signoff run $(CONFIG)
-	signoff run signoff/kb_core.toml
+	signoff run $(CONFIG) --release
+	signoff run signoff/kb_core.toml --release
 
 # MAIN JOB
 # The pulse bench at typical prints the ambient and LED samples of both wake cycles.

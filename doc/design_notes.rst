@@ -395,6 +395,8 @@ The THD stretch row read -39.9 dB at tt and -35.0 dB at slow (0.5 uA at 20 kHz o
 
 The narrow-fingered cascode needed more gate drive at the same density and pulled the output copy's drain down. With wider fingers at 0.8 of the density the copy keeps 8 mV at slow and the cascode 8.6 mV at fast.
 
+The ``dc`` and ``op`` benches then ran once more at the six crossings of ``runs/crossings.toml`` (schematic): R_T stayed within 46.6 kohm (ff, bcs, 1.14 V, 85 C) and 54.5 kohm (ss, wcs, 1.14 V, -20 C), and the least saturation margin was 7.1 mV (ff, bcs, 1.14 V, 85 C). The other benches of the crossings were not run again.
+
 Model
 =====
 

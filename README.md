@@ -132,7 +132,7 @@ make setup    # Python packages into build/venv
 make job      # the pulse bench at tt: prints the input currents, the expected and the measured levels
 ```
 
-`make test` runs the pytest suite, draws the core (`make layout`), compiles the model (`make model`), runs `signoff run` on `signoff/kaybiq.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner, and `make model-bench CORNER=slow` the model bench. `.ci/run` installs what CI needs and runs `make test`. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), and `make records` the model bench at each corner and the records on the model (`doc/records/`).
+`make test` runs the pytest suite, draws the core (`make layout`), compiles the model (`make model`), runs `signoff run --release` on `signoff/kaybiq.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner, and `make model-bench CORNER=slow` the model bench. `.ci/run` installs what CI needs and runs `make test`. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), and `make records` the model bench at each corner and the records on the model (`doc/records/`).
 
 ## Model
 
