@@ -75,6 +75,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real cref = 2p;             // gates of the reference and cascode diodes and their copies
     parameter real taub = 0.45u;          // bias start-up
     parameter real thold = 2u;            // HOLD after PD falls
+    parameter real treset = 20n;          // HOLD rises this soon after PD
     parameter real itest = 0.25u;         // test current out of IN
     parameter real gclamp = 100u;         // HOLD clamps to VSG
     parameter real gpd = 100u;            // IN to VSS in power-down
@@ -112,7 +113,8 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(bias) <+ 1e-6 * (V(bias) - ratio);
         I(bias) <+ ddt(1e-6 * taub * V(bias));
         b = V(bias);
-        I(holdtime) <+ 1e-6 * (V(holdtime) - en);
+        // The timer charges over thold once PD falls and resets within treset when PD rises.
+        I(holdtime) <+ 1e-6 * (V(holdtime) - en) * (1.0 + (1.0 - en) * thold / treset);
         I(holdtime) <+ ddt(1e-6 * thold * V(holdtime));
         hold = 1.0 / (1.0 + exp((V(holdtime) - 0.632) / 0.01));
 

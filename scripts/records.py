@@ -83,12 +83,16 @@ def write_record(study, title, lines):
     (RECORDS / f"{study}.md").write_text("\n".join(text))
 
 
-def plot(study, draw):
+def plot(study, draw, xlabel, ylabel, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     draw(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     PLOTS.mkdir(parents=True, exist_ok=True)
@@ -185,11 +189,7 @@ def duty(runs):
     def draw(axes):
         for ambient, time, output in traces:
             axes.plot(time * 1e6, output * 1e3, label=f"ambient {ambient * 1e6:g} uA", linewidth=0.8)
-        axes.set_xlabel("time (us)")
-        axes.set_ylabel("V(OUT) - V(VSG) (mV)")
-        axes.set_title("model, tt: power-down between LED pulses")
-        axes.legend(fontsize=7)
-    plot("duty", draw)
+    plot("duty", draw, "time (us)", "V(OUT) - V(VSG) (mV)", "model, tt: power-down between LED pulses")
     return failures
 
 
@@ -245,11 +245,7 @@ def thd(runs):
             x, y = zip(*by_amplitude)
             axes.plot(np.array(x) * 1e6, y, "o-", label="20 kHz, against amplitude (uA)")
         axes.axhline(-40, color="red", linestyle="--", linewidth=0.8, label="stretch limit -40 dB")
-        axes.set_xlabel("amplitude on 0.75 uA DC (uA peak)")
-        axes.set_ylabel("THD (dB)")
-        axes.set_title("model, tt: THD against amplitude at 20 kHz")
-        axes.legend(fontsize=7)
-    plot("thd", draw)
+    plot("thd", draw, "amplitude on 0.75 uA DC (uA peak)", "THD (dB)", "model, tt: THD against amplitude at 20 kHz")
     return failures
 
 
@@ -294,11 +290,7 @@ def f0code(runs):
                 codes, f0s, _ = zip(*found)
                 axes.plot(codes, np.array(f0s) / 1e6, "o-", label=corner, markersize=3)
         axes.axhspan(0.85, 1.15, color="green", alpha=0.1, label="1 MHz +-15 %")
-        axes.set_xlabel("trim code")
-        axes.set_ylabel("f0 (MHz)")
-        axes.set_title("model: f0 against trim code")
-        axes.legend(fontsize=7)
-    plot("f0code", draw)
+    plot("f0code", draw, "trim code", "f0 (MHz)", "model: f0 against trim code")
     return failures
 
 
