@@ -177,7 +177,8 @@ op
 let idd_on = -(i(vdd_bias_a) + i(vdd_core) + i(vdd_otr) + i(vdd_inject))
 let in_level = v(in_core)
 let vdd_now = v(VDD)
-print idd_on in_level vdd_now
+let iref_level = v(IREF_A)
+print idd_on in_level vdd_now iref_level
 
 * SMALL SIGNAL OF THE CORE, ONE NODE DRIVEN AT A TIME
 {ac_run("drive_n1", ("vn1",))}
@@ -328,7 +329,7 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
     vsg = levels["op_vsg"]
     omega = 2 * math.pi * HIGH_HZ
     p = {"code0": code, "vdrop": scalars["vdd_now"] - scalars["in_level"], "ich": INPUT_DC,
-         "iddon": scalars["idd_on"]}
+         "iddon": scalars["idd_on"], "vref": scalars["iref_level"]}
 
     # transconductances in the core: the P outputs deliver current, the M outputs draw it
     transfers = {

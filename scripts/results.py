@@ -103,6 +103,8 @@ def table(specs, values, status, run=None):
         views = view_text(entries) or "not run"
         if entries and run is not None:
             views = netlist_view(run, row["figure"].split(".")[0], entries)
+            if row["figure"].startswith("model."):
+                views = datasheet_view(row, run, entries)
         state = status.get(name, "not run")
         if row.get("stretch") and "stretch" not in state:
             state += " (stretch)"

@@ -71,7 +71,7 @@ Configuration `signoff/kaybiq.toml`:
 | tester_f0 | tester.f0_error_pct | at most 8 % | 1.27 | 4.9 | 7.25 | core extracted | met on the schematic |
 | tester_f0_mismatch (10 samples) | tester.f0_error_pct | at most 8 % | 0.574 to 5.57 |  |  | core extracted | met on the schematic |
 | transimpedance_mismatch (10 samples) | dc.rt_kohm | 40 to 60 kohm | 48.9 to 51.4 |  |  | core extracted | met on the schematic |
-| model_f0 | model.f0_error_pct | at most 3 % | 0.166 | 0.0416 | 0.243 | core extracted | met on the schematic |
+| model_f0 | model.f0_error_pct | at most 3 % | 0.166 | 0.0416 | 0.243 | model against transistors (core extracted) | met on the schematic |
 | follower_margin | cfloop.pm_deg | at least 45 deg | 66.3 | 65.5 | 67.3 | schematic | met on the schematic |
 | bias_startup | startup.bias_us | at most 6 us | 2.03 | 2.68 | 1.54 | core extracted | met on the schematic |
 | job_typical | pulse.error_pct | at most 20 % | 0.607 |  |  | core extracted | met on the schematic |
@@ -84,7 +84,7 @@ Configuration `signoff/kaybiq.toml`:
 | window_high (temp [-20, 85]) | window.margin_high_mv | at least 15 mV | 189 to 294 | 73.8 to 97.4 | 308 to 400 | core extracted | met on the schematic |
 | gain_f0 | ac.gain_f0 | 0.64 to 0.78 | 0.719 | 0.694 | 0.742 | core extracted | met on the schematic |
 | gain_f0_mismatch (10 samples) | ac.gain_f0 | 0.64 to 0.78 | 0.708 to 0.734 |  |  | core extracted | met on the schematic |
-| model_gain_f0 | model.gain_f0 | 0.64 to 0.78 | 0.718 | 0.693 | 0.74 | core extracted | met on the schematic |
+| model_gain_f0 | model.gain_f0 | 0.64 to 0.78 | 0.718 | 0.693 | 0.74 | model (parameters from block runs, core extracted) | met on the schematic |
 | saturation | op.margin_mv | at least 0 mV | 15.2 | 8.26 | 8.57 | core extracted | met on the schematic |
 | powerdown_reference_on (iref_on 1) | idd.pd_na | at most 200 nA |  |  | 124 | core extracted | met on the schematic |
 | supply_step | supply.out_peak_mv | printed mV | 5.05 | 5.46 | 4.68 | core extracted | measured on the schematic (stretch) |

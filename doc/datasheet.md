@@ -57,7 +57,7 @@ The design has no clocked logic. PD, TEST and TRIM are static CMOS levels buffer
 ### What the IP needs from VSG and IREF
 
 - VSG must sit at 0.41 V at every corner, from a source of at most 2 kohm. The filter nodes rest near VSG and swing upward by at most about 70 mV at full scale, and with VSG there the window bench finds at least 55 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current.
-- IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits near 0.55 V at tt (the NMOS reference diode), so the source needs about 0.6 V of compliance below VDD. A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
+- IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits at 0.557 V at tt (the NMOS reference diode; an operating point with 0.5 uA input, core extracted, on the sources of 118857b), so the source needs about 0.6 V of compliance below VDD. A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
 
 ## Results
 
