@@ -67,9 +67,10 @@ records: setup layout $(OSDI)
 	signoff sim $(CONFIG) thd --corner tt --out $(RECORD_RUNS)/thd
 	$(PYTHON) scripts/records.py all $(RECORD_RUNS)
 
-# The README's results section is rewritten from the same run.
+# The README's results section and the datasheet's table are rewritten from the same run.
 results: setup
 	$(PYTHON) scripts/results.py --readme
+	$(PYTHON) scripts/results.py --datasheet
 
 # The block benches at the crossings of the supply, temperature and passive ranges, once, outside CI.
 crossings: setup
