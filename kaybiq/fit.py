@@ -229,8 +229,8 @@ def node_capacitors(text, cell, node):
             if node in nets and nets[0] != nets[1]:
                 others += value(words[3])
         elif name.startswith("x") and len(words) >= 4:
-            model = [word.lower() for word in words[3:] if "=" not in word][-1:] or [""]
-            model = model[0]
+            names = [word.lower() for word in words[3:] if "=" not in word]
+            model = names[-1] if names else ""
             nets = [words[1].lower(), words[2].lower()]
             if node not in nets or nets[0] == nets[1]:
                 continue

@@ -17,7 +17,7 @@ import numpy as np
 from . import fit, measure
 from .data import column, emit, read_scalars, read_table, scale
 from .measure import MeasureError
-from .post import check_trim
+from .post import ac_response, check_trim
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "kaybiq.osdi"
@@ -274,11 +274,6 @@ set wr_vecnames
 """
 
 
-def read_params(path):
-    """A model_params.txt that the bench wrote, as a dict."""
-    return dict(read_scalars(path))
-
-
 # RUNS
 
 _FAILED = re.compile(r"\berror\b|aborted|timestep too small|not available", re.IGNORECASE)
@@ -357,16 +352,14 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
     low, high = (-value for value in _pair(folder, "drive_out", "i(vout)"))
     p["gdo"], cno = max(low.real, 0.0), high.imag / omega
 
-    # large-signal curves of the OTAs alone; p["gm.."] holds the core's slope at its levels until
-    # the offsets are known
+    # large-signal curves of the OTAs alone, with gm set so that their slope at the core's levels is
+    # the core's
     for ota, node in (("1", "op_n1"), ("2", "op_n2")):
         sweep = read_table(folder / f"sweep{ota}.txt")
         x = scale(sweep) - vsg
         for out, sign in (("p", 1), ("m", -1)):
-            current = sign * column(sweep, f"i(v{ota}{out})")
-            slope = _slope_at(x, current, levels[node] - vsg)
-            curve = fit.tanh_curve(x, current, slope, levels[node] - vsg)
-            p[f"vs{ota}{out}"], p[f"vos{ota}{out}"] = curve["vs"], curve["vos"]
+            curve = fit.tanh_curve(x, sign * column(sweep, f"i(v{ota}{out})"), p[f"gm{ota}{out}"], levels[node] - vsg)
+            p[f"gm{ota}{out}"], p[f"vs{ota}{out}"], p[f"vos{ota}{out}"] = curve["gm"], curve["vs"], curve["vos"]
 
     # transconductor: its port admittance is its gm, lag and capacitance
     low, high = (-value for value in _pair(folder, "drive_out", "i(vr)"))
@@ -390,12 +383,9 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
         p[name] = sum(unit_c[key] * count for key, count in counted.items()) + others
         p[device] = total - p[name]
 
-    # gm from the core's slopes at its levels, on the curves of the blocks alone; then the offset
-    # current at each node that lets the model rest at those levels
+    # the offset current at each node that lets the model rest at the core's levels
     x1, x2, xo = (levels[name] - vsg for name in ("op_n1", "op_n2", "op_out"))
     p.update(v1c=x1, v2c=x2, voc=xo)
-    for name, x in (("1p", x1), ("1m", x1), ("2p", x2), ("2m", x2)):
-        p[f"gm{name}"] *= math.cosh((x - p[f"vos{name}"]) / p[f"vs{name}"]) ** 2
 
     def static(name, x):
         return p[f"gm{name}"] * p[f"vs{name}"] * math.tanh((x - p[f"vos{name}"]) / p[f"vs{name}"])
@@ -426,15 +416,6 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
     return p
 
 
-def response(path):
-    table = read_table(path)
-    freq = column(table, "frequency")
-    real, imag = column(table, "v(out).re"), column(table, "v(out).im")
-    f0 = measure.f0_at_phase(freq, real, imag)
-    gain = measure.magnitude_at(freq, real, imag, freq[0])
-    return f0, measure.magnitude_at(freq, real, imag, f0) / gain, gain
-
-
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
@@ -450,20 +431,19 @@ def main():
     (folder / "run.log").write_text(log.read_text(errors="replace"))
     code = check_trim(folder)
     levels = read_scalars(log)
-    f0_t, gain_t, rt_t = response(folder / "transistor_ac.txt")
+    f0_t, gain_t, rt_t = ac_response(folder / "transistor_ac.txt")
 
     # blocks
     units = sorted({key for node in ("n1", "n2") for key in fit.node_capacitors(netlist_text, "kb_core", node)[0]})
     code_step = code + 2 if code <= 13 else code - 2
-    block_log = run(folder, "blocks", block_deck(header, netlist, netlist_text, code, levels, units, code_step))
-    (folder / "blocks.log").write_text(block_log.read_text(errors="replace"))
+    run(folder, "blocks", block_deck(header, netlist, netlist_text, code, levels, units, code_step))
     run(folder, "bias", bias_deck(header, netlist, code))
     params = parameters(folder, netlist_text, code, code_step, levels, units)
     (folder / "model_params.txt").write_text("".join(f"{name} = {number:.8g}\n" for name, number in params.items()))
 
     # model
     run(folder, "model", model_deck(code, params, os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"]))
-    f0_m, gain_m, rt_m = response(folder / "model_ac.txt")
+    f0_m, gain_m, rt_m = ac_response(folder / "model_ac.txt")
 
     figures = {"trim_code": code, "transistor_f0_mhz": f0_t / 1e6, "model_f0_mhz": f0_m / 1e6,
                "f0_error_pct": measure.percent_error(f0_m, f0_t), "transistor_gain_f0": gain_t,

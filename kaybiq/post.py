@@ -37,17 +37,25 @@ def check_trim(folder):
     return int(code)
 
 
-def ac(folder):
-    check_trim(folder)
-    table = read_table(folder / "ac.txt")
+def ac_response(path):
+    """f0, the gain at f0 as a share of the gain at the first point, and that gain, from a wrdata of v(OUT)."""
+    table = read_table(path)
     freq = column(table, "frequency")
     real, imag = column(table, "v(out).re"), column(table, "v(out).im")
     f0 = measure.f0_at_phase(freq, real, imag)
-    emit("f0_mhz", f0 / 1e6)
     gain = measure.magnitude_at(freq, real, imag, freq[0])
+    return f0, measure.magnitude_at(freq, real, imag, f0) / gain, gain
+
+
+def ac(folder):
+    check_trim(folder)
+    f0, gain_f0, gain = ac_response(folder / "ac.txt")
+    emit("f0_mhz", f0 / 1e6)
     emit("gain_lf_kohm", gain / 1e3)
-    emit("gain_f0", measure.magnitude_at(freq, real, imag, f0) / gain)
-    emit("f3db_mhz", measure.corner_frequency(freq, real, imag) / 1e6)
+    emit("gain_f0", gain_f0)
+    table = read_table(folder / "ac.txt")
+    emit("f3db_mhz", measure.corner_frequency(column(table, "frequency"), column(table, "v(out).re"),
+                                              column(table, "v(out).im")) / 1e6)
 
 
 def dc(folder):

@@ -7,7 +7,6 @@ STUDY is duty, thd, f0code, sensor or all. RUNS holds one sign-off run of the mo
 transistor runs each study compares one point with (RUNS/pulse, RUNS/thd). Each study writes
 doc/records/STUDY.md (and, but for the sensor study, doc/plots/STUDY.png), also when a point fails."""
 
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from kaybiq import measure, modelbench  # noqa: E402
 from kaybiq.data import column, read_scalars, read_table  # noqa: E402
 from kaybiq.measure import MeasureError  # noqa: E402
+from kaybiq.post import ac_response  # noqa: E402
 
 CORNERS = {"tt": (1.2, 27), "slow": (1.14, -20), "fast": (1.32, 85)}
 RECORDS = ROOT / "doc" / "records"
@@ -51,10 +51,13 @@ class RecordError(Exception):
 
 
 def corner_run(runs, corner):
+    """The model's parameters and the bench's figures at one corner, its chosen code, supply and temperature."""
     folder = runs / corner / "spec" / "model" / corner
     if not (folder / "model_params.txt").is_file():
         raise RecordError(f"no model parameters in {folder}: run 'make records'")
-    return folder, modelbench.read_params(folder / "model_params.txt"), read_scalars(folder / "model_figures.txt")
+    figures = read_scalars(folder / "model_figures.txt")
+    vdd, temp = CORNERS[corner]
+    return read_scalars(folder / "model_params.txt"), figures, int(figures["trim_code"]), vdd, temp
 
 
 def simulate(folder, name, text):
@@ -104,9 +107,7 @@ def plot(study, draw, xlabel, ylabel, title):
 # STUDIES
 
 def duty(runs):
-    folder, params, figures = corner_run(runs, "tt")
-    vdd, temp = CORNERS["tt"]
-    code = int(figures["trim_code"])
+    params, figures, code, vdd, temp = corner_run(runs, "tt")
     work = runs / "duty"
     rows, traces, failures = [], [], []
     for ambient in AMBIENTS_A:
@@ -208,9 +209,7 @@ def thd_run(work, params, code, vdd, temp, amplitude, frequency):
 
 
 def thd(runs):
-    folder, params, figures = corner_run(runs, "tt")
-    vdd, temp = CORNERS["tt"]
-    code = int(figures["trim_code"])
+    params, figures, code, vdd, temp = corner_run(runs, "tt")
     work = runs / "thd_model"
     by_amplitude, by_frequency, failures = [], [], []
     for amplitude in THD_AMPLITUDES_A:
@@ -252,9 +251,9 @@ def thd(runs):
 
 def f0code(runs):
     rows, failures, curves = [], [], {}
-    for corner, (vdd, temp) in CORNERS.items():
+    for corner in CORNERS:
         try:
-            folder, params, figures = corner_run(runs, corner)
+            params, figures, chosen, vdd, temp = corner_run(runs, corner)
         except RecordError as error:
             failures.append(str(error))
             continue
@@ -263,12 +262,11 @@ def f0code(runs):
         for code in range(16):
             try:
                 simulate(work, f"code{code}", modelbench.model_deck(code, params, vdd, temp))
-                f0, gain, _ = modelbench.response(work / "model_ac.txt")
+                f0, gain, _ = ac_response(work / "model_ac.txt")
                 found.append((code, f0, gain))
             except MeasureError as error:
                 failures.append(f"{corner} code {code}: {error}")
         curves[corner] = found
-        chosen = int(figures["trim_code"])
         rows.append((corner, chosen, figures["transistor_f0_mhz"], figures["model_f0_mhz"], figures["f0_error_pct"]))
     lines = ["f0 (-90 degree point of V(OUT)/I(IN)) of the model at each code, at each corner's supply and temperature, "
              "with the parameters that the model bench took at that corner's chosen code.", "",
@@ -296,9 +294,7 @@ def f0code(runs):
 
 
 def sensor(runs):
-    folder, params, figures = corner_run(runs, "tt")
-    vdd, temp = CORNERS["tt"]
-    code = int(figures["trim_code"])
+    params, figures, code, vdd, temp = corner_run(runs, "tt")
     work = runs / "sensor"
     found, failures = [], []
     for capacitance in SENSOR_PF:
@@ -307,7 +303,7 @@ def sensor(runs):
             raise RecordError("the benches' sensor line has changed; the sensor study cannot place its capacitance")
         try:
             simulate(work, f"sensor{capacitance:g}", text.replace("Csensor IN 0 10p", f"Csensor IN 0 {capacitance:g}p"))
-            f0, gain, _ = modelbench.response(work / "model_ac.txt")
+            f0, gain, _ = ac_response(work / "model_ac.txt")
             found.append((capacitance, f0, gain))
         except MeasureError as error:
             failures.append(f"{capacitance:g} pF: {error}")
