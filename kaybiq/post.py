@@ -11,6 +11,11 @@ from .data import column, emit, read_devices, read_marks, read_rows, read_scalar
 from .measure import MeasureError
 
 RT_TARGET_OHM = 50e3
+SUPPLY_LOW_V = 1.14
+# VDD is taken as in range half a millivolt under its floor, so a ramp that ends exactly there still crosses.
+SUPPLY_STEP_V = 0.5e-3
+POWERUP_INPUT_A = 0.5e-6
+FINAL_TOLERANCE = 0.2
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
 TRIM_CODES = 16
 
@@ -136,6 +141,24 @@ def wake(folder):
     release = read_marks(folder / "run.log")["release"]
     emit("settle_us", measure.settling_time(time, output, release, 0.01) * 1e6)
     emit("final_mv", output[-1] * 1e3)
+
+
+def powerup(folder):
+    """Settling of V(OUT) - V(VSG) after VDD first reaches the bottom of its range on a power-up ramp."""
+    check_trim(folder)
+    table = read_table(folder / "powerup.txt")
+    time = column(table, "time")
+    output = column(table, "v_out_sg")
+    supply = column(table, "v_supply")
+    in_range = measure.crossing_time(time, supply, SUPPLY_LOW_V - SUPPLY_STEP_V)
+    final = output[-1]
+    expected = RT_TARGET_OHM * POWERUP_INPUT_A
+    if abs(final - expected) > FINAL_TOLERANCE * expected:
+        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.2f} mV, not within "
+                           f"{FINAL_TOLERANCE:.0%} of {expected * 1e3:.1f} mV")
+    emit("settle_us", measure.settling_time(time, output, in_range, 0.01) * 1e6)
+    emit("supply_in_range_us", in_range * 1e6)
+    emit("final_mv", final * 1e3)
 
 
 def startup(folder):
@@ -299,7 +322,7 @@ def cfloop(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (ac, dc, noise, idd, wake, startup, tester, pulse, thd, window, op, supply, cfloop)}
+           (ac, dc, noise, idd, wake, powerup, startup, tester, pulse, thd, window, op, supply, cfloop)}
 
 
 def main(argv):
