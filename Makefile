@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := ac dc noise idd wake startup tester cfloop pulse thd offset window op supply
+BENCHES := ac dc noise idd wake powerup startup tester cfloop pulse thd offset window op supply
 CORNER ?= tt
 
 .PHONY: setup test unit signoff job bench plots results crossings clean layout rules layout-png model model-bench records $(BENCHES)
@@ -24,7 +24,7 @@ OSDI := build/model/kaybiq.osdi
 
 model: $(OSDI)
 
-model-bench: setup $(OSDI)
+model-bench: setup layout $(OSDI)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 $(OSDI): model/kaybiq.va
@@ -44,12 +44,13 @@ signoff: setup layout $(OSDI)
 	signoff run signoff/kb_core.toml --release
 
 # MAIN JOB
-# The pulse bench at typical prints the ambient and LED samples of both wake cycles.
-job: setup
+# The pulse bench at typical prints the ambient and LED samples of both wake cycles. Every bench
+# simulates the extracted core, so the core is drawn first.
+job: setup layout $(OSDI)
 	signoff sim $(CONFIG) pulse --corner tt
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): setup $(OSDI)
+$(BENCHES): setup layout $(OSDI)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RECORDS
