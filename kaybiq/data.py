@@ -161,3 +161,63 @@ def emit(name, value, digits=6):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
+
+
+class Element:
+    """One netlist line: its name, nets and model (a subcircuit name, or the element letter)."""
+
+    def __init__(self, name, nets, model):
+        self.name, self.nets, self.model = name, nets, model
+
+    def __repr__(self):
+        return f"Element({self.name}, {self.nets}, {self.model})"
+
+
+def read_netlist(*paths):
+    """Subcircuits of SPICE netlists as a dict of name to (ports, elements), all names lower case.
+
+    Elements outside every subcircuit come back under the name '' with no ports."""
+    circuits = {"": ([], [])}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+        lines = []
+        for line in path.read_text(errors="replace").splitlines():
+            line = line.split(";")[0].strip()
+            if line.startswith("+"):
+                if not lines:
+                    raise MeasureError(f"{path}: continuation line with nothing to continue")
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise MeasureError(f"{path}: misplaced .subckt: {line}")
+                current = words[1]
+                circuits[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise MeasureError(f"{path}: .ends without .subckt")
+                current = None
+            elif words[0] == ".control":
+                break
+            elif not words[0].startswith("."):
+                circuits["" if current is None else current][1].append(_element(path, words))
+        if current is not None:
+            raise MeasureError(f"{path}: subcircuit {current} has no .ends")
+    return circuits
+
+
+def _element(path, words):
+    bare = [word for word in words[1:] if "=" not in word]
+    if words[0][0] == "x":
+        if len(bare) < 2:
+            raise MeasureError(f"{path}: instance without nets or subcircuit: {' '.join(words)}")
+        return Element(words[0], bare[:-1], bare[-1])
+    if len(bare) < 2:
+        raise MeasureError(f"{path}: element with fewer than two nets: {' '.join(words)}")
+    return Element(words[0], bare[:2], words[0][0])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import column, emit, read_devices, read_marks, read_rows, read_scalars, read_table, scale
+from .data import column, emit, read_devices, read_marks, read_netlist, read_rows, read_scalars, read_table, scale
 from .measure import MeasureError
 
 RT_TARGET_OHM = 50e3
@@ -17,6 +17,7 @@ TRIM_CODES = 16
 # Devices that are meant to be saturated: every conducting MOS of at least this length. Shorter
 # ones are switches and gates, which work in triode.
 SATURATED_MIN_LENGTH_M = 0.6e-6
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
 # Series stacks in the bias make one long device from several; their lower members work in triode.
@@ -72,16 +73,121 @@ def noise(folder):
     table = read_table(folder / "noise.txt")
     freq = column(table, "frequency")
     emit("in_rms_na", measure.integrated_noise(freq, column(table, "inoise_spectrum"), 1e3, 1e6) * 1e9)
-    shares = block_shares(read_scalars(folder / "noise_total.txt"))
+    core = core_blocks(read_netlist(folder / "cells.spice"))
+    shares = block_shares(read_scalars(folder / "noise_total.txt"), core)
     for block, value in sorted(shares.items()):
         emit(f"in_share_{block}_na", value * 1e9)
 
 
-def block_shares(totals):
+# BLOCKS OF THE CORE
+# Magic names a net inside a block after the block's instance (xcf_a, xota1_sa); the core's pins
+# and its own nets (N1, N2, VDDO) keep their names.
+CORE_BLOCKS = {"xcf": "cf", "xota1": "ota1", "xota2": "ota2"}
+CORE_NETS = ("n1", "n2", "vddo", "0")
+CORE_PIN_OWNERS = {"in": "cf", "ibc": "cf", "ibf1": "ota1", "ibf2": "ota2"}
+OTA_INPUTS = {"n1": "ota1", "n2": "ota2"}
+SHARE_BLOCKS = ("cf", "ota1", "ota2", "otr", "bias")
+
+
+def core_blocks(circuits, cell="kb_core"):
+    """Block of every element of the core, by element name, from the nets of the run's own netlist.
+
+    An extracted element is placed by a net named after its block, by a core pin that only one
+    block uses, or through Magic's unnamed nets (net_...) from elements already placed. Elements on
+    shared nets alone are placed by what they connect: dummies, C1 and C2, the HOLD clamps on each
+    OTA's input, the OTAs' supply cut and the extraction's ties on floating nets. An element that
+    fits none of these fails the bench."""
+    if cell not in circuits:
+        raise MeasureError(f"the run's netlist has no subcircuit {cell}")
+    # Wire capacitances are no devices, and a coupling capacitance joins nets of two blocks.
+    ports, elements = circuits[cell]
+    elements = [element for element in elements if element.model != "c"]
+    named = set(ports) | set(CORE_NETS)
+    blocks = {}
+    for element in elements:
+        if element.model in circuits:
+            blocks[element.name] = CORE_BLOCKS.get(element.name, element.name[1:])
+            continue
+        owners = {_net_owner(net) for net in element.nets} - {None}
+        if len(owners) > 1:
+            raise MeasureError(f"{cell} element {element.name} joins nets of {' and '.join(sorted(owners))}")
+        if owners:
+            blocks[element.name] = owners.pop()
+
+    # Unnamed nets
+    unnamed = {net for element in elements for net in element.nets if net not in named and _net_owner(net) is None}
+    while True:
+        owners = {}
+        for element in elements:
+            for net in element.nets:
+                if net in unnamed and element.name in blocks:
+                    owners.setdefault(net, set()).add(blocks[element.name])
+        for net, found in owners.items():
+            if len(found) > 1:
+                raise MeasureError(f"{cell} net {net} joins {' and '.join(sorted(found))}")
+        placed = 0
+        for element in elements:
+            if element.name in blocks:
+                continue
+            found = set().union(*(owners.get(net, set()) for net in element.nets))
+            if len(found) > 1:
+                raise MeasureError(f"{cell} element {element.name} joins {' and '.join(sorted(found))}")
+            if found:
+                blocks[element.name] = found.pop()
+                placed += 1
+        if not placed:
+            break
+
+    # Shared nets alone
+    devices_on = {}
+    for element in elements:
+        for net in element.nets:
+            devices_on[net] = devices_on.get(net, 0) + 1
+    for element in elements:
+        if element.name in blocks:
+            continue
+        block = _shared_block(element, devices_on)
+        if block is None:
+            raise MeasureError(f"cannot place {cell} element {element.name} ({' '.join(element.nets)}, "
+                               f"{element.model}) in a block")
+        blocks[element.name] = block
+    return blocks
+
+
+def _net_owner(net):
+    if net in CORE_PIN_OWNERS:
+        return CORE_PIN_OWNERS[net]
+    for instance, block in CORE_BLOCKS.items():
+        if net.startswith(instance + "_"):
+            return block
+    return None
+
+
+def _shared_block(element, devices_on):
+    nets = element.nets
+    if element.model == "cparasitic":
+        return "wires"
+    if len(set(nets)) == 1:
+        return "dummies"
+    if element.model == "r" and "0" in nets and all(devices_on[net] == 1 for net in nets if net != "0"):
+        return "ties"
+    if element.model == "cap_cmim" and nets[1] == "vss" and nets[0] in OTA_INPUTS:
+        return "capacitors"
+    if element.model in MOS_MODELS and len(nets) == 4:
+        channel = {nets[0], nets[2]}
+        if nets[1] in ("hold", "holdb") and len(channel - {"vsg"}) == 1 and channel - {"vsg"} <= set(OTA_INPUTS):
+            return OTA_INPUTS[(channel - {"vsg"}).pop()]
+        if channel == {"vdd", "vddo"} and nets[1] == "pdx":
+            return "swo"
+    return None
+
+
+def block_shares(totals, core):
     """Input-referred noise of each block, root sum of its devices' integrated contributions.
 
-    ngspice names a device's contribution inoise_total_<device path>; the top instance below
-    the bench's own (xdut) names the block, and for the core one level deeper."""
+    ngspice names a device's contribution inoise_total_<device path>. The instance under the
+    bench's own (xdut) names the block, and inside the core the block comes from core_blocks, because
+    the extracted core's devices carry no block in their names."""
     prefix = "inoise_total_"
     names = {name for name in totals if name.startswith(prefix) and " " not in name}
     shares = {}
@@ -93,17 +199,18 @@ def block_shares(totals):
         if len(path) < 3 or path[1] != "xdut":
             continue
         block = path[2]
-        if block == "xcore" and len(path) > 4:
-            # The extracted core renumbers its devices, so they count as one block.
-            block = path[3] if path[3].startswith("x") else "core"
-        block = block[1:] if block.startswith("x") else block
-        if block.startswith(("c1", "c2")):
-            block = "capacitors"
-        elif block.startswith("w_"):
+        if block == "xcore":
+            if len(path) < 4 or path[3] not in core:
+                raise MeasureError(f"{name}: no such element in the core's netlist")
+            block = core[path[3]]
+        elif block.startswith("xw_"):
             block = "wires"
+        else:
+            block = block[1:] if block.startswith("x") else block
         shares[block] = shares.get(block, 0.0) + value ** 2
-    if not shares:
-        raise MeasureError("no device contributions found under xdut")
+    missing = [block for block in SHARE_BLOCKS if block not in shares]
+    if missing:
+        raise MeasureError(f"no noise contributions from {', '.join(missing)}")
     return {block: power ** 0.5 for block, power in shares.items()}
 
 

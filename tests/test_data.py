@@ -70,16 +70,19 @@ def test_block_shares_sum_power_by_block():
         "inoise_total": 1.0,
         "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos": 3e-10,
         "inoise_total_n.xdut.xcore.xota1.xm2.nsg13_lv_nmos": 4e-10,
+        "inoise_total_n.xdut.xcore.xota2.xm1.nsg13_lv_nmos": 1e-10,
+        "inoise_total_n.xdut.xcore.xcf.xf1.nsg13_lv_pmos": 2e-10,
+        "inoise_total_n.xdut.xotr.xnmo.nsg13_lv_nmos": 6e-10,
         "inoise_total_n.xdut.xbias.xm1.nsg13_lv_nmos": 1e-10,
         "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos_flicker": 9.0,
         "inoise_total_n.xdut.xcore.xota1.xm1.nsg13_lv_nmos_idid": 9.0,
         "inoise_total_n.xdut.xbias.xr1.nr1": 2e-10,
         "inoise_total_n.xdut.xbias.xr1.nr1_body thermal noise": 9.0,
     }
-    shares = post.block_shares(totals)
+    shares = post.block_shares(totals, {"xcf": "cf", "xota1": "ota1", "xota2": "ota2"})
     assert shares["ota1"] == pytest.approx(5e-10)
     assert shares["bias"] == pytest.approx(5e-10 ** 0.5 * 1e-5)
-    assert set(shares) == {"ota1", "bias"}
+    assert set(shares) == {"cf", "ota1", "ota2", "otr", "bias"}
 
 
 def test_post_ac_prints_f0(tmp_path, capsys):
@@ -112,13 +115,3 @@ def test_post_pulse_error_sign_and_worst(tmp_path, capsys):
     assert figures["error1_pct"] == pytest.approx(10, abs=0.01)
     assert figures["error2_pct"] == pytest.approx(-5, abs=0.01)
     assert figures["error_pct"] == pytest.approx(10, abs=0.01)
-
-
-def test_block_shares_put_the_extracted_core_in_one_block():
-    totals = {
-        "inoise_total_n.xdut.xcore.104.nsg13_lv_nmos": 3e-10,
-        "inoise_total_n.xdut.xcore.7.nsg13_lv_pmos": 4e-10,
-        "inoise_total_n.xdut.xotr.xnmo.nsg13_lv_nmos": 1e-10,
-    }
-    shares = post.block_shares(totals)
-    assert shares == {"core": pytest.approx(5e-10), "otr": pytest.approx(1e-10)}

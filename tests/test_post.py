@@ -1,11 +1,15 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kaybiq import measure, post
+from kaybiq.data import read_netlist
 from kaybiq.measure import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 TRIM_LOG = "trim_code = 6\ntrim_f0_mhz = 1.00021\ntrim_at_end = 0\n"
 
 
@@ -85,6 +89,110 @@ def test_tester_sees_a_response_slower_than_its_ac(tmp_path, capsys):
     assert post.main(["post", "tester", str(tmp_path)]) == 0
     ratio = measure.RISE_CONSTANT_TYPICAL / measure.RISE_CONSTANT_IDEAL
     assert printed(capsys.readouterr().out)["f0_error_pct"] == pytest.approx(100 * (1 - 0.8 * ratio), abs=1)
+
+
+# NOISE SHARES
+# The netlist and the contributions are cut from the noise run at tt with the core extracted.
+
+def write_noise(path):
+    freq = np.logspace(3, 6, 61)
+    write_record(path / "noise.txt", ["frequency", "inoise_spectrum"], freq, np.full_like(freq, 1e-12))
+    (path / "run.log").write_text(TRIM_LOG)
+    shutil.copy(CASES / "noise_cells.spice", path / "cells.spice")
+    shutil.copy(CASES / "noise_total.txt", path / "noise_total.txt")
+
+
+def test_extracted_devices_are_placed_by_their_nets():
+    blocks = post.core_blocks(read_netlist(CASES / "noise_cells.spice"))
+    assert blocks == {
+        "x1": "cf", "x3": "cf", "x17": "cf", "x51": "cf", "x114": "cf", "x160": "cf",
+        "x6": "ota1", "x48": "ota1", "x133": "ota1", "x237": "ota1",
+        "x7": "ota2", "x26": "ota2", "x29": "ota2", "x37": "ota2",
+        "x25": "capacitors", "x166": "capacitors", "x0": "dummies", "x19": "dummies",
+        "x57": "swo", "rfloat0": "ties"}
+
+
+def test_noise_shares_of_the_extracted_core(tmp_path, capsys):
+    write_noise(tmp_path)
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["in_rms_na"] == pytest.approx(1e-3 * math.sqrt(999e3), rel=1e-3)
+    # Four 2.514e-10 A rppd segments of the follower; OTA2 holds its 7.06e-11 A bias diode.
+    assert figures["in_share_cf_na"] == pytest.approx(0.50289, rel=1e-3)
+    assert figures["in_share_ota1_na"] == pytest.approx(math.hypot(5.0257e-3, 4.7210e-3), rel=1e-3)
+    assert figures["in_share_ota2_na"] == pytest.approx(math.hypot(4.8189e-3, 70.597e-3), rel=1e-3)
+    assert figures["in_share_otr_na"] == pytest.approx(0.58669, rel=1e-4)
+    assert figures["in_share_bias_na"] == pytest.approx(2.2062e-4, rel=1e-4)
+    assert {"in_share_swo_na", "in_share_swr_na", "in_share_ties_na", "in_share_inject_na"} <= set(figures)
+    assert not any(name[len("in_share_"):-len("_na")].isdigit() for name in figures if name.startswith("in_share_"))
+
+
+def test_noise_fails_on_a_device_of_no_block(tmp_path, capsys):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(netlist.replace(
+        ".ends kb_core", "X400 VDD PDX n1 VSS sg13_lv_nmos w=1u l=1u\n.ends kb_core"))
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "cannot place kb_core element x400" in capsys.readouterr().err
+
+
+def test_noise_fails_on_a_device_joining_two_blocks(tmp_path, capsys):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(netlist.replace(" net_96_17_4_29 VSS rppd", " xota1_da VSS rppd", 1))
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "joins" in capsys.readouterr().err
+
+
+def test_noise_fails_on_a_contribution_missing_from_the_netlist(tmp_path, capsys):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_total.txt", "a") as totals:
+        totals.write("inoise_total_n.xdut.xcore.x999.nsg13_lv_nmos = 1e-12\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "x999" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken", ["no netlist", "no .ends", "no follower"])
+def test_noise_fails_on_a_missing_or_garbled_netlist(tmp_path, broken):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    if broken == "no netlist":
+        (tmp_path / "cells.spice").unlink()
+    elif broken == "no .ends":
+        (tmp_path / "cells.spice").write_text(netlist.replace(".ends kb_core", ""))
+    else:
+        totals = (tmp_path / "noise_total.txt").read_text().splitlines()
+        kept = [line for line in totals if not any(f"xcore.{name}." in line for name in ("x1", "x3", "x17", "x51", "x114", "x160"))]
+        (tmp_path / "noise_total.txt").write_text("\n".join(kept) + "\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+
+
+def test_noise_shares_of_the_schematic_core(tmp_path, capsys):
+    write_noise(tmp_path)
+    (tmp_path / "cells.spice").write_text(
+        ".subckt kb_core IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS\n"
+        "xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf\n"
+        "xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDDO VSS kb_ota\n"
+        "xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDDO VSS kb_ota\n"
+        "xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4\n"
+        "xc1a N1 VSS cap_cmim w=22.3u l=22.3u\n"
+        "xw_n1 N1 VSS cparasitic c=260f\n"
+        ".ends kb_core\n"
+        ".subckt kb_cf IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS\n.ends kb_cf\n"
+        ".subckt kb_ota INP INN OUTP OUTM IB HOLD HOLDB VDD VSS\n.ends kb_ota\n")
+    (tmp_path / "noise_total.txt").write_text(
+        "inoise_total_n.xdut.xcore.xcf.xf1.nsg13_lv_pmos = 3e-10\n"
+        "inoise_total_n.xdut.xcore.xcf.xf2.nsg13_lv_pmos = 4e-10\n"
+        "inoise_total_n.xdut.xcore.xota1.xma.nsg13_lv_pmos = 1e-10\n"
+        "inoise_total_n.xdut.xcore.xota2.xma.nsg13_lv_pmos = 2e-10\n"
+        "inoise_total_n.xdut.xcore.xswo.nsg13_lv_pmos = 1e-13\n"
+        "inoise_total_n.xdut.xotr.xnmo.nsg13_lv_nmos = 6e-10\n"
+        "inoise_total_n.xdut.xbias.xcr.nsg13_lv_nmos = 1e-11\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["in_share_cf_na"] == pytest.approx(0.5)
+    assert figures["in_share_ota2_na"] == pytest.approx(0.2)
+    assert figures["in_share_swo_na"] == pytest.approx(1e-4)
 
 
 # SUPPLY CURRENT
