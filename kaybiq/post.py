@@ -14,9 +14,11 @@ RT_TARGET_OHM = 50e3
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
 TRIM_CODES = 16
 
-# Devices that are meant to be saturated: every conducting MOS of at least this length. Shorter
-# ones are switches and gates, which work in triode.
-SATURATED_MIN_LENGTH_M = 0.6e-6
+# Switches and logic work in triode, so the saturation row leaves out every MOS whose gate sits on
+# one of these nets: power-down, hold, test and trim controls, the pin buffers and the HOLD timer's Schmitt trigger.
+SWITCH_GATES = frozenset(
+    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb"]
+    + [f"{net}{bit}" for net in ("trim", "trn", "ten") for bit in range(4)])
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
@@ -340,10 +342,13 @@ def op(folder):
     """Least saturation margin, Vds - Vdsat, over the conducting MOS meant to be saturated,
     at rest and at full scale."""
     check_trim(folder)
+    circuits = read_netlist(folder / "cells.spice", folder / "run.sp")
     least = {}
     for state in ("rest", "full"):
         devices = read_devices(folder / "run.log", f"op: {state}")
-        margins = saturation_margins(devices)
+        # show lists the kit's resistors with the MOS, with no vds
+        gates = gate_nets(circuits, [device["name"] for device in devices if device.get("vds") is not None])
+        margins = saturation_margins(devices, gates)
         name, margin = min(margins.items(), key=lambda item: item[1])
         print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name}", file=sys.stderr)
         emit(f"margin_{state}_mv", margin * 1e3)
@@ -352,15 +357,53 @@ def op(folder):
     emit("margin_mv", min(least.values()) * 1e3)
 
 
-def saturation_margins(devices):
-    """Vds - Vdsat of every device that conducts and is long enough to be a current source."""
+def gate_nets(circuits, names, top="xdut"):
+    """Gate net of each MOS named as ngspice's show prints it (n.xdut.xcore.x305.nsg), from the run's netlist.
+
+    The path is followed down from the bench's instance of the top cell, and a port's net is named
+    as in the level above it. show cuts names at 21 characters, so a path that ends inside a
+    subcircuit cannot be followed and fails."""
+    instances = {element.name: element for element in circuits[""][1]}
+    if top not in instances or instances[top].model not in circuits:
+        raise MeasureError(f"the run's netlist has no instance {top} of a subcircuit")
+    gates = {}
+    for name in names:
+        if name in gates:
+            raise MeasureError(f"two devices print as {name}")
+        path = name.split(".")
+        if len(path) < 3 or path[0] != "n" or path[1] != top:
+            raise MeasureError(f"{name}: not a MOS under {top}")
+        element = instances[top]
+        outer = element.nets
+        for part in path[2:]:
+            ports, elements = circuits[element.model]
+            nets = dict(zip(ports, outer))
+            found = [inner for inner in elements if inner.name == part]
+            if not found:
+                raise MeasureError(f"{name}: no {part} in {element.model} (show cuts names at 21 characters)")
+            element = found[0]
+            outer = [nets.get(net, net) for net in element.nets]
+            if element.model not in circuits:
+                break
+        if element.model not in MOS_MODELS or len(outer) != 4:
+            raise MeasureError(f"{name}: {element.name} is a {element.model}, not a MOS")
+        gates[name] = outer[1]
+    return gates
+
+
+def saturation_margins(devices, gates):
+    """Vds - Vdsat of every device that conducts and is not a switch, a series stack member or a diode."""
     margins = {}
     for device in devices:
-        values = [device.get(key) for key in ("vds", "vdss", "ids", "l")]
+        values = [device.get(key) for key in ("vds", "vdss", "ids")]
         if any(value is None for value in values):
             continue
-        vds, vdss, ids, length = values
-        if length < SATURATED_MIN_LENGTH_M or abs(ids) < CONDUCTING_MIN_A:
+        vds, vdss, ids = values
+        if abs(ids) < CONDUCTING_MIN_A:
+            continue
+        if device["name"] not in gates:
+            raise MeasureError(f"no gate net for {device['name']}")
+        if gates[device["name"]] in SWITCH_GATES:
             continue
         if any(part in device["name"] for part in STACKED):
             continue
@@ -370,7 +413,7 @@ def saturation_margins(devices):
             continue
         margins[device["name"]] = abs(vds) - abs(vdss)
     if not margins:
-        raise MeasureError("no conducting MOS long enough to be a current source")
+        raise MeasureError("no conducting MOS outside the switches")
     return margins
 
 

@@ -308,26 +308,39 @@ def show_block(names, rows):
     return "\n".join(lines) + "\n\n"
 
 
-def write_op(path, rest, full):
+# Devices as show prints them, cut at 21 characters: two current sources, the follower's 0.5 um copy
+# unit, switches on a hold, trim enable and pin net, an off device, a stack member and a diode.
+COUNTED = ("n.xdut.xotr.xnmo.nsg1", "n.xdut.xcore.x6.nsg13")
+FOLLOWER = "n.xdut.xcore.x51.nsg1"
+SWITCHES = ("n.xdut.xcore.x16.nsg1", "n.xdut.xbias.xsf1t0.n", "n.xdut.xswr.nsg13_lv_", "n.xdut.xcore.x57.nsg1")
+
+
+def write_op(path, rest, full, others=None):
+    """show output at rest and at full scale with the given margins (Vds - Vdsat) of counted devices."""
+    others = others or {}
     text = TRIM_LOG
     for state, margins in (("rest", rest), ("full", full)):
-        names = list(margins) + ["n.xdut.xbias.xsw.n", "n.xdut.xbias.xoff.n", "n.xdut.xbias.xmte3.n",
-                                 "n.xdut.xcore.xcf.xn0.n"]
-        vds = [0.2 + margin for margin in margins.values()] + [0.01, 0.0, 0.05, 0.25]
+        margins = dict(margins, **others)
+        fixed = ["n.xdut.xbias.xmr.nsg1", "n.xdut.xbias.xmte3.n", "n.xdut.xcore.x48.nsg1"]
+        names = list(margins) + fixed
+        vds = [0.2 + margin for margin in margins.values()] + [0.3, 0.05, 0.25]
         text += f"op: {state}\n" + show_block(names, {
             "vds": vds,
-            "vgs": [0.5] * len(margins) + [1.2, 0.0, 0.3, 0.25],
-            "vdss": [0.2] * len(margins) + [0.15, 0.15, 0.12, 0.3],
-            "ids": [2e-6] * len(margins) + [2e-6, 1e-12, 2e-7, 2e-6],
-            "l": [1e-6] * len(margins) + [1.3e-7, 4e-6, 4e-6, 4e-6],
-        }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xr\n        vds ?????????\n" \
-            "          l 2e-05\n\nop: end\n"
+            "vgs": [0.5] * len(margins) + [0.5, 0.3, 0.25],
+            "vdss": [0.2] * len(margins) + [0.15, 0.12, 0.3],
+            "ids": [2e-6] * len(margins) + [1e-12, 2e-7, 2e-6],
+            "l": [1e-6] * len(margins) + [4e-6, 4e-6, 2e-6],
+        }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xotr.xro.nr1\n" \
+            "        vds ?????????\n          l 4.75e-05\n\nop: end\n"
     (path / "run.log").write_text(text)
+    shutil.copy(CASES / "op_cells.spice", path / "cells.spice")
+    shutil.copy(CASES / "op_run.sp", path / "run.sp")
 
 
 def test_op_least_margin_in_both_orders(tmp_path, capsys):
-    for rest, full in (({"n.a": 0.080, "n.b": 0.030}, {"n.a": 0.050, "n.b": -0.010}),
-                       ({"n.a": -0.010, "n.b": 0.050}, {"n.a": 0.030, "n.b": 0.080})):
+    first, second = COUNTED
+    for rest, full in (({first: 0.080, second: 0.030}, {first: 0.050, second: -0.010}),
+                       ({first: -0.010, second: 0.050}, {first: 0.030, second: 0.080})):
         write_op(tmp_path, rest, full)
         assert post.main(["post", "op", str(tmp_path)]) == 0
         figures = printed(capsys.readouterr().out)
@@ -337,16 +350,49 @@ def test_op_least_margin_in_both_orders(tmp_path, capsys):
     assert figures["margin_full_mv"] == pytest.approx(30, abs=1e-6)
 
 
-def test_op_skips_switches_off_devices_stacks_and_diodes(tmp_path, capsys):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+def test_op_skips_off_devices_stacks_and_diodes(tmp_path, capsys):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     assert post.main(["post", "op", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["margin_mv"] == pytest.approx(100, abs=1e-6)
     assert figures["counted_full"] == 1
 
 
+def test_op_counts_a_short_device_that_is_no_switch(tmp_path, capsys):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {FOLLOWER: -0.025})
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert figures["margin_mv"] == pytest.approx(-25, abs=1e-6)
+    assert figures["counted_rest"] == 2
+    assert FOLLOWER in captured.err
+
+
+@pytest.mark.parametrize("switch", SWITCHES)
+def test_op_leaves_out_a_switch_by_its_gate_net(tmp_path, capsys, switch):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {switch: -0.15})
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["margin_mv"] == pytest.approx(100, abs=1e-6)
+    assert figures["counted_rest"] == 1
+
+
+@pytest.mark.parametrize("name", ["n.xdut.xcore.xota1.xn", "n.xdut.xcore.x999.nsg", "n.xdut.xotr.xro.nr1", "n.other.x1"])
+def test_op_refuses_a_device_it_cannot_find(tmp_path, capsys, name):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {name: 0.1})
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+    assert name in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("netlist", ["cells.spice", "run.sp"])
+def test_op_refuses_a_missing_netlist(tmp_path, netlist):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
+    (tmp_path / netlist).unlink()
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+
+
 def test_op_refuses_a_missing_section(tmp_path, capsys):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace("op: full", "op: other"))
     assert post.main(["post", "op", str(tmp_path)]) == 1
@@ -354,7 +400,7 @@ def test_op_refuses_a_missing_section(tmp_path, capsys):
 
 
 def test_op_refuses_a_garbled_value(tmp_path):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace("0.3", "0.3x", 1))
     assert post.main(["post", "op", str(tmp_path)]) == 1
