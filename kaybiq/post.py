@@ -14,6 +14,13 @@ RT_TARGET_OHM = 50e3
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
 TRIM_CODES = 16
 
+# WAKE AND START-UP
+WAKE_INPUT_A = 1e-6
+WAKE_FINAL_TOLERANCE = 0.2
+SETTLE_TOLERANCE = 0.01
+BIAS_LINES = ("ibf1", "ibf2", "ibr", "ibc", "ibt")
+BIAS_OP_TOLERANCE = 0.05
+
 # Switches and logic work in triode, so the saturation row leaves out every MOS whose gate sits on
 # one of these nets: power-down, hold, test and trim controls, the pin buffers and the HOLD timer's Schmitt trigger.
 SWITCH_GATES = frozenset(
@@ -243,23 +250,42 @@ def wake(folder):
     time = column(table, "time")
     output = column(table, "v_out_sg")
     release = read_marks(folder / "run.log")["release"]
-    emit("settle_us", measure.settling_time(time, output, release, 0.01) * 1e6)
-    emit("final_mv", output[-1] * 1e3)
+    final = output[-1]
+    emit("final_mv", final * 1e3)
+    expected = RT_TARGET_OHM * WAKE_INPUT_A
+    if abs(final / expected - 1) > WAKE_FINAL_TOLERANCE:
+        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.4g} mV, not within "
+                           f"{WAKE_FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
+    emit("settle_us", woken(time, output, release, "V(OUT) - V(VSG)") * 1e6)
 
 
 def startup(folder):
     table = read_table(folder / "startup.txt")
     time = column(table, "time")
     release = read_marks(folder / "run.log")["release"]
-    names = [name for name in table if name.startswith("i(vprobe_")]
-    if not names:
-        raise MeasureError("no bias probe currents in startup.txt")
+    reference = read_marks(folder / "run.log", "bias_op")
     times = {}
-    for name in names:
-        times[name[len("i(vprobe_"):-1]] = measure.settling_time(time, column(table, name), release, 0.01)
-    for name, value in sorted(times.items()):
-        emit(f"settle_{name}_us", value * 1e6)
+    for line in BIAS_LINES:
+        current = column(table, f"i_{line}")
+        expected = reference[line]
+        if not expected > 0:
+            raise MeasureError(f"{line} is {expected:g} A in the operating point")
+        error = current[-1] / expected - 1
+        emit(f"final_{line}_pct", 100 * error)
+        if abs(error) > BIAS_OP_TOLERANCE:
+            raise MeasureError(f"{line} ends at {current[-1]:g} A, {100 * error:+.1f}% from "
+                               f"{expected:g} A in the operating point")
+        times[line] = woken(time, current, release, line)
+        emit(f"settle_{line}_us", times[line] * 1e6)
     emit("bias_us", measure.worst(times.values()) * 1e6)
+
+
+def woken(time, value, release, what):
+    """Settling time after the release, which fails a record already at its final value at the release."""
+    settle = measure.settling_time(time, value, release, SETTLE_TOLERANCE)
+    if settle == 0:
+        raise MeasureError(f"{what} is at its final value from the release on, so nothing woke")
+    return settle
 
 
 def tester(folder):

@@ -245,6 +245,126 @@ def test_wake_refuses_a_garbled_record(tmp_path):
     assert post.main(["post", "wake", str(tmp_path)]) == 1
 
 
+def write_wake(path, output):
+    time = np.linspace(0, 15e-6, 15001)
+    write_record(path / "wake.txt", ["time", "v_out_sg"], time, output(time))
+    (path / "run.log").write_text(TRIM_LOG + "mark: release 3e-6\n")
+
+
+def first_order(time, final, start=3e-6, tau=0.5e-6, initial=0.0):
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-np.clip(time - start, 0, None) / tau))
+
+
+@pytest.mark.parametrize("record, message", [
+    (lambda t: np.zeros_like(t), "ends at 0 mV"),
+    (lambda t: np.full_like(t, 0.8e-3), "ends at 0.8 mV"),
+    (lambda t: first_order(t, 0.025), "ends at 25 mV"),
+    (lambda t: first_order(t, 0.100), "ends at 100 mV"),
+    (lambda t: first_order(t, -0.050), "ends at -50 mV"),
+    (lambda t: np.full_like(t, 0.050), "nothing woke"),
+])
+def test_wake_refuses_dead_stuck_and_wrong_gain_records(tmp_path, capsys, record, message):
+    write_wake(tmp_path, record)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("final, passes", [(0.041, True), (0.059, True), (0.039, False), (0.061, False)])
+def test_wake_final_value_band(tmp_path, capsys, final, passes):
+    write_wake(tmp_path, lambda t: first_order(t, final))
+    assert post.main(["post", "wake", str(tmp_path)]) == (0 if passes else 1)
+    if passes:
+        assert printed(capsys.readouterr().out)["settle_us"] == pytest.approx(0.5 * math.log(100), rel=1e-2)
+
+
+def test_wake_refuses_a_missing_release_mark(tmp_path):
+    write_wake(tmp_path, lambda t: first_order(t, 0.05))
+    (tmp_path / "run.log").write_text(TRIM_LOG)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+
+
+# BIAS START-UP
+
+BIAS_OP = {"ibf1": 2.0e-6, "ibf2": 2.1e-6, "ibr": 2.0e-6, "ibc": 5.0e-6, "ibt": 0.25e-6}
+
+
+def write_startup(path, finals=None, taus=None, reference=None, columns=None):
+    """Bias currents that rise from zero at the release (12 us) to their finals with first-order time constants."""
+    finals = dict(BIAS_OP, **(finals or {}))
+    taus = dict({line: 0.4e-6 for line in BIAS_OP}, **(taus or {}))
+    reference = BIAS_OP if reference is None else reference
+    columns = list(BIAS_OP) if columns is None else columns
+    time = np.linspace(0, 20e-6, 20001)
+    records = [first_order(time, finals[line], 12e-6, taus[line]) for line in columns]
+    write_record(path / "startup.txt", ["time"] + [f"i_{line}" for line in columns], time, *records)
+    lines = "".join(f"bias_op: {line} {value}\n" for line, value in reference.items())
+    (path / "run.log").write_text(lines + "mark: release 12e-6\n")
+
+
+def test_startup_settling_times(tmp_path, capsys):
+    write_startup(tmp_path, taus={"ibc": 0.8e-6})
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["settle_ibr_us"] == pytest.approx(0.4 * math.log(100), rel=1e-2)
+    assert figures["bias_us"] == pytest.approx(0.8 * math.log(100), rel=1e-2)
+    assert figures["final_ibf2_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_startup_takes_the_slowest_line_in_either_order(tmp_path, capsys):
+    results = []
+    for taus in ({"ibf1": 0.9e-6, "ibt": 0.3e-6}, {"ibf1": 0.3e-6, "ibt": 0.9e-6}):
+        write_startup(tmp_path, taus=taus)
+        assert post.main(["post", "startup", str(tmp_path)]) == 0
+        results.append(printed(capsys.readouterr().out)["bias_us"])
+    assert results[0] == pytest.approx(results[1], rel=1e-3)
+    assert results[0] == pytest.approx(0.9 * math.log(100), rel=1e-2)
+
+
+def test_startup_refuses_probes_stuck_near_zero(tmp_path, capsys):
+    write_startup(tmp_path, finals={line: -2e-12 for line in BIAS_OP})
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert "from 2e-06 A in the operating point" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["ibf1", "ibt"])
+def test_startup_refuses_one_line_at_half_its_current(tmp_path, capsys, line):
+    write_startup(tmp_path, finals={line: BIAS_OP[line] / 2})
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert f"{line} ends at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error, passes", [(0.045, True), (-0.045, True), (0.055, False), (-0.055, False)])
+def test_startup_operating_point_band(tmp_path, error, passes):
+    write_startup(tmp_path, finals={"ibc": BIAS_OP["ibc"] * (1 + error)})
+    assert post.main(["post", "startup", str(tmp_path)]) == (0 if passes else 1)
+
+
+def test_startup_refuses_a_line_on_from_the_release(tmp_path, capsys):
+    write_startup(tmp_path)
+    table = (tmp_path / "startup.txt").read_text().splitlines()
+    rows = [table[0]] + [" ".join(row.split()[:5] + [f"{BIAS_OP['ibt']:.9e}"]) for row in table[1:]]
+    (tmp_path / "startup.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert "ibt is at its final value" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken", ["no operating point", "no column", "garbled", "zero reference", "no release"])
+def test_startup_refuses_missing_or_garbled_input(tmp_path, broken):
+    if broken == "no operating point":
+        write_startup(tmp_path, reference={line: value for line, value in BIAS_OP.items() if line != "ibr"})
+    elif broken == "no column":
+        write_startup(tmp_path, columns=["ibf1", "ibf2", "ibc", "ibt"])
+    elif broken == "zero reference":
+        write_startup(tmp_path, reference=dict(BIAS_OP, ibt=0.0), finals={"ibt": 0.0})
+    else:
+        write_startup(tmp_path)
+        log = (tmp_path / "run.log").read_text()
+        log = log.replace("bias_op: ibc 5e-06", "bias_op: ibc 5e-06x") if broken == "garbled" \
+            else log.replace("mark: release 12e-6\n", "")
+        (tmp_path / "run.log").write_text(log)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
 # WINDOW
 
 def write_window(path, n1, n2, out, low=0.30, high=0.46):
