@@ -373,18 +373,19 @@ def op(folder):
     for state in ("rest", "full"):
         devices = read_devices(folder / "run.log", f"op: {state}")
         # show lists the kit's resistors with the MOS, with no vds
-        gates = gate_nets(circuits, [device["name"] for device in devices if device.get("vds") is not None])
-        margins = saturation_margins(devices, gates)
+        nets = mos_nets(circuits, [device["name"] for device in devices if device.get("vds") is not None])
+        margins = saturation_margins(devices, {name: terminals[1] for name, terminals in nets.items()})
         name, margin = min(margins.items(), key=lambda item: item[1])
-        print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name}", file=sys.stderr)
+        print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name} ({' '.join(nets[name])})", file=sys.stderr)
         emit(f"margin_{state}_mv", margin * 1e3)
         emit(f"counted_{state}", len(margins))
         least[state] = margin
     emit("margin_mv", min(least.values()) * 1e3)
 
 
-def gate_nets(circuits, names, top="xdut"):
-    """Gate net of each MOS named as ngspice's show prints it (n.xdut.xcore.x305.nsg), from the run's netlist.
+def mos_nets(circuits, names, top="xdut"):
+    """Nets (drain, gate, source, bulk) of each MOS named as ngspice's show prints it
+    (n.xdut.xcore.x305.nsg), from the run's netlist.
 
     The path is followed down from the bench's instance of the top cell, and a port's net is named
     as in the level above it. show cuts names at 21 characters, so a path that ends inside a
@@ -392,9 +393,9 @@ def gate_nets(circuits, names, top="xdut"):
     instances = {element.name: element for element in circuits[""][1]}
     if top not in instances or instances[top].model not in circuits:
         raise MeasureError(f"the run's netlist has no instance {top} of a subcircuit")
-    gates = {}
+    found_nets = {}
     for name in names:
-        if name in gates:
+        if name in found_nets:
             raise MeasureError(f"two devices print as {name}")
         path = name.split(".")
         if len(path) < 3 or path[0] != "n" or path[1] != top:
@@ -413,8 +414,8 @@ def gate_nets(circuits, names, top="xdut"):
                 break
         if element.model not in MOS_MODELS or len(outer) != 4:
             raise MeasureError(f"{name}: {element.name} is a {element.model}, not a MOS")
-        gates[name] = outer[1]
-    return gates
+        found_nets[name] = outer
+    return found_nets
 
 
 def saturation_margins(devices, gates):
