@@ -436,3 +436,34 @@ Model distortion
 ----------------
 
 The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, with the centre at the crossing, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees, and a centre moved to balance the operating point changes the even harmonics. With the wider transconductor the gap grew to 4.5 dB (-41.5 against -46.0 dB). The fit now spans 40 mV below the crossing to 90 mV above it, the range the nodes swing through from rest to full scale, with the centre and an offset current free, and the model balances its operating point with the node offset currents instead. The model then read -44.7 dB, 1.2 dB above the transistors, as ``doc/records/thd.md`` states.
+
+Measurements
+============
+
+The notes below record faults in the post steps and benches, found once the extracted core and the top level were fed to them. Figures are from single-bench runs with the core extracted (``signoff sim signoff/kaybiq.toml BENCH --corner CORNER``), and noise figures are .noise estimates.
+
+Noise shares of the extracted core
+----------------------------------
+
+Magic renumbers the devices of the drawn core (``x104``), so the noise post printed one share per extracted device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share. Each element of the core is now placed in its block from the run's own ``cells.spice``:
+
+- a net named after the block's instance (``xcf_``, ``xota1_``, ``xota2_``),
+- a core pin that only one block uses (IN and IBC for the follower, IBF1 and IBF2 for the OTAs),
+- Magic's unnamed nets (``net_...``), from elements already placed, which carries the split rppd segments,
+- for elements on shared nets alone: dummies, the C1 and C2 units, the HOLD clamps by the OTA input they clamp, the OTAs' supply cut (``swo``) and the extraction's 1e15 ohm ties on floating nets (``ties``).
+
+An element that fits none of these, or joins two blocks, fails the bench. The first version also placed the wire capacitances, and a coupling capacitance carried the floating-net ties into the follower. Capacitances are no longer placed. At tt the extracted core gives 1.96 nA for the follower, 0.89 nA for OTA1, 1.07 nA for OTA2 and 1.23 nA for the transconductor. The same bench on the schematic (``--schematic``) gives 1.96, 0.88, 1.06 and 1.25 nA.
+
+Saturation row and the follower
+-------------------------------
+
+The saturation row left out every device shorter than 0.6 um as a switch, which also left out the follower units (XF1, XF2) and the copy units (XMC1 to XMC5) at 0.5 um. Switches are now left out by their gate net: PD, PDN, PDX, PDXB, HOLD, HOLDB, TEST, TSTN, TSTX, TSTXB, TRIM0 to TRIM3, TRN0 to TRN3, TEN0 to TEN3 and the HOLD trigger's HS and CAPN. The gate comes from the run's ``cells.spice`` and ``run.sp``, because the extracted devices carry no name of their own. Note that ``show`` cuts device names at 21 characters. The extracted core's names fit, but a schematic core's do not (``n.xdut.xcore.xota1.xn``), so that run fails instead of mixing up devices. The kit's rppd resistors are listed by ``show n`` as well, and the first version failed on them. Only devices that print a Vds are looked up now.
+
+With the follower counted, the least margin at ff, 1.32 V, 85 C moved to XF1 and XF2 at rest (2.6 mV, ``op --corner fast --at temp=85``). At ss, 1.14 V, 85 C the row fails at full scale on OTA2's turnaround cascode XNCTB (-12.3 mV), as the review found.
+
+Dead wake and start-up records
+------------------------------
+
+The settling time took the last sample as the final value and never checked it, so a dead output passed the wake and start-up rows. The wake post now fails unless V(OUT) - V(VSG) ends within 20% of 50 mV (1 uA through 50 kohm). The start-up post fails unless each bias current ends within 5% of the same current in an operating point with PD low, which the deck computes at the corner before the transient. The DC values of the supply and PD sources set that operating point, and their PWL values drive the transient. Both posts also fail a record that is already at its final value at the release, because nothing was measured.
+
+The start-up deck wired the blocks by hand with a probe source in each bias line and had drifted from the top level, so the transconductor ran without its supply cut. It now instantiates ``kaybiq`` through ``benches/dut.spi``. With no probe left, each line's current is the sum of the drain currents (``@...[ids]``) of its copy cascodes in kb_bias, saved before the transient (``benches/bias_currents.spi``). At tt the bias lines settle within 2.02 us, and every final current lies within 0.005% of the operating point.

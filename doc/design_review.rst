@@ -149,3 +149,18 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - OUT is a window node, and VSG sits about 15 mV under the window's centre.
      - ``window`` rows, from the measured levels of N1, N2 and OUT
+   * - DR30
+     - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
+     - serious
+     - Every element of the extracted core is placed in its block from the net names of the run's ``cells.spice``. An element that cannot be placed fails the bench.
+     - ``noise`` shares (``in_share_cf_na``, ``in_share_ota1_na``, ``in_share_ota2_na``, ``in_share_otr_na``, ``in_share_bias_na``); ``tests/test_post.py`` with names and nets from a real run (``tests/cases/noise_cells.spice``, ``tests/cases/noise_total.txt``)
+   * - DR31
+     - The wake and start-up rows passed a dead circuit, because the settling time never checked its final value. The start-up deck wired the top level by hand and had lost the transconductor's supply cut.
+     - serious
+     - The wake must end within 20% of 50 mV, each bias current within 5% of the deck's own operating point, and a record already at its final value at the release fails. The start-up deck instantiates ``kaybiq`` and reads the currents inside kb_bias.
+     - ``wake`` and ``startup`` at every corner; dead, stuck, half-gain and garbled records in ``tests/test_post.py``
+   * - DR33
+     - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.
+     - moderate
+     - Switches are left out by their gate net, taken from the run's netlist. The row then read 2.6 mV at ff, 1.32 V, 85 C, set by XF1 and XF2 (``op --corner fast --at temp=85``, core extracted).
+     - ``op``; ``tests/test_post.py`` with a 0.5 um device and switches at negative margin
