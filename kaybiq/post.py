@@ -82,7 +82,8 @@ def noise(folder):
     table = read_table(folder / "noise.txt")
     freq = column(table, "frequency")
     emit("in_rms_na", measure.integrated_noise(freq, column(table, "inoise_spectrum"), 1e3, 1e6) * 1e9)
-    core = core_blocks(read_netlist(folder / "cells.spice"))
+    # A deck that includes the core's schematic itself leaves it in run.sp.
+    core = core_blocks(read_netlist(folder / "cells.spice", folder / "run.sp"))
     shares = block_shares(read_scalars(folder / "noise_total.txt"), core)
     for block, value in sorted(shares.items()):
         emit(f"in_share_{block}_na", value * 1e9)

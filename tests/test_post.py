@@ -100,6 +100,7 @@ def write_noise(path):
     (path / "run.log").write_text(TRIM_LOG)
     shutil.copy(CASES / "noise_cells.spice", path / "cells.spice")
     shutil.copy(CASES / "noise_total.txt", path / "noise_total.txt")
+    (path / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.include cells.spice\n")
 
 
 def test_extracted_devices_are_placed_by_their_nets():
@@ -152,12 +153,14 @@ def test_noise_fails_on_a_contribution_missing_from_the_netlist(tmp_path, capsys
     assert "x999" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("broken", ["no netlist", "no .ends", "no follower"])
+@pytest.mark.parametrize("broken", ["no netlist", "no run deck", "no .ends", "no follower"])
 def test_noise_fails_on_a_missing_or_garbled_netlist(tmp_path, broken):
     write_noise(tmp_path)
     netlist = (tmp_path / "cells.spice").read_text()
     if broken == "no netlist":
         (tmp_path / "cells.spice").unlink()
+    elif broken == "no run deck":
+        (tmp_path / "run.sp").unlink()
     elif broken == "no .ends":
         (tmp_path / "cells.spice").write_text(netlist.replace(".ends kb_core", ""))
     else:
@@ -168,16 +171,20 @@ def test_noise_fails_on_a_missing_or_garbled_netlist(tmp_path, broken):
 
 
 def test_noise_shares_of_the_schematic_core(tmp_path, capsys):
+    # With the schematic included by the deck, the core is in run.sp and its blocks in cells.spice.
     write_noise(tmp_path)
-    (tmp_path / "cells.spice").write_text(
+    (tmp_path / "run.sp").write_text(
+        "* run at tt, 1.2 V, 27 C\n.include cells.spice\n"
         ".subckt kb_core IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS\n"
         "xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf\n"
         "xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDDO VSS kb_ota\n"
         "xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDDO VSS kb_ota\n"
-        "xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4\n"
+        "xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ; about 1 mV drop at 40 uA\n"
         "xc1a N1 VSS cap_cmim w=22.3u l=22.3u\n"
         "xw_n1 N1 VSS cparasitic c=260f\n"
         ".ends kb_core\n"
+        ".control\nnoise v(OUT) Iph dec 20 1k 1meg 1\n.endc\n")
+    (tmp_path / "cells.spice").write_text(
         ".subckt kb_cf IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS\n.ends kb_cf\n"
         ".subckt kb_ota INP INN OUTP OUTM IB HOLD HOLDB VDD VSS\n.ends kb_ota\n")
     (tmp_path / "noise_total.txt").write_text(
