@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import column, emit, read_devices, read_marks, read_rows, read_scalars, read_table, scale
+from .data import column, emit, read_devices, read_marks, read_netlist, read_rows, read_scalars, read_table, scale
 from .measure import MeasureError
 
 RT_TARGET_OHM = 50e3
@@ -19,9 +19,19 @@ FINAL_TOLERANCE = 0.2
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
 TRIM_CODES = 16
 
-# Devices that are meant to be saturated: every conducting MOS of at least this length. Shorter
-# ones are switches and gates, which work in triode.
-SATURATED_MIN_LENGTH_M = 0.6e-6
+# WAKE AND START-UP
+WAKE_INPUT_A = 1e-6
+WAKE_FINAL_TOLERANCE = 0.2
+SETTLE_TOLERANCE = 0.01
+BIAS_LINES = ("ibf1", "ibf2", "ibr", "ibc", "ibt")
+BIAS_OP_TOLERANCE = 0.05
+
+# Switches and logic work in triode, so the saturation row leaves out every MOS whose gate sits on
+# one of these nets: power-down, hold, test and trim controls, the pin buffers and the HOLD timer's Schmitt trigger.
+SWITCH_GATES = frozenset(
+    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb"]
+    + [f"{net}{bit}" for net in ("trim", "trn", "ten") for bit in range(4)])
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
 # Series stacks in the bias make one long device from several; their lower members work in triode.
@@ -77,16 +87,122 @@ def noise(folder):
     table = read_table(folder / "noise.txt")
     freq = column(table, "frequency")
     emit("in_rms_na", measure.integrated_noise(freq, column(table, "inoise_spectrum"), 1e3, 1e6) * 1e9)
-    shares = block_shares(read_scalars(folder / "noise_total.txt"))
+    # A deck that includes the core's schematic itself leaves it in run.sp.
+    core = core_blocks(read_netlist(folder / "cells.spice", folder / "run.sp"))
+    shares = block_shares(read_scalars(folder / "noise_total.txt"), core)
     for block, value in sorted(shares.items()):
         emit(f"in_share_{block}_na", value * 1e9)
 
 
-def block_shares(totals):
+# BLOCKS OF THE CORE
+# Magic names a net inside a block after the block's instance (xcf_a, xota1_sa); the core's pins
+# and its own nets (N1, N2, VDDO) keep their names.
+CORE_BLOCKS = {"xcf": "cf", "xota1": "ota1", "xota2": "ota2"}
+CORE_NETS = ("n1", "n2", "vddo", "0")
+CORE_PIN_OWNERS = {"in": "cf", "ibc": "cf", "ibf1": "ota1", "ibf2": "ota2"}
+OTA_INPUTS = {"n1": "ota1", "n2": "ota2"}
+SHARE_BLOCKS = ("cf", "ota1", "ota2", "otr", "bias")
+
+
+def core_blocks(circuits, cell="kb_core"):
+    """Block of every element of the core, by element name, from the nets of the run's own netlist.
+
+    An extracted element is placed by a net named after its block, by a core pin that only one
+    block uses, or through Magic's unnamed nets (net_...) from elements already placed. Elements on
+    shared nets alone are placed by what they connect: dummies, C1 and C2, the HOLD clamps on each
+    OTA's input, the OTAs' supply cut and the extraction's ties on floating nets. An element that
+    fits none of these fails the bench."""
+    if cell not in circuits:
+        raise MeasureError(f"the run's netlist has no subcircuit {cell}")
+    # Wire capacitances are no devices, and a coupling capacitance joins nets of two blocks.
+    ports, elements = circuits[cell]
+    elements = [element for element in elements if element.model != "c"]
+    named = set(ports) | set(CORE_NETS)
+    blocks = {}
+    for element in elements:
+        if element.model in circuits:
+            blocks[element.name] = CORE_BLOCKS.get(element.name, element.name[1:])
+            continue
+        owners = {_net_owner(net) for net in element.nets} - {None}
+        if len(owners) > 1:
+            raise MeasureError(f"{cell} element {element.name} joins nets of {' and '.join(sorted(owners))}")
+        if owners:
+            blocks[element.name] = owners.pop()
+
+    # Unnamed nets
+    unnamed = {net for element in elements for net in element.nets if net not in named and _net_owner(net) is None}
+    while True:
+        owners = {}
+        for element in elements:
+            for net in element.nets:
+                if net in unnamed and element.name in blocks:
+                    owners.setdefault(net, set()).add(blocks[element.name])
+        for net, found in owners.items():
+            if len(found) > 1:
+                raise MeasureError(f"{cell} net {net} joins {' and '.join(sorted(found))}")
+        placed = 0
+        for element in elements:
+            if element.name in blocks:
+                continue
+            found = set().union(*(owners.get(net, set()) for net in element.nets))
+            if len(found) > 1:
+                raise MeasureError(f"{cell} element {element.name} joins {' and '.join(sorted(found))}")
+            if found:
+                blocks[element.name] = found.pop()
+                placed += 1
+        if not placed:
+            break
+
+    # Shared nets alone
+    devices_on = {}
+    for element in elements:
+        for net in element.nets:
+            devices_on[net] = devices_on.get(net, 0) + 1
+    for element in elements:
+        if element.name in blocks:
+            continue
+        block = _shared_block(element, devices_on)
+        if block is None:
+            raise MeasureError(f"cannot place {cell} element {element.name} ({' '.join(element.nets)}, "
+                               f"{element.model}) in a block")
+        blocks[element.name] = block
+    return blocks
+
+
+def _net_owner(net):
+    if net in CORE_PIN_OWNERS:
+        return CORE_PIN_OWNERS[net]
+    for instance, block in CORE_BLOCKS.items():
+        if net.startswith(instance + "_"):
+            return block
+    return None
+
+
+def _shared_block(element, devices_on):
+    nets = element.nets
+    if element.model == "cparasitic":
+        return "wires"
+    if len(set(nets)) == 1:
+        return "dummies"
+    if element.model == "r" and "0" in nets and all(devices_on[net] == 1 for net in nets if net != "0"):
+        return "ties"
+    if element.model == "cap_cmim" and nets[1] == "vss" and nets[0] in OTA_INPUTS:
+        return "capacitors"
+    if element.model in MOS_MODELS and len(nets) == 4:
+        channel = {nets[0], nets[2]}
+        if nets[1] in ("hold", "holdb") and len(channel - {"vsg"}) == 1 and channel - {"vsg"} <= set(OTA_INPUTS):
+            return OTA_INPUTS[(channel - {"vsg"}).pop()]
+        if channel == {"vdd", "vddo"} and nets[1] == "pdx":
+            return "swo"
+    return None
+
+
+def block_shares(totals, core):
     """Input-referred noise of each block, root sum of its devices' integrated contributions.
 
-    ngspice names a device's contribution inoise_total_<device path>; the top instance below
-    the bench's own (xdut) names the block, and for the core one level deeper."""
+    ngspice names a device's contribution inoise_total_<device path>. The instance under the
+    bench's own (xdut) names the block, and inside the core the block comes from core_blocks, because
+    the extracted core's devices carry no block in their names."""
     prefix = "inoise_total_"
     names = {name for name in totals if name.startswith(prefix) and " " not in name}
     shares = {}
@@ -98,17 +214,18 @@ def block_shares(totals):
         if len(path) < 3 or path[1] != "xdut":
             continue
         block = path[2]
-        if block == "xcore" and len(path) > 4:
-            # The extracted core renumbers its devices, so they count as one block.
-            block = path[3] if path[3].startswith("x") else "core"
-        block = block[1:] if block.startswith("x") else block
-        if block.startswith(("c1", "c2")):
-            block = "capacitors"
-        elif block.startswith("w_"):
+        if block == "xcore":
+            if len(path) < 4 or path[3] not in core:
+                raise MeasureError(f"{name}: no such element in the core's netlist")
+            block = core[path[3]]
+        elif block.startswith("xw_"):
             block = "wires"
+        else:
+            block = block[1:] if block.startswith("x") else block
         shares[block] = shares.get(block, 0.0) + value ** 2
-    if not shares:
-        raise MeasureError("no device contributions found under xdut")
+    missing = [block for block in SHARE_BLOCKS if block not in shares]
+    if missing:
+        raise MeasureError(f"no noise contributions from {', '.join(missing)}")
     return {block: power ** 0.5 for block, power in shares.items()}
 
 
@@ -139,8 +256,13 @@ def wake(folder):
     time = column(table, "time")
     output = column(table, "v_out_sg")
     release = read_marks(folder / "run.log")["release"]
-    emit("settle_us", measure.settling_time(time, output, release, 0.01) * 1e6)
-    emit("final_mv", output[-1] * 1e3)
+    final = output[-1]
+    emit("final_mv", final * 1e3)
+    expected = RT_TARGET_OHM * WAKE_INPUT_A
+    if abs(final / expected - 1) > WAKE_FINAL_TOLERANCE:
+        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.4g} mV, not within "
+                           f"{WAKE_FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
+    emit("settle_us", woken(time, output, release, "V(OUT) - V(VSG)") * 1e6)
 
 
 def powerup(folder):
@@ -165,15 +287,29 @@ def startup(folder):
     table = read_table(folder / "startup.txt")
     time = column(table, "time")
     release = read_marks(folder / "run.log")["release"]
-    names = [name for name in table if name.startswith("i(vprobe_")]
-    if not names:
-        raise MeasureError("no bias probe currents in startup.txt")
+    reference = read_marks(folder / "run.log", "bias_op")
     times = {}
-    for name in names:
-        times[name[len("i(vprobe_"):-1]] = measure.settling_time(time, column(table, name), release, 0.01)
-    for name, value in sorted(times.items()):
-        emit(f"settle_{name}_us", value * 1e6)
+    for line in BIAS_LINES:
+        current = column(table, f"i_{line}")
+        expected = reference[line]
+        if not expected > 0:
+            raise MeasureError(f"{line} is {expected:g} A in the operating point")
+        error = current[-1] / expected - 1
+        emit(f"final_{line}_pct", 100 * error)
+        if abs(error) > BIAS_OP_TOLERANCE:
+            raise MeasureError(f"{line} ends at {current[-1]:g} A, {100 * error:+.1f}% from "
+                               f"{expected:g} A in the operating point")
+        times[line] = woken(time, current, release, line)
+        emit(f"settle_{line}_us", times[line] * 1e6)
     emit("bias_us", measure.worst(times.values()) * 1e6)
+
+
+def woken(time, value, release, what):
+    """Settling time after the release, which fails a record already at its final value at the release."""
+    settle = measure.settling_time(time, value, release, SETTLE_TOLERANCE)
+    if settle == 0:
+        raise MeasureError(f"{what} is at its final value from the release on, so nothing woke")
+    return settle
 
 
 def tester(folder):
@@ -256,27 +392,69 @@ def op(folder):
     """Least saturation margin, Vds - Vdsat, over the conducting MOS meant to be saturated,
     at rest and at full scale."""
     check_trim(folder)
+    circuits = read_netlist(folder / "cells.spice", folder / "run.sp")
     least = {}
     for state in ("rest", "full"):
         devices = read_devices(folder / "run.log", f"op: {state}")
-        margins = saturation_margins(devices)
+        # show lists the kit's resistors with the MOS, with no vds
+        nets = mos_nets(circuits, [device["name"] for device in devices if device.get("vds") is not None])
+        margins = saturation_margins(devices, {name: terminals[1] for name, terminals in nets.items()})
         name, margin = min(margins.items(), key=lambda item: item[1])
-        print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name}", file=sys.stderr)
+        print(f"op {state}: least margin {margin * 1e3:.1f} mV at {name} ({' '.join(nets[name])})", file=sys.stderr)
         emit(f"margin_{state}_mv", margin * 1e3)
         emit(f"counted_{state}", len(margins))
         least[state] = margin
     emit("margin_mv", min(least.values()) * 1e3)
 
 
-def saturation_margins(devices):
-    """Vds - Vdsat of every device that conducts and is long enough to be a current source."""
+def mos_nets(circuits, names, top="xdut"):
+    """Nets (drain, gate, source, bulk) of each MOS named as ngspice's show prints it
+    (n.xdut.xcore.x305.nsg), from the run's netlist.
+
+    The path is followed down from the bench's instance of the top cell, and a port's net is named
+    as in the level above it. show cuts names at 21 characters, so a path that ends inside a
+    subcircuit cannot be followed and fails."""
+    instances = {element.name: element for element in circuits[""][1]}
+    if top not in instances or instances[top].model not in circuits:
+        raise MeasureError(f"the run's netlist has no instance {top} of a subcircuit")
+    found_nets = {}
+    for name in names:
+        if name in found_nets:
+            raise MeasureError(f"two devices print as {name}")
+        path = name.split(".")
+        if len(path) < 3 or path[0] != "n" or path[1] != top:
+            raise MeasureError(f"{name}: not a MOS under {top}")
+        element = instances[top]
+        outer = element.nets
+        for part in path[2:]:
+            ports, elements = circuits[element.model]
+            nets = dict(zip(ports, outer))
+            found = [inner for inner in elements if inner.name == part]
+            if not found:
+                raise MeasureError(f"{name}: no {part} in {element.model} (show cuts names at 21 characters)")
+            element = found[0]
+            outer = [nets.get(net, net) for net in element.nets]
+            if element.model not in circuits:
+                break
+        if element.model not in MOS_MODELS or len(outer) != 4:
+            raise MeasureError(f"{name}: {element.name} is a {element.model}, not a MOS")
+        found_nets[name] = outer
+    return found_nets
+
+
+def saturation_margins(devices, gates):
+    """Vds - Vdsat of every device that conducts and is not a switch, a series stack member or a diode."""
     margins = {}
     for device in devices:
-        values = [device.get(key) for key in ("vds", "vdss", "ids", "l")]
+        values = [device.get(key) for key in ("vds", "vdss", "ids")]
         if any(value is None for value in values):
             continue
-        vds, vdss, ids, length = values
-        if length < SATURATED_MIN_LENGTH_M or abs(ids) < CONDUCTING_MIN_A:
+        vds, vdss, ids = values
+        if abs(ids) < CONDUCTING_MIN_A:
+            continue
+        if device["name"] not in gates:
+            raise MeasureError(f"no gate net for {device['name']}")
+        if gates[device["name"]] in SWITCH_GATES:
             continue
         if any(part in device["name"] for part in STACKED):
             continue
@@ -286,7 +464,7 @@ def saturation_margins(devices):
             continue
         margins[device["name"]] = abs(vds) - abs(vdss)
     if not margins:
-        raise MeasureError("no conducting MOS long enough to be a current source")
+        raise MeasureError("no conducting MOS outside the switches")
     return margins
 
 

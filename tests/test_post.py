@@ -1,11 +1,15 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kaybiq import measure, post
+from kaybiq.data import read_netlist
 from kaybiq.measure import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 TRIM_LOG = "trim_code = 6\ntrim_f0_mhz = 1.00021\ntrim_at_end = 0\n"
 
 
@@ -87,6 +91,117 @@ def test_tester_sees_a_response_slower_than_its_ac(tmp_path, capsys):
     assert printed(capsys.readouterr().out)["f0_error_pct"] == pytest.approx(100 * (1 - 0.8 * ratio), abs=1)
 
 
+# NOISE SHARES
+# The netlist and the contributions are cut from the noise run at tt with the core extracted.
+
+def write_noise(path):
+    freq = np.logspace(3, 6, 61)
+    write_record(path / "noise.txt", ["frequency", "inoise_spectrum"], freq, np.full_like(freq, 1e-12))
+    (path / "run.log").write_text(TRIM_LOG)
+    shutil.copy(CASES / "noise_cells.spice", path / "cells.spice")
+    shutil.copy(CASES / "noise_total.txt", path / "noise_total.txt")
+    (path / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.include cells.spice\n")
+
+
+def test_extracted_devices_are_placed_by_their_nets():
+    blocks = post.core_blocks(read_netlist(CASES / "noise_cells.spice"))
+    assert blocks == {
+        "x1": "cf", "x3": "cf", "x17": "cf", "x51": "cf", "x114": "cf", "x160": "cf",
+        "x6": "ota1", "x48": "ota1", "x133": "ota1", "x237": "ota1",
+        "x7": "ota2", "x26": "ota2", "x29": "ota2", "x37": "ota2",
+        "x25": "capacitors", "x166": "capacitors", "x0": "dummies", "x19": "dummies",
+        "x57": "swo", "rfloat0": "ties"}
+
+
+def test_noise_shares_of_the_extracted_core(tmp_path, capsys):
+    write_noise(tmp_path)
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["in_rms_na"] == pytest.approx(1e-3 * math.sqrt(999e3), rel=1e-3)
+    # Four 2.514e-10 A rppd segments of the follower; OTA2 holds its 7.06e-11 A bias diode.
+    assert figures["in_share_cf_na"] == pytest.approx(0.50289, rel=1e-3)
+    assert figures["in_share_ota1_na"] == pytest.approx(math.hypot(5.0257e-3, 4.7210e-3), rel=1e-3)
+    assert figures["in_share_ota2_na"] == pytest.approx(math.hypot(4.8189e-3, 70.597e-3), rel=1e-3)
+    assert figures["in_share_otr_na"] == pytest.approx(0.58669, rel=1e-4)
+    assert figures["in_share_bias_na"] == pytest.approx(2.2062e-4, rel=1e-4)
+    assert {"in_share_swo_na", "in_share_swr_na", "in_share_ties_na", "in_share_inject_na"} <= set(figures)
+    assert not any(name[len("in_share_"):-len("_na")].isdigit() for name in figures if name.startswith("in_share_"))
+
+
+def test_noise_fails_on_a_device_of_no_block(tmp_path, capsys):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(netlist.replace(
+        ".ends kb_core", "X400 VDD PDX n1 VSS sg13_lv_nmos w=1u l=1u\n.ends kb_core"))
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "cannot place kb_core element x400" in capsys.readouterr().err
+
+
+def test_noise_fails_on_a_device_joining_two_blocks(tmp_path, capsys):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(netlist.replace(" net_96_17_4_29 VSS rppd", " xota1_da VSS rppd", 1))
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "joins" in capsys.readouterr().err
+
+
+def test_noise_fails_on_a_contribution_missing_from_the_netlist(tmp_path, capsys):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_total.txt", "a") as totals:
+        totals.write("inoise_total_n.xdut.xcore.x999.nsg13_lv_nmos = 1e-12\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "x999" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken", ["no netlist", "no run deck", "no .ends", "no follower"])
+def test_noise_fails_on_a_missing_or_garbled_netlist(tmp_path, broken):
+    write_noise(tmp_path)
+    netlist = (tmp_path / "cells.spice").read_text()
+    if broken == "no netlist":
+        (tmp_path / "cells.spice").unlink()
+    elif broken == "no run deck":
+        (tmp_path / "run.sp").unlink()
+    elif broken == "no .ends":
+        (tmp_path / "cells.spice").write_text(netlist.replace(".ends kb_core", ""))
+    else:
+        totals = (tmp_path / "noise_total.txt").read_text().splitlines()
+        kept = [line for line in totals if not any(f"xcore.{name}." in line for name in ("x1", "x3", "x17", "x51", "x114", "x160"))]
+        (tmp_path / "noise_total.txt").write_text("\n".join(kept) + "\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+
+
+def test_noise_shares_of_the_schematic_core(tmp_path, capsys):
+    # With the schematic included by the deck, the core is in run.sp and its blocks in cells.spice.
+    write_noise(tmp_path)
+    (tmp_path / "run.sp").write_text(
+        "* run at tt, 1.2 V, 27 C\n.include cells.spice\n"
+        ".subckt kb_core IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS\n"
+        "xcf IN IN N1 IBC PDX PDXB HOLD HOLDB VDD VSS kb_cf\n"
+        "xota1 N1 VSG N2 N1 IBF1 HOLD HOLDB VDDO VSS kb_ota\n"
+        "xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDDO VSS kb_ota\n"
+        "xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ; about 1 mV drop at 40 uA\n"
+        "xc1a N1 VSS cap_cmim w=22.3u l=22.3u\n"
+        "xw_n1 N1 VSS cparasitic c=260f\n"
+        ".ends kb_core\n"
+        ".control\nnoise v(OUT) Iph dec 20 1k 1meg 1\n.endc\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt kb_cf IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS\n.ends kb_cf\n"
+        ".subckt kb_ota INP INN OUTP OUTM IB HOLD HOLDB VDD VSS\n.ends kb_ota\n")
+    (tmp_path / "noise_total.txt").write_text(
+        "inoise_total_n.xdut.xcore.xcf.xf1.nsg13_lv_pmos = 3e-10\n"
+        "inoise_total_n.xdut.xcore.xcf.xf2.nsg13_lv_pmos = 4e-10\n"
+        "inoise_total_n.xdut.xcore.xota1.xma.nsg13_lv_pmos = 1e-10\n"
+        "inoise_total_n.xdut.xcore.xota2.xma.nsg13_lv_pmos = 2e-10\n"
+        "inoise_total_n.xdut.xcore.xswo.nsg13_lv_pmos = 1e-13\n"
+        "inoise_total_n.xdut.xotr.xnmo.nsg13_lv_nmos = 6e-10\n"
+        "inoise_total_n.xdut.xbias.xcr.nsg13_lv_nmos = 1e-11\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["in_share_cf_na"] == pytest.approx(0.5)
+    assert figures["in_share_ota2_na"] == pytest.approx(0.2)
+    assert figures["in_share_swo_na"] == pytest.approx(1e-4)
+
+
 # SUPPLY CURRENT
 
 def write_idd(path, active, powerdown):
@@ -135,6 +250,126 @@ def test_wake_refuses_a_garbled_record(tmp_path):
     (tmp_path / "wake.txt").write_text(" time v_out_sg\n0 0\n1e-6 nan\n")
     (tmp_path / "run.log").write_text(TRIM_LOG + "mark: release 0\n")
     assert post.main(["post", "wake", str(tmp_path)]) == 1
+
+
+def write_wake(path, output):
+    time = np.linspace(0, 15e-6, 15001)
+    write_record(path / "wake.txt", ["time", "v_out_sg"], time, output(time))
+    (path / "run.log").write_text(TRIM_LOG + "mark: release 3e-6\n")
+
+
+def first_order(time, final, start=3e-6, tau=0.5e-6, initial=0.0):
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-np.clip(time - start, 0, None) / tau))
+
+
+@pytest.mark.parametrize("record, message", [
+    (lambda t: np.zeros_like(t), "ends at 0 mV"),
+    (lambda t: np.full_like(t, 0.8e-3), "ends at 0.8 mV"),
+    (lambda t: first_order(t, 0.025), "ends at 25 mV"),
+    (lambda t: first_order(t, 0.100), "ends at 100 mV"),
+    (lambda t: first_order(t, -0.050), "ends at -50 mV"),
+    (lambda t: np.full_like(t, 0.050), "nothing woke"),
+])
+def test_wake_refuses_dead_stuck_and_wrong_gain_records(tmp_path, capsys, record, message):
+    write_wake(tmp_path, record)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("final, passes", [(0.041, True), (0.059, True), (0.039, False), (0.061, False)])
+def test_wake_final_value_band(tmp_path, capsys, final, passes):
+    write_wake(tmp_path, lambda t: first_order(t, final))
+    assert post.main(["post", "wake", str(tmp_path)]) == (0 if passes else 1)
+    if passes:
+        assert printed(capsys.readouterr().out)["settle_us"] == pytest.approx(0.5 * math.log(100), rel=1e-2)
+
+
+def test_wake_refuses_a_missing_release_mark(tmp_path):
+    write_wake(tmp_path, lambda t: first_order(t, 0.05))
+    (tmp_path / "run.log").write_text(TRIM_LOG)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+
+
+# BIAS START-UP
+
+BIAS_OP = {"ibf1": 2.0e-6, "ibf2": 2.1e-6, "ibr": 2.0e-6, "ibc": 5.0e-6, "ibt": 0.25e-6}
+
+
+def write_startup(path, finals=None, taus=None, reference=None, columns=None):
+    """Bias currents that rise from zero at the release (12 us) to their finals with first-order time constants."""
+    finals = dict(BIAS_OP, **(finals or {}))
+    taus = dict({line: 0.4e-6 for line in BIAS_OP}, **(taus or {}))
+    reference = BIAS_OP if reference is None else reference
+    columns = list(BIAS_OP) if columns is None else columns
+    time = np.linspace(0, 20e-6, 20001)
+    records = [first_order(time, finals[line], 12e-6, taus[line]) for line in columns]
+    write_record(path / "startup.txt", ["time"] + [f"i_{line}" for line in columns], time, *records)
+    lines = "".join(f"bias_op: {line} {value}\n" for line, value in reference.items())
+    (path / "run.log").write_text(lines + "mark: release 12e-6\n")
+
+
+def test_startup_settling_times(tmp_path, capsys):
+    write_startup(tmp_path, taus={"ibc": 0.8e-6})
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["settle_ibr_us"] == pytest.approx(0.4 * math.log(100), rel=1e-2)
+    assert figures["bias_us"] == pytest.approx(0.8 * math.log(100), rel=1e-2)
+    assert figures["final_ibf2_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_startup_takes_the_slowest_line_in_either_order(tmp_path, capsys):
+    results = []
+    for taus in ({"ibf1": 0.9e-6, "ibt": 0.3e-6}, {"ibf1": 0.3e-6, "ibt": 0.9e-6}):
+        write_startup(tmp_path, taus=taus)
+        assert post.main(["post", "startup", str(tmp_path)]) == 0
+        results.append(printed(capsys.readouterr().out)["bias_us"])
+    assert results[0] == pytest.approx(results[1], rel=1e-3)
+    assert results[0] == pytest.approx(0.9 * math.log(100), rel=1e-2)
+
+
+def test_startup_refuses_probes_stuck_near_zero(tmp_path, capsys):
+    write_startup(tmp_path, finals={line: -2e-12 for line in BIAS_OP})
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert "from 2e-06 A in the operating point" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["ibf1", "ibt"])
+def test_startup_refuses_one_line_at_half_its_current(tmp_path, capsys, line):
+    write_startup(tmp_path, finals={line: BIAS_OP[line] / 2})
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert f"{line} ends at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error, passes", [(0.045, True), (-0.045, True), (0.055, False), (-0.055, False)])
+def test_startup_operating_point_band(tmp_path, error, passes):
+    write_startup(tmp_path, finals={"ibc": BIAS_OP["ibc"] * (1 + error)})
+    assert post.main(["post", "startup", str(tmp_path)]) == (0 if passes else 1)
+
+
+def test_startup_refuses_a_line_on_from_the_release(tmp_path, capsys):
+    write_startup(tmp_path)
+    table = (tmp_path / "startup.txt").read_text().splitlines()
+    rows = [table[0]] + [" ".join(row.split()[:5] + [f"{BIAS_OP['ibt']:.9e}"]) for row in table[1:]]
+    (tmp_path / "startup.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert "ibt is at its final value" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken", ["no operating point", "no column", "garbled", "zero reference", "no release"])
+def test_startup_refuses_missing_or_garbled_input(tmp_path, broken):
+    if broken == "no operating point":
+        write_startup(tmp_path, reference={line: value for line, value in BIAS_OP.items() if line != "ibr"})
+    elif broken == "no column":
+        write_startup(tmp_path, columns=["ibf1", "ibf2", "ibc", "ibt"])
+    elif broken == "zero reference":
+        write_startup(tmp_path, reference=dict(BIAS_OP, ibt=0.0), finals={"ibt": 0.0})
+    else:
+        write_startup(tmp_path)
+        log = (tmp_path / "run.log").read_text()
+        log = log.replace("bias_op: ibc 5e-06", "bias_op: ibc 5e-06x") if broken == "garbled" \
+            else log.replace("mark: release 12e-6\n", "")
+        (tmp_path / "run.log").write_text(log)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
 # WINDOW
@@ -200,26 +435,39 @@ def show_block(names, rows):
     return "\n".join(lines) + "\n\n"
 
 
-def write_op(path, rest, full):
+# Devices as show prints them, cut at 21 characters: two current sources, the follower's 0.5 um copy
+# unit, switches on a hold, trim enable and pin net, an off device, a stack member and a diode.
+COUNTED = ("n.xdut.xotr.xnmo.nsg1", "n.xdut.xcore.x6.nsg13")
+FOLLOWER = "n.xdut.xcore.x51.nsg1"
+SWITCHES = ("n.xdut.xcore.x16.nsg1", "n.xdut.xbias.xsf1t0.n", "n.xdut.xswr.nsg13_lv_", "n.xdut.xcore.x57.nsg1")
+
+
+def write_op(path, rest, full, others=None):
+    """show output at rest and at full scale with the given margins (Vds - Vdsat) of counted devices."""
+    others = others or {}
     text = TRIM_LOG
     for state, margins in (("rest", rest), ("full", full)):
-        names = list(margins) + ["n.xdut.xbias.xsw.n", "n.xdut.xbias.xoff.n", "n.xdut.xbias.xmte3.n",
-                                 "n.xdut.xcore.xcf.xn0.n"]
-        vds = [0.2 + margin for margin in margins.values()] + [0.01, 0.0, 0.05, 0.25]
+        margins = dict(margins, **others)
+        fixed = ["n.xdut.xbias.xmr.nsg1", "n.xdut.xbias.xmte3.n", "n.xdut.xcore.x48.nsg1"]
+        names = list(margins) + fixed
+        vds = [0.2 + margin for margin in margins.values()] + [0.3, 0.05, 0.25]
         text += f"op: {state}\n" + show_block(names, {
             "vds": vds,
-            "vgs": [0.5] * len(margins) + [1.2, 0.0, 0.3, 0.25],
-            "vdss": [0.2] * len(margins) + [0.15, 0.15, 0.12, 0.3],
-            "ids": [2e-6] * len(margins) + [2e-6, 1e-12, 2e-7, 2e-6],
-            "l": [1e-6] * len(margins) + [1.3e-7, 4e-6, 4e-6, 4e-6],
-        }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xr\n        vds ?????????\n" \
-            "          l 2e-05\n\nop: end\n"
+            "vgs": [0.5] * len(margins) + [0.5, 0.3, 0.25],
+            "vdss": [0.2] * len(margins) + [0.15, 0.12, 0.3],
+            "ids": [2e-6] * len(margins) + [1e-12, 2e-7, 2e-6],
+            "l": [1e-6] * len(margins) + [4e-6, 4e-6, 2e-6],
+        }) + " r3_cmc: A simulator independent device loaded with OSDI\n     device n.xdut.xotr.xro.nr1\n" \
+            "        vds ?????????\n          l 4.75e-05\n\nop: end\n"
     (path / "run.log").write_text(text)
+    shutil.copy(CASES / "op_cells.spice", path / "cells.spice")
+    shutil.copy(CASES / "op_run.sp", path / "run.sp")
 
 
 def test_op_least_margin_in_both_orders(tmp_path, capsys):
-    for rest, full in (({"n.a": 0.080, "n.b": 0.030}, {"n.a": 0.050, "n.b": -0.010}),
-                       ({"n.a": -0.010, "n.b": 0.050}, {"n.a": 0.030, "n.b": 0.080})):
+    first, second = COUNTED
+    for rest, full in (({first: 0.080, second: 0.030}, {first: 0.050, second: -0.010}),
+                       ({first: -0.010, second: 0.050}, {first: 0.030, second: 0.080})):
         write_op(tmp_path, rest, full)
         assert post.main(["post", "op", str(tmp_path)]) == 0
         figures = printed(capsys.readouterr().out)
@@ -229,16 +477,49 @@ def test_op_least_margin_in_both_orders(tmp_path, capsys):
     assert figures["margin_full_mv"] == pytest.approx(30, abs=1e-6)
 
 
-def test_op_skips_switches_off_devices_stacks_and_diodes(tmp_path, capsys):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+def test_op_skips_off_devices_stacks_and_diodes(tmp_path, capsys):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     assert post.main(["post", "op", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["margin_mv"] == pytest.approx(100, abs=1e-6)
     assert figures["counted_full"] == 1
 
 
+def test_op_counts_a_short_device_that_is_no_switch(tmp_path, capsys):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {FOLLOWER: -0.025})
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert figures["margin_mv"] == pytest.approx(-25, abs=1e-6)
+    assert figures["counted_rest"] == 2
+    assert FOLLOWER in captured.err
+
+
+@pytest.mark.parametrize("switch", SWITCHES)
+def test_op_leaves_out_a_switch_by_its_gate_net(tmp_path, capsys, switch):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {switch: -0.15})
+    assert post.main(["post", "op", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["margin_mv"] == pytest.approx(100, abs=1e-6)
+    assert figures["counted_rest"] == 1
+
+
+@pytest.mark.parametrize("name", ["n.xdut.xcore.xota1.xn", "n.xdut.xcore.x999.nsg", "n.xdut.xotr.xro.nr1", "n.other.x1"])
+def test_op_refuses_a_device_it_cannot_find(tmp_path, capsys, name):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1}, {name: 0.1})
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+    assert name in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("netlist", ["cells.spice", "run.sp"])
+def test_op_refuses_a_missing_netlist(tmp_path, netlist):
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
+    (tmp_path / netlist).unlink()
+    assert post.main(["post", "op", str(tmp_path)]) == 1
+
+
 def test_op_refuses_a_missing_section(tmp_path, capsys):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace("op: full", "op: other"))
     assert post.main(["post", "op", str(tmp_path)]) == 1
@@ -246,7 +527,7 @@ def test_op_refuses_a_missing_section(tmp_path, capsys):
 
 
 def test_op_refuses_a_garbled_value(tmp_path):
-    write_op(tmp_path, {"n.a": 0.1}, {"n.a": 0.1})
+    write_op(tmp_path, {COUNTED[0]: 0.1}, {COUNTED[0]: 0.1})
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace("0.3", "0.3x", 1))
     assert post.main(["post", "op", str(tmp_path)]) == 1
