@@ -11,17 +11,16 @@ from .data import column, emit, read_devices, read_marks, read_netlist, read_row
 from .measure import MeasureError
 
 RT_TARGET_OHM = 50e3
-SUPPLY_LOW_V = 1.14
-# VDD is taken as in range half a millivolt under its floor, so a ramp that ends exactly there still crosses.
-SUPPLY_STEP_V = 0.5e-3
-POWERUP_INPUT_A = 0.5e-6
-FINAL_TOLERANCE = 0.2
 LED_AMPLITUDES_A = (1.0e-6, 0.5e-6)
 TRIM_CODES = 16
 
-# WAKE AND START-UP
+# WAKE, POWER-UP AND START-UP
 WAKE_INPUT_A = 1e-6
 WAKE_FINAL_TOLERANCE = 0.2
+POWERUP_INPUT_A = 0.5e-6
+SUPPLY_LOW_V = 1.14
+# VDD counts as in range half a millivolt under its floor, so a ramp that ends exactly there still crosses.
+SUPPLY_MARGIN_V = 0.5e-3
 SETTLE_TOLERANCE = 0.01
 BIAS_LINES = ("ibf1", "ibf2", "ibr", "ibc", "ibt")
 BIAS_OP_TOLERANCE = 0.05
@@ -256,12 +255,7 @@ def wake(folder):
     time = column(table, "time")
     output = column(table, "v_out_sg")
     release = read_marks(folder / "run.log")["release"]
-    final = output[-1]
-    emit("final_mv", final * 1e3)
-    expected = RT_TARGET_OHM * WAKE_INPUT_A
-    if abs(final / expected - 1) > WAKE_FINAL_TOLERANCE:
-        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.4g} mV, not within "
-                           f"{WAKE_FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
+    check_final(output, WAKE_INPUT_A)
     emit("settle_us", woken(time, output, release, "V(OUT) - V(VSG)") * 1e6)
 
 
@@ -272,15 +266,10 @@ def powerup(folder):
     time = column(table, "time")
     output = column(table, "v_out_sg")
     supply = column(table, "v_supply")
-    in_range = measure.crossing_time(time, supply, SUPPLY_LOW_V - SUPPLY_STEP_V)
-    final = output[-1]
-    expected = RT_TARGET_OHM * POWERUP_INPUT_A
-    if abs(final - expected) > FINAL_TOLERANCE * expected:
-        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.2f} mV, not within "
-                           f"{FINAL_TOLERANCE:.0%} of {expected * 1e3:.1f} mV")
-    emit("settle_us", measure.settling_time(time, output, in_range, 0.01) * 1e6)
+    in_range = measure.crossing_time(time, supply, SUPPLY_LOW_V - SUPPLY_MARGIN_V)
     emit("supply_in_range_us", in_range * 1e6)
-    emit("final_mv", final * 1e3)
+    check_final(output, POWERUP_INPUT_A)
+    emit("settle_us", woken(time, output, in_range, "V(OUT) - V(VSG)") * 1e6)
 
 
 def startup(folder):
@@ -302,6 +291,16 @@ def startup(folder):
         times[line] = woken(time, current, release, line)
         emit(f"settle_{line}_us", times[line] * 1e6)
     emit("bias_us", measure.worst(times.values()) * 1e6)
+
+
+def check_final(output, input_current):
+    """Print the record's final V(OUT) - V(VSG) and fail it unless it lies near 50 kohm times the input."""
+    final = output[-1]
+    emit("final_mv", final * 1e3)
+    expected = RT_TARGET_OHM * input_current
+    if abs(final / expected - 1) > WAKE_FINAL_TOLERANCE:
+        raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.4g} mV, not within "
+                           f"{WAKE_FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
 
 
 def woken(time, value, release, what):

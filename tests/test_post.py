@@ -290,6 +290,59 @@ def test_wake_refuses_a_missing_release_mark(tmp_path):
     assert post.main(["post", "wake", str(tmp_path)]) == 1
 
 
+# POWER-UP
+
+def write_powerup(path, output, ramp=20e-6, supply=1.2, log=TRIM_LOG):
+    time = np.linspace(0, 50e-6, 50001)
+    vdd = supply * np.clip(time / ramp, 0, 1)
+    write_record(path / "powerup.txt", ["time", "v_out_sg", "v_supply"], time, output(time), vdd)
+    (path / "run.log").write_text(log)
+
+
+def test_powerup_counts_from_the_supply_floor(tmp_path, capsys):
+    # VDD reaches 1.14 V at 19 us; a first-order rise from 21 us with 0.5 us crosses the 1% band 4.3 us later.
+    write_powerup(tmp_path, lambda t: first_order(t, 0.025, start=21e-6))
+    assert post.main(["post", "powerup", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["supply_in_range_us"] == pytest.approx(19.0 - 0.5e-3 / 1.2 * 20, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(2.0 + 0.5 * math.log(100), abs=0.02)
+    assert figures["final_mv"] == pytest.approx(25, rel=1e-3)
+
+
+def test_powerup_supply_that_ends_at_the_floor_still_counts(tmp_path, capsys):
+    write_powerup(tmp_path, lambda t: first_order(t, 0.025, start=21e-6), supply=1.14)
+    assert post.main(["post", "powerup", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["supply_in_range_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1.0 + 0.5 * math.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("record, message", [
+    (lambda t: np.zeros_like(t), "ends at 0 mV"),
+    (lambda t: first_order(t, 0.0125, start=21e-6), "ends at 12.5 mV"),
+    (lambda t: first_order(t, 0.050, start=21e-6), "ends at 50 mV"),
+    (lambda t: np.full_like(t, 0.025), "nothing woke"),
+])
+def test_powerup_refuses_dead_and_wrong_gain_records(tmp_path, capsys, record, message):
+    write_powerup(tmp_path, record)
+    assert post.main(["post", "powerup", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_powerup_refuses_a_supply_that_never_reaches_its_range(tmp_path, capsys):
+    write_powerup(tmp_path, lambda t: first_order(t, 0.025, start=21e-6), supply=1.10)
+    assert post.main(["post", "powerup", str(tmp_path)]) == 1
+    assert "never rises" in capsys.readouterr().err
+
+
+def test_powerup_refuses_a_missing_trim_and_a_missing_record(tmp_path):
+    write_powerup(tmp_path, lambda t: first_order(t, 0.025, start=21e-6), log="")
+    assert post.main(["post", "powerup", str(tmp_path)]) == 1
+    (tmp_path / "powerup.txt").unlink()
+    (tmp_path / "run.log").write_text(TRIM_LOG)
+    assert post.main(["post", "powerup", str(tmp_path)]) == 1
+
+
 # BIAS START-UP
 
 BIAS_OP = {"ibf1": 2.0e-6, "ibf2": 2.1e-6, "ibr": 2.0e-6, "ibc": 5.0e-6, "ibt": 0.25e-6}
