@@ -54,9 +54,10 @@ $(BENCHES): setup layout $(OSDI)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RECORDS
-# Plots come from the folders of the last full sign-off run.
+# Plots come from the folders of the last full sign-off run, and RUN names that run on each plot
+# (make plots RUN='.ci/run on a clean clone of 1a2b3c4').
 plots: setup
-	PYTHONPATH=. $(PYTHON) scripts/plots.py
+	PYTHONPATH=. $(PYTHON) scripts/plots.py "$(RUN)"
 
 # Records on the model: the model bench at each corner gives the parameters, the pulse and thd
 # benches at tt the transistor points they are compared with.

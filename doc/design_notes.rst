@@ -467,3 +467,62 @@ Dead wake and start-up records
 The settling time took the last sample as the final value and never checked it, so a dead output passed the wake and start-up rows. The wake post now fails unless V(OUT) - V(VSG) ends within 20% of 50 mV (1 uA through 50 kohm). The start-up post fails unless each bias current ends within 5% of the same current in an operating point with PD low, which the deck computes at the corner before the transient. The DC values of the supply and PD sources set that operating point, and their PWL values drive the transient. Both posts also fail a record that is already at its final value at the release, because nothing was measured.
 
 The start-up deck wired the blocks by hand with a probe source in each bias line and had drifted from the top level, so the transconductor ran without its supply cut. It now instantiates ``kaybiq`` through ``benches/dut.spi``. With no probe left, each line's current is the sum of the drain currents (``@...[ids]``) of its copy cascodes in kb_bias, saved before the transient (``benches/bias_currents.spi``). At tt the bias lines settle within 2.02 us, and every final current lies within 0.005% of the operating point.
+
+Circuit repairs
+===============
+
+The notes below come from single-bench runs of the schematic core with its estimated wire loads (``signoff sim ... --schematic``), used to compare versions before the core was redrawn. Noise figures are .noise estimates at ss, wcs passives, 1.14 V and 85 C (``noise --corner slow --at temp=85``). The figures of the final design are in the README.
+
+Schematic operating points
+--------------------------
+
+ngspice's ``show`` cuts device names at 21 characters, so on a schematic core the devices of each OTA collapse into a few names (``n.xdut.xcore.xota2.xn``) and the first saturation runs counted 60 of about 94 devices. To compare versions of kb_ota on the schematic, the scratch copies renamed the core's instances to one letter (``xc``, ``xa``, ``xb``), which keeps every name whole. The extracted core in the sign-off runs has short names and needs no such step.
+
+Saturation at full scale, ss, 85 C
+----------------------------------
+
+The turnaround resistors XRTA and XRTB were sized for 0.11 V at the rest current (11.7 uA), but the turnaround carries 16.3 uA at full scale, so the drop at wcs reached 0.16 V and OTA2's turnaround cascode XNCTB fell 11.2 mV into triode (schematic, ``op --corner slow --at temp=85``). XRTA and XRTB now drop 0.11 V at the full-scale current at wcs (12 um), and XRP and XRM keep three times their length (36 um). The least margin at ss, 1.14 V went from -11.2 to +10.0 mV at 85 C and from 7.9 to 6.0 mV at -20 C.
+
+Flicker noise and the gain at f0
+--------------------------------
+
+The shorter degeneration raised the PMOS output sources' noise, so the mirrors and the PMOS turnarounds were enlarged at the same density. Each version below was run as noise at ss, 85 C and as ac at fast, where the gain at f0 is highest. Longer NMOS mirrors in the OTAs lower their poles, which adds phase outside the biquad and raises the gain at f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - version (schematic)
+     - noise (nA)
+     - gain at f0, fast
+   * - as signed off
+     - 2.93
+     - 0.721
+   * - shorter turnaround resistors, OTA PMOS turnarounds and output sources and all transconductor mirrors at four times the area
+     - 2.81
+     - 0.718
+   * - and OTA NMOS mirrors at 2.25 times the area
+     - 2.74
+     - 0.751
+   * - and OTA NMOS mirrors at 1.56 times the area instead
+     - 2.77
+     - 0.733
+   * - OTA NMOS mirrors unchanged, follower shunt and copy units at 1.56 times the area
+     - 2.75
+     - 0.744
+   * - OTA NMOS mirrors at 1.56 times the area and a sixteenth C2 unit
+     - 2.79
+     - 0.719
+
+The extracted core read 0.02 higher in gain at f0 than the schematic at fast, and the mismatch samples spread 0.015 above the nominal, so every version above 0.74 on the schematic would put a sample near the 0.78 limit. We kept the last version. The sixteenth C2 unit (C2/C1 = 4) takes back the phase of the longer mirrors, and costs about 0.02 nA because the trim raises the bias to hold f0. The follower's shunt is the largest single source left (1.0 nA each unit, 35% flicker), and its area costs the most phase at node A.
+
+Power-up with PD low
+--------------------
+
+The wake timer's charge current comes from the bias, so with PD held low during a 20 us supply ramp HOLD fell once the bias started, near 0.56 V. The power-up bench (``powerup``, 0.5 uA in) read 21.2 us from VDD reaching 1.14 V to OUT within 1% (tt, core extracted). Every version below adds a condition that holds the timer's capacitor at zero.
+
+- A branch of a PMOS copy of PG, rhigh and an NMOS diode, compared with a smaller copy of PG. It never tripped. PG starves behind the timer's cascode at a low supply, so the branch's current, and with it the threshold, falls with the supply it should measure.
+- A PMOS diode, a PTAT drop on rhigh and a sink copy of NGATE, compared with a three-quarter copy (SUPOK). HOLD then fell at 0.81, 0.88 and 0.69 V of VDD at tt, slow and fast, and power-up read 5.6, 2.1 and 12.2 us. With rppd for the drop (it spreads less than rhigh and its temperature coefficient is small) the thresholds moved to 0.87, 0.90 and 0.84 V, and power-up read 5.9, 2.1 and 9.3 us.
+- OUT then still crept by 0.35 to 0.6 mV for 20 us after the ramp. While VDD rises, the follower's gate filter (2.7 Mohm, 3 pF) lags the replica by a few millivolts, and the lag then leaks out through the sensor's 10 pF. Tying rhigh's body to VDD made it worse (8.0 and 10.9 us), so the lag is not the resistor's own capacitance. HOLD must not fall before the ramp ends.
+- A ramp detector: 2.9 pF from VDD into an NMOS diode, whose copy is compared with a ninth of the level branch (SLWB), and a NAND of SUPOK and SLWB drives the timer's reset. The first version took the comparison current and a standing current for the diode from PG, and the operating points at ss then needed source stepping 38 times in one ac run and failed three times. Without any standing current the diode node floats in DC and the wake deck's operating point failed at tt. Both currents now come from the level branch's diode, 0.1 uA and 14 nA.
+
+With the last version power-up reads 4.2, 4.1 and 5.2 us at tt, slow and fast, wake 2.8 us at tt and 2.3 us at fast, and no operating point needed gmin or source stepping (schematic core). The ramp threshold is about 30 mV/us at tt, three times the supply bench's 10 mV/us step, and 22 to 40 mV/us over the corners. A supply that rises faster than that while the filter runs restarts the hold, as a power-down release would.

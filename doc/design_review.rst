@@ -164,3 +164,38 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - Switches are left out by their gate net, taken from the run's netlist. The row then read 2.6 mV at ff, 1.32 V, 85 C, set by XF1 and XF2 (``op --corner fast --at temp=85``, core extracted).
      - ``op``; ``tests/test_post.py`` with a 0.5 um device and switches at negative margin
+   * - DR28
+     - The saturation row never ran at ss, 1.14 V, 85 C, where it failed at full scale (OTA2's turnaround cascode XNCTB, -12.3 mV), because XRTA and XRTB were sized for the rest current while the turnaround carries 16.3 uA at full scale.
+     - serious
+     - XRTA and XRTB drop 0.11 V at the full-scale current at wcs (12 um), XRP and XRM three times that length. The row runs at -20 C and 85 C at every corner.
+     - ``op`` at tt, slow and fast, each at -20 C and 85 C (row ``saturation``)
+   * - DR29
+     - Noise was 2.92 nA at ss, 1.14 V, 85 C against 3 nA, 35% of it flicker from small NMOS mirrors in kb_otr and small NMOS copies in the OTAs.
+     - serious
+     - Mirrors of kb_otr and the OTAs' PMOS turnarounds and output sources at four times the area, the OTAs' NMOS mirrors at 1.56 times, all at the same density, and a sixteenth C2 unit for the phase of the longer mirrors (``doc/design_notes.rst``, Flicker noise and the gain at f0).
+     - ``noise`` at every corner and at ss, 1.14 V, 85 C (rows ``noise_slow_hot`` and the stretch row ``noise_margin`` at 2.8 nA); ``ac`` gain at f0 at every corner and under mismatch; ``window``
+   * - DR32
+     - The tester row under mismatch ran only at tt, where its constant was calibrated, while the nominal error at fast was 7.25%.
+     - serious
+     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are.
+     - ``tester`` with 10 mismatch samples at slow and fast (row ``tester_f0_mismatch_corners``)
+   * - DR36
+     - On a fresh clone ``make setup`` then ``make job`` stopped because the drawn core was missing; CI passed only because ``make test`` draws it first.
+     - serious
+     - ``job``, ``model-bench`` and every bench target depend on the drawn core and the compiled model.
+     - the README's two commands on a fresh clone
+   * - DR41
+     - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
+     - moderate
+     - kb_bias holds the timer reset while VDD is under about 0.9 V or rises faster than about 30 mV/us, so HOLD falls only after the ramp (``doc/design_notes.rst``, Power-up with PD low).
+     - ``powerup`` at every corner (row ``powerup``, at most 6 us from VDD reaching 1.14 V); ``wake``, ``startup`` and ``idd`` after the change
+   * - DR42
+     - The ``labels`` row of ``signoff/pending`` called signoff's status label a fault, but signoff labels a run by its least extracted block, and kb_bias, kb_otr and kb_inject are schematics.
+     - moderate
+     - The row is gone, and the README says why the status reads "on the schematic".
+     - ``signoff/pending``
+   * - DR43
+     - The datasheet's plots came from an older run than the one its figures named.
+     - minor
+     - Every plot is drawn from the named run's folders and names that run under its title.
+     - ``make plots`` after the sign-off run; reading the datasheet

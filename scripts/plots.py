@@ -22,6 +22,10 @@ class MissingRun(Exception):
     pass
 
 
+# Each plot names the run it was drawn from under its title.
+run_name = ""
+
+
 def limit(name, key):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     for row in rows:
@@ -111,12 +115,18 @@ def finish(figure, axis, xlabel, ylabel, title, name):
 
 
 def save(figure, name):
-    figure.tight_layout()
+    figure.text(0.99, 0.005, run_name, ha="right", va="bottom", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(OUT / name, dpi=80)
     plt.close(figure)
 
 
-def main():
+def main(argv):
+    global run_name
+    if len(argv) != 2 or not argv[1].strip():
+        print("usage: plots.py 'RUN' (the sign-off run the folders come from, e.g. '.ci/run on a clean clone of 1a2b3c4')")
+        return 2
+    run_name = f"run: {argv[1].strip()}"
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         for plot in (ac_plot, noise_plot, wake_plot, pulse_plot):
@@ -128,4 +138,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

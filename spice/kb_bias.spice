@@ -134,15 +134,17 @@ XPSD SLP SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 XRSD SLP SLN VSS rppd w=0.5u l=960u b=0                                                                                ; 0.45 V at 0.91 uA
 XNSB SLN NGATE QL VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                               ; 16 fingers, 0.91 uA branch sink
 XPSE SUPOK SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 ; copies the branch current
-XNSE SUPOK NGATE QL VSS sg13_lv_nmos w=6u l=4u ng=12 ad=2.04p as=2.04p pd=20.16u ps=20.16u                             ; 12 fingers, so SUPOK rises once the branch carries three quarters
-XSSL QL PDXB VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u                           ; source switch, same drop per finger
+XNSE SUPOK NGATE QLE VSS sg13_lv_nmos w=6u l=4u ng=12 ad=2.04p as=2.04p pd=20.16u ps=20.16u                             ; 12 fingers, so SUPOK rises once the branch carries three quarters
+XSSL QL PDXB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                           ; source switch, same drop per finger
+XSSE QLE PDXB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u                          ; own switch, since a shared source let both copies leak in series at ff 85 C
 XCSL SLD VDD cap_cmim w=44u l=44u                                                                                    ; 2.9 pF, 86 nA at 30 mV/us
 XSDD SLD SLD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  ; ramp current diode
 XPSB SLD SLP VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                             ; 14 nA, so the diode has a level of its own while VDD is still and the operating point converges
 XSDM SLWB SLD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                 ; copies the ramp current
 XPSL SLWB SLP VDD VDD sg13_lv_pmos w=0.45u l=4u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u                            ; a ninth of the branch, 0.1 uA, sets the ramp rate with XPSB
-XPSLU SLWB PDXB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        ; SLWB high in power-down
+XNSLD SLWB PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; SLWB low in power-down, so XSDM has no drain voltage to leak with
 XNLPD SUPOK PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; SUPOK low in power-down
+XSLU SLP PDXB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; branch gates at VDD in power-down, else XPSE leaks 30 nA into XNLPD at ff 85 C
 XILN1 LOWV SUPOK NLV VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; nand, long against crossbar current
 XILN2 NLV SLWB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; nand, long against crossbar current
 XILP1 LOWV SUPOK VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; nand, long against crossbar current
