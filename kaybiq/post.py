@@ -26,15 +26,17 @@ BIAS_LINES = ("ibf1", "ibf2", "ibr", "ibc", "ibt")
 BIAS_OP_TOLERANCE = 0.05
 
 # Switches and logic work in triode, so the saturation row leaves out every MOS whose gate sits on
-# one of these nets: power-down, hold, test and trim controls, the pin buffers and the HOLD timer's Schmitt trigger.
+# one of these nets: power-down, hold, test and trim controls, the pin buffers, the HOLD timer's Schmitt
+# trigger and the supply-level logic.
 SWITCH_GATES = frozenset(
-    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb"]
+    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb", "supok", "slwb", "lowv"]
     + [f"{net}{bit}" for net in ("trim", "trn", "ten") for bit in range(4)])
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
-# Series stacks in the bias make one long device from several; their lower members work in triode.
-STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch")
+# Series stacks in the bias make one long device from several; their lower members work in triode. The
+# supply-level comparators' PMOS loads win over their sinks while VDD is in range and sit in triode by design.
+STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch", "xbias.xpse", "xbias.xpsl")
 
 
 def check_trim(folder):
