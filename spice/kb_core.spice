@@ -14,14 +14,14 @@ xota2 N2 VSG OUT N1 IBF2 HOLD HOLDB VDDO VSS kb_ota
 xswo VDDO PDX VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=26.72u ps=26.72u ; about 1 mV drop at 40 uA
 
 * C1, 4 UNITS OF 0.75 PF
-* C2/C1 = 3.75 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
+* C2/C1 = 4 rather than 2, so the gain at the -90 degree point stays near 0.707 of DC with the phase outside the biquad.
 * C1 and C2 share one centroid in one array inside a ring of dummies.
 xc1a N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1b N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1c N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc1d N1 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
-* C2, 15 UNITS OF 0.75 PF
+* C2, 16 UNITS OF 0.75 PF
 xc2a N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2b N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2c N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
@@ -37,6 +37,7 @@ xc2l N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perime
 xc2m N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2n N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 xc2o N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
+xc2p N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perimeter
 
 * WIRE LOADS
 * Schematic runs only. The values come from the extraction of the drawn core and include the plate edges

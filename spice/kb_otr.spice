@@ -25,20 +25,20 @@ XMB DB OUT SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38
 XRD SA SB VSS rppd w=0.5u l=14.6u b=0 ; about 8 kohm, gm R/2 near 0.8 with the copies at half the pair current
 
 * NMOS MIRRORS
-XNMA DA DA VSS VSS sg13_lv_nmos w=5.3u l=2u ng=2 ad=0.901p as=1.802p pd=3.38u ps=6.76u ; diode A, density of the kb_ota copies
-XNMB DB DB VSS VSS sg13_lv_nmos w=5.3u l=2u ng=2 ad=0.901p as=1.802p pd=3.38u ps=6.76u ; diode B, matched to XNMA
+XNMA DA DA VSS VSS sg13_lv_nmos w=10.6u l=4u ng=2 ad=1.802p as=3.604p pd=6.03u ps=12.06u ; diode A, density of the kb_ota copies, 4 um long against flicker
+XNMB DB DB VSS VSS sg13_lv_nmos w=10.6u l=4u ng=2 ad=1.802p as=3.604p pd=6.03u ps=12.06u ; diode B, matched to XNMA
 
 * TURNAROUND
 XNCT TB VCD ZB VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, 13 um fingers at 0.8 of the kb_ota density, which keeps XNMO saturated at full scale
-XNMT ZB DB VSS VSS sg13_lv_nmos w=2.65u l=2u ng=1 ad=0.901p as=0.901p pd=5.98u ps=5.98u ; copy of side B, 1:2
-XPT TB TB RT VDD sg13_lv_pmos w=4.8u l=1u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; diode, density of the kb_ota output sources
+XNMT ZB DB VSS VSS sg13_lv_nmos w=5.3u l=4u ng=1 ad=1.802p as=1.802p pd=11.28u ps=11.28u ; copy of side B, 1:2
+XPT TB TB RT VDD sg13_lv_pmos w=9.6u l=2u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u ; diode, density of the kb_ota output sources, 2 um long against flicker
 XRT VDD RT VSS rppd w=0.5u l=47.5u b=0 ; degeneration, 0.1 V at 4.2 uA
 
 * OUTPUT
 * iB - iA: the tail current and its noise reach both sides alike and cancel.
 XNCO OUT VCD YO VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, matched to XNCT
-XNMO YO DA VSS VSS sg13_lv_nmos w=2.65u l=2u ng=1 ad=0.901p as=0.901p pd=5.98u ps=5.98u ; copy of side A, 1:2, so the diode's and the pair's noise reach OUT halved
-XPO OUT TB RO VDD sg13_lv_pmos w=4.8u l=1u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; copy of side B, matched to XPT
+XNMO YO DA VSS VSS sg13_lv_nmos w=5.3u l=4u ng=1 ad=1.802p as=1.802p pd=11.28u ps=11.28u ; copy of side A, 1:2, so the diode's and the pair's noise reach OUT halved
+XPO OUT TB RO VDD sg13_lv_pmos w=9.6u l=2u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u ; copy of side B, matched to XPT
 XRO VDD RO VSS rppd w=0.5u l=47.5u b=0 ; matched to XRT
 
 * CASCODE BIAS
