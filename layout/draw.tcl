@@ -102,7 +102,7 @@ set device_gap 0.7
 
 proc row_begin {x y lower upper} {
     global row
-    array set row [list x $x y $y lower $lower upper $upper top $y right $x well $x]
+    array set row [list x $x y $y lower $lower upper $upper top $y right $x well $x centres {}]
 }
 
 proc grow_row {y2} {
@@ -180,6 +180,7 @@ proc resistor {kind name w l longest first last} {
             reach $row(upper) below $last $xc $top_y
         }
         set previous $xc
+        lappend row(centres) $xc
         set row(x) [expr {$x2 + 0.2 + $device_gap}]
         grow_row $y2
     }
@@ -235,6 +236,23 @@ proc mim {name side top bottom} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Generated cap_cmim with lower left corner at x y, both plates taken up
+# to the channel above it from points `top_x` and `bottom_x`, which the
+# caller keeps clear of other Metal2. Used over resistor banks, where the
+# VDD bottom plate shields the resistors from the top plate.
+proc mim_up {name side x y top top_x bottom bottom_x upper} {
+    lassign [device cap_cmim $name $x $y w $side l $side wmax $side lmax $side] x1 y1 x2 y2
+    set ty [expr {$y2 + 2.3}]
+    rect metal6 [expr {$top_x - 0.9}] [expr {$y2 - 1.5}] [expr {$top_x + 0.9}] [expr {$ty + 0.9}]
+    stack 2 6 $top_x $ty
+    reach $upper below $top $top_x $ty
+    set by [expr {$y2 + 2.0}]
+    rect metal5 [expr {$bottom_x - 0.5}] [expr {$y2 - 0.5}] [expr {$bottom_x + 0.5}] [expr {$by + 0.5}]
+    stack 2 5 $bottom_x $by
+    reach $upper below $bottom $bottom_x $by
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc skip {distance} {
     global row
     set row(x) [expr {$row(x) + $distance}]
@@ -252,6 +270,13 @@ set track_pitch 0.7
 set spine_width 0.3
 set spine_pitch 0.8
 set least_track 0.6            ;# keeps a lone via's track above the Metal3 area
+set supply_track 0.8           ;# VDD and VSS tracks and spines inside a block
+set wide_space 0.4             ;# beside a wide track or spine
+
+proc net_width {net} {
+    global track_width supply_track
+    expr {$net in {VDD VSS} ? $supply_track : $track_width}
+}
 
 proc reset_routes {} {
     global track reaches feeds spans spine_order
@@ -263,12 +288,17 @@ proc reset_routes {} {
 }
 
 proc channel {name y below above} {
-    global track track_pitch
+    global track track_pitch track_width wide_space
     set y [expr {$y + $track_pitch}]
     foreach side {below above} {
         foreach net [set $side] {
+            set extra [expr {([net_width $net] - $track_width) / 2.0}]
+            if {$extra > 0} {
+                set extra [expr {$extra + $wide_space - ($track_pitch - $track_width)}]
+            }
+            set y [expr {$y + max($extra, 0)}]
             set track($name,$side,$net) $y
-            set y [expr {$y + $track_pitch}]
+            set y [expr {$y + $track_pitch + max($extra, 0)}]
         }
     }
     return $y
@@ -279,15 +309,40 @@ proc reach {name side net x y} {
     lappend reaches [list $name $side $net $x $y]
 }
 
-# Tap strip whose Metal1 runs left to its net's spine
+# Tap strip fed from its net's spine on Metal2, which passes over any ring
 proc tie_strip {kind net x1 y1 x2 y2} {
     global feeds
     tie $kind $x1 $y1 $x2 $y2
-    lappend feeds [list $net $x1 [expr {($y1 + $y2) / 2.0}]]
+    lappend feeds [list $net [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Ring of tap strips inside a well, fed at its lower left corner, which
+# stays clear of the channel tracks
+proc well_ring {net x1 y1 x2 y2} {
+    global feeds
+    tie_ring n $x1 $y1 $x2 $y2 0.3
+    lappend feeds [list $net [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]]
+}
+
+# Substrate ring around everything drawn so far in the cell. Returns the
+# point on its top side, right end, where a via stack takes it up to Metal4.
+proc block_ring {margin} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set x1 [expr {$x1 - $margin - 0.3}]
+    set y1 [expr {$y1 - $margin - 0.3}]
+    set x2 [expr {$x2 + $margin + 0.3}]
+    set y2 [expr {$y2 + $margin + 0.3}]
+    tie_ring p $x1 $y1 $x2 $y2 0.3
+    set x [expr {$x2 - 1.0}]
+    set y [expr {$y2 - 0.15}]
+    stack 1 4 $x $y
+    return [list $x $y]
 }
 
 proc route {spine_x ports top} {
-    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways least_track
+    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways least_track supply_track
     foreach item $reaches {
         lassign $item name side net x y
         set key $name,$side,$net
@@ -309,12 +364,14 @@ proc route {spine_x ports top} {
     foreach item $feeds {
         dict lappend tracks [lindex $item 0] {}
     }
-    set k 0
+    set offset 0.0
     set spine [dict create]
     foreach net [lsort [dict keys $tracks]] {
         if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {
-            dict set spine $net [expr {$spine_x - $k * $spine_pitch}]
-            incr k
+            set width [expr {$net in {VDD VSS} ? $supply_track : $spine_width}]
+            set offset [expr {$offset + ($width - $spine_width) / 2.0}]
+            dict set spine $net [expr {$spine_x - $offset}]
+            set offset [expr {$offset + $spine_pitch + ($width - $spine_width) / 2.0}]
         }
     }
     foreach key [array names spans] {
@@ -323,25 +380,27 @@ proc route {spine_x ports top} {
         set ty $track($key)
         if {[dict exists $spine $net]} {
             set sx [dict get $spine $net]
-            wire metal3 $track_width $sx $ty [lindex $xs end] $ty
+            wire metal3 [net_width $net] $sx $ty [lindex $xs end] $ty
             via via3 $sx $ty {*}$sideways
             dict lappend rungs $net $ty
         } else {
             set x2 [expr {max([lindex $xs end], [lindex $xs 0] + $least_track)}]
-            wire metal3 $track_width [lindex $xs 0] $ty $x2 $ty
+            wire metal3 [net_width $net] [lindex $xs 0] $ty $x2 $ty
         }
     }
     foreach item $feeds {
         lassign $item net x y
         set sx [dict get $spine $net]
-        wire metal1 0.3 $sx $y $x $y
-        stack 1 4 $sx $y
+        via via1 $x $y
+        wire metal2 0.3 $sx $y $x $y
+        stack 2 4 $sx $y
         dict lappend rungs $net $y
     }
     dict for {net sx} $spine {
         set ys [lsort -real [dict get $rungs $net]]
         set y2 [expr {$net in $ports ? $top : [lindex $ys end]}]
-        wire metal4 $spine_width $sx [lindex $ys 0] $sx $y2
+        set width [expr {$net in {VDD VSS} ? $supply_track : $spine_width}]
+        wire metal4 $width $sx [lindex $ys 0] $sx $y2
     }
     return $spine
 }
