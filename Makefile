@@ -79,6 +79,7 @@ crossings: setup
 # LAYOUT OF THE CORE
 # LVS compares the drawn core with its blocks less their estimated wire loads,
 # which the extraction replaces, so those copies are written beside the GDS.
+# The step also prints the coupling between N1 and N2 from Magic's own extraction.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := kb_core kb_cf kb_ota
 
@@ -89,6 +90,9 @@ layout: setup
 	grep '^kb_core:' build/layout/magic.log
 	test -s build/layout/kb_core_magic.gds
 	$(PYTHON) layout/extblock.py build/layout/kb_core_magic.gds build/layout/kb_core.gds
+	rm -rf build/layout/ext
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/coupling.tcl </dev/null >build/layout/coupling.log 2>&1
+	$(PYTHON) layout/coupling.py build/layout/ext/kb_core.spice N1 N2
 	for cell in $(DRAWN); do sed '/cparasitic/d' spice/$$cell.spice >build/layout/drawn/$$cell.spice; done
 
 rules: setup layout

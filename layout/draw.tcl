@@ -342,7 +342,7 @@ proc block_ring {margin} {
 }
 
 proc route {spine_x ports top} {
-    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways least_track supply_track
+    global track reaches feeds spans wire_width track_width spine_width spine_pitch upward sideways least_track supply_track spine_order
     foreach item $reaches {
         lassign $item name side net x y
         set key $name,$side,$net
@@ -366,7 +366,12 @@ proc route {spine_x ports top} {
     }
     set offset 0.0
     set spine [dict create]
-    foreach net [lsort [dict keys $tracks]] {
+    set nets [lsort [dict keys $tracks]]
+    if {$spine_order ne ""} {
+        set rest [lmap net $nets {expr {$net in $spine_order ? [continue] : $net}}]
+        set nets [concat {*}[lmap net $spine_order {expr {$net eq "*" ? $rest : [list $net]}}]]
+    }
+    foreach net $nets {
         if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {
             set width [expr {$net in {VDD VSS} ? $supply_track : $spine_width}]
             set offset [expr {$offset + ($width - $spine_width) / 2.0}]

@@ -95,7 +95,7 @@ tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 # PMOS input pair, cross-quad
 # XMA and XMB sit in wells of their own with the bulk on the source. Side A
 # takes the lower left and upper right wells, side B the other two.
-set y [channel ch2 [expr {$row(top) + 0.8}] {TA TB OUTP OUTM ZA ZB YP YM VSS INP INN} {INP INN SA SB}]
+set y [channel ch2 [expr {$row(top) + 0.8}] {OUTP TA TB ZA OUTM ZB YP YM VSS INP INN} {INP INN SA SB}]
 set row_y [expr {$y + $pair_margin + 0.5}]
 set pair_y $row_y
 row_begin 0 $row_y ch2 ch3
@@ -155,10 +155,14 @@ dummy pmos dp4 $ota_turn_w $ota_turn_l VDD
 set well_x [expr {max($well_x, $row(x))}]
 well_ring VDD -1.5 $ring_y [expr {$well_x + 0.8}] [expr {$row(top) + 0.6}]
 rect nwell -1.9 $well_y [expr {$well_x + 1.5}] [expr {$row(top) + 1.3}]
-set top [channel ch6 [expr {$row(top) + 1.5}] {TA TB RTA RTB OUTM OUTP RM RP VDD} {}]
+set top [channel ch6 [expr {$row(top) + 1.5}] {OUTM TA TB RTA RTB RM RP VDD OUTP} {}]
 set top [expr {$top + 1.0}]
 
+# Either output of OTA1 and the input of OTA2 sit on N1 or N2, so OUTM
+# keeps away from OUTP and INP in the channels and in the spine field.
+set spine_order {OUTM VSS * INP VDD OUTP}
 set spine [route -2.0 $ota_ports $top]
+set spine_order {}
 label_spines $spine $ota_ports $top
 set ota_ring [block_ring 1.0]
 select top cell
