@@ -436,3 +436,58 @@ Model distortion
 ----------------
 
 The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, with the centre at the crossing, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees, and a centre moved to balance the operating point changes the even harmonics. With the wider transconductor the gap grew to 4.5 dB (-41.5 against -46.0 dB). The fit now spans 40 mV below the crossing to 90 mV above it, the range the nodes swing through from rest to full scale, with the centre and an offset current free, and the model balances its operating point with the node offset currents instead. The model then read -44.7 dB, 1.2 dB above the transistors, as ``doc/records/thd.md`` states.
+
+Layout of the core
+==================
+
+The core was redrawn for matching, guard rings and area (DR37 to DR40). The follower, OTA1 and the OTA supply switch stand below one core channel, and the capacitor array and OTA2, upside down, stand above it, so every block's ports face the channel. The figures below come from ``make layout`` and the run ``signoff run signoff/kb_core.toml`` on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Redrawn
+     - Source
+   * - Core area
+     - 131,700 um2
+     - 70,456 um2 (245.3 x 287.1 um)
+     - ``kb_core.area_um2``
+   * - N1-N2 coupling
+     - 70.3 fF
+     - 1.0 fF
+     - Magic extraction printed by ``make layout``
+   * - Least distance from a pair gate to its well edge
+     - 0.65 um
+     - 2.31 um
+     - measured on ``build/layout/kb_core.gds``
+   * - Farthest N+ from a substrate tie (LU.b)
+     - 17.1 um
+     - 17.1 um
+     - ``make rules``
+
+Each OTA input pair is a cross-quad of four identical wells, each with a tap at both ends and a dummy on either side of its two fingers. The NMOS mirror row is a sequence followed by its reverse with the sides swapped, so the turnaround copies XNMTA and XNMTB share the centroids of XNMA and XNMB. The PMOS turnaround row does the same about a centre dummy, so XPOM shares the centroid of XPTA and XPOP that of XPTB. XNMP and XNMM are single fingers, so they cannot share a centroid with their single-finger diodes; each sits one pitch (3.88 um) beside its diode.
+
+The follower and each OTA sit in a P+ ring with its own Metal3 strap to the VSS pin. The capacitors' bottom plates have a strap of their own, and the sources share a 2 um VSS track. The PMOS rows of each block sit in one VDD well inside an N+ ring. The follower's gate-filter and compensation capacitors stand over its resistor bank, whose VDD bottom plates shield the resistors from the top plates.
+
+C1 fills the centre column of a 5 x 4 array of 0.75 pF units and C2 the two columns on either side. The units of a column are joined on TopMetal1, and a VSS shield on TopMetal1 runs in every gap between columns. Each feed starts at its column's end unit and leaves over the dummy ring only. The dummy ring is a 4 um MIM strip at the units' own spacing, with its top plate on VSS.
+
+Ring feed on a track's via
+--------------------------
+
+The first redraw failed DRC on V3.b in the follower. The well ring's feed was taken from the middle of its left side, and its via stack on the VDD spine landed 0.19 um from the via of a VDD channel track at nearly the same height. Every ring is now fed at its lower left corner, which stays clear of the channel tracks.
+
+Capacitors stacked over the bank
+--------------------------------
+
+The same run failed TM1.b. The lower capacitor's top-plate tap, on TopMetal1, came 1.6 um from the upper capacitor's plate, because the gap between the two capacitors was 4 um. The gap is now 4.5 um.
+
+Coupling through the OTA outputs
+--------------------------------
+
+With the array's columns shielded, the extracted N1-N2 coupling was still 25.9 fF. In OTA1 the outputs OUTP (N2) and OUTM (N1) ran on neighbouring tracks in two channels and on neighbouring spines, and in OTA2 the input INP (N2) lay next to OUTM (N1) in the spine field. OUTM is now placed apart from OUTP and INP in both channels and in the spine order, which brings the coupling to 1.0 fF.
+
+Benches without the model
+-------------------------
+
+``signoff sim signoff/kaybiq.toml ac`` stopped on every run with "spice.osdi: there is no file build/model/kaybiq.osdi" in a tree where only ``make layout`` had run, because the configuration hands the model to every bench. ``make model`` must run before any bench of that configuration.

@@ -149,3 +149,23 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - OUT is a window node, and VSG sits about 15 mV under the window's centre.
      - ``window`` rows, from the measured levels of N1, N2 and OUT
+   * - DR37
+     - In ``kb_ota`` three of the eight input-pair fingers sat 0.65 um from their n-well edge and the rest 2.1 to 4.8 um, unevenly between the sides, and only the A wells had dummies. The TA copies' centroid sat 5.6 um left of their diode and the TB copies' 5.6 um right of theirs. The kit's models leave out the well-edge effect, so no offset figure can show it.
+     - serious
+     - A cross-quad of four identical wells, each with a dummy on either side of its two fingers and every gate at least 2.31 um from its well edge. Mirror rows are a sequence followed by its reverse with the sides swapped, so XNMTA, XNMTB, XPOM and XPOP share their diodes' centroids. XNMP and XNMM, single fingers, sit one pitch beside their diodes.
+     - ``signoff run signoff/kb_core.toml`` (drc, lvs); ``offset`` under mismatch at tt on the redrawn core
+   * - DR38
+     - The core had no guard rings (``tie_ring`` was never called). Each NMOS row had one substrate tie strip on the shared VSS, which also carried the sources and the capacitors' bottom plates on a 0.3 um Metal3 track of about 95 ohm.
+     - serious
+     - A P+ ring around the follower and around each OTA, each with its own strap to the VSS pin, and a separate strap for the bottom plates. An N+ ring inside each block's VDD well. VSS and VDD tracks of 2 um in the core channel and 0.8 um inside the blocks.
+     - ``signoff run signoff/kb_core.toml`` (drc, lvs); ``make rules`` (LU.b)
+   * - DR39
+     - The capacitor feeds crossed plates of the other net in the array's three centre columns, and facing plate edges added up to 70.3 fF between N1 and N2.
+     - moderate
+     - C1 fills the centre column of the array and C2 the columns on either side, with a VSS shield in every gap between columns. Each feed starts at its column's end unit and crosses only the dummy ring. OTA1's outputs and OTA2's input no longer run side by side. The extracted coupling is 1.0 fF.
+     - ``make layout``, which prints the N1-N2 coupling from Magic's extraction and fails when it cannot find it
+   * - DR40
+     - The core was 131,700 um2, of which 79,500 um2 held blocks. 26 of the 45 MIM units were dummies, and the array left 96 x 134 um empty on each side.
+     - moderate
+     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,456 um2.
+     - ``core_area`` (``kb_core.area_um2``)
