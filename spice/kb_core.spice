@@ -42,8 +42,8 @@ xc2p N2 VSS cap_cmim w=22.3u l=22.3u ; 0.75 pF unit, square for a matched perime
 * WIRE LOADS
 * Schematic runs only. The values come from the extraction of the drawn core and include the plate edges
 * and coupling to every neighbour. IN leaves out the 5 fF that kb_cf already carries.
-xw_n1 N1 VSS cparasitic c=260f
-xw_n2 N2 VSS cparasitic c=295f
-xw_out OUT VSS cparasitic c=42f
-xw_in IN VSS cparasitic c=41f
+xw_n1 N1 VSS cparasitic c=207f
+xw_n2 N2 VSS cparasitic c=243f
+xw_out OUT VSS cparasitic c=33f
+xw_in IN VSS cparasitic c=35f
 .ends kb_core
