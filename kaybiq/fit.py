@@ -116,23 +116,21 @@ def follower_impedance(rin, lin, rpar, freq):
     return rin + inductor * rpar / (inductor + rpar)
 
 
-def tanh_curve(x, current, gm_op, x_op, below=0.04, above=0.09):
-    """Centre, half range and gm of i = gm vs tanh((x - centre) / vs) + i0 from a DC sweep.
+def tanh_curve(x, current, gm_op=None, x_op=0.0, below=0.04, above=0.09):
+    """Centre, half range, gm and offset of i = gm vs tanh((x - centre) / vs) + i0 from a DC sweep.
 
     The curve must rise through zero once. The centre, vs, gm and the offset current i0 are fitted
     from below the crossing to above it, the range that the nodes swing through from rest to full
-    scale, since a degenerated pair is no tanh far out. gm is then set so that the slope at x_op
-    equals gm_op, the small-signal value at the operating point; the model places its own offset
-    currents."""
+    scale, since a degenerated pair is no tanh far out. Given gm_op, the whole curve is then scaled
+    so that its slope at x_op equals gm_op, the small-signal value at the operating point, which
+    keeps its crossing in place."""
     x = np.asarray(x, dtype=float)
     current = np.asarray(current, dtype=float)
-    _finite(x, current, gm_op, x_op)
+    _finite(x, current, x_op)
     if x.size < 5 or x.size != current.size:
         raise MeasureError("too few points on the DC curve")
     if np.any(np.diff(x) <= 0):
         raise MeasureError("the DC sweep must rise")
-    if gm_op <= 0:
-        raise MeasureError(f"gm {gm_op:g} S is not positive")
     sign = np.sign(current)
     crossings = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
     if crossings.size != 1:
@@ -156,19 +154,118 @@ def tanh_curve(x, current, gm_op, x_op, below=0.04, above=0.09):
                         bounds=([0.0, 1e-3, crossing - 0.05, -1.0], [np.inf, 10.0, crossing + 0.05, 1.0]))
     if not fit.success:
         raise MeasureError("the tanh fit did not converge")
-    vs, centre = float(fit.x[1]), float(fit.x[2])
-    gm = gm_op * math.cosh((x_op - centre) / vs) ** 2
-    return {"gm": gm, "vs": vs, "vos": centre}
+    gm, vs, centre = (float(value) for value in fit.x[:3])
+    offset = float(fit.x[3]) * scale_a
+    if gm_op is not None:
+        if gm_op <= 0:
+            raise MeasureError(f"gm {gm_op:g} S is not positive")
+        factor = gm_op * math.cosh((x_op - centre) / vs) ** 2 / gm
+        gm, offset = gm * factor, offset * factor
+    return {"gm": gm, "vs": vs, "vos": centre, "i0": offset}
 
 
-def trim_exponent(gm_a, gm_b, code_a, code_b, base=21, step=2):
-    """Exponent p of gm against the trimmed copy's fingers, base + step code, from two codes."""
-    _finite(gm_a, gm_b)
-    if code_a == code_b:
-        raise MeasureError("two different codes are needed")
-    if gm_a <= 0 or gm_b <= 0:
-        raise MeasureError("gm must be positive")
-    return math.log(gm_b / gm_a) / math.log((base + step * code_b) / (base + step * code_a))
+def trim_weights(currents):
+    """Base and bit weights of a binary trim from its currents at codes 0, 1, 2, 4 and 8."""
+    needed = (0, 1, 2, 4, 8)
+    missing = [code for code in needed if code not in currents]
+    if missing:
+        raise MeasureError(f"no trim current at code {missing[0]}")
+    _finite(*(currents[code] for code in needed))
+    base = float(currents[0])
+    if base <= 0:
+        raise MeasureError(f"the trim current at code 0 is {base:g} A")
+    weights = [float(currents[1 << bit]) - base for bit in range(4)]
+    for bit, weight in enumerate(weights):
+        if weight <= 0:
+            raise MeasureError(f"trim bit {bit} adds {weight:g} A, not a positive current")
+    return base, weights
+
+
+def trim_current(base, weights, code):
+    return base + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+
+def log_quadratic(ratios, values, reference):
+    """Slope a and curvature c of ln(value / reference) = a L + c L^2 with L = ln(ratio), by least squares.
+
+    Two ratios on either side of 1 fix both exactly; the form passes through the reference at ratio 1."""
+    ratios = np.asarray(ratios, dtype=float)
+    values = np.asarray(values, dtype=float)
+    _finite(ratios, values, reference)
+    if ratios.size != values.size or ratios.size < 2:
+        raise MeasureError("two values or more are needed, one for each ratio")
+    if np.any(ratios <= 0) or np.any(values <= 0) or reference <= 0:
+        raise MeasureError("ratios and values must be positive")
+    x = np.log(ratios)
+    if np.unique(np.round(x, 9)).size < 2 or np.any(np.abs(x) < 1e-6):
+        raise MeasureError("the ratios must differ from each other and from 1")
+    matrix = np.column_stack([x, x * x])
+    solution, *_ = np.linalg.lstsq(matrix, np.log(values / reference), rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
+# LARGE SIGNAL
+
+def window_edge(v, current, level, side):
+    """Edge and width of a logistic window fitted to an output sweep that is full at level.
+
+    side "high" fits 1 / (1 + exp((v - edge) / width)) above level, side "low" the mirror image below
+    it. The edge is where the current falls to half of its value at level, the width comes from the
+    quarter and three-quarter points. A sweep that never falls to a quarter cannot give a window."""
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _finite(v, current, level)
+    if side not in ("high", "low"):
+        raise MeasureError(f"no window side {side!r}")
+    if v.size < 5 or v.size != current.size:
+        raise MeasureError("too few points on the output sweep")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("the output sweep must rise")
+    if not v[0] < level < v[-1]:
+        raise MeasureError(f"level {level:g} V lies outside the output sweep")
+    full = float(np.interp(level, v, current))
+    if full == 0:
+        raise MeasureError("no output current at the level")
+    # The output's own conductance is a straight line through the level, taken out before the edge
+    # is sought, because the model carries it apart from the window.
+    near = np.abs(v - level) <= 0.05
+    if near.sum() < 3:
+        raise MeasureError("too few points near the level")
+    slope = float(np.polyfit(v[near], current[near], 1)[0])
+    trend = full + slope * (v - level)
+    ratio = current / trend
+    outward = v >= level if side == "high" else v <= level
+    path_v, path_r = v[outward], ratio[outward]
+    if side == "low":
+        path_v, path_r = path_v[::-1], path_r[::-1]
+
+    def through(share):
+        below = np.nonzero(path_r < share)[0]
+        if below.size == 0 or below[0] == 0:
+            raise MeasureError(f"the output current never falls to {share:g} of its value at the level on the {side} side")
+        k = below[0]
+        if trend[np.searchsorted(v, path_v[k])] * full <= 0:
+            raise MeasureError("the output's conductance alone takes its current to zero before the edge")
+        r0, r1 = path_r[k - 1], path_r[k]
+        return float(path_v[k - 1] + (share - r0) * (path_v[k] - path_v[k - 1]) / (r1 - r0))
+
+    edge = through(0.5)
+    width = abs(through(0.25) - through(0.75)) / (2 * math.log(3))
+    if width <= 0:
+        raise MeasureError("the window has no width")
+    return edge, width
+
+
+def limit_amplitude(local, measured, order=4):
+    """Amplitude a for which i / (1 + (i / a)^order)^(1 / order) on a curve of amplitude local ends at measured.
+
+    A local curve that stays under the measured saturation needs no limit, and gets infinity."""
+    _finite(local, measured)
+    if local <= 0 or measured <= 0:
+        raise MeasureError("amplitudes must be positive")
+    if local <= measured:
+        return math.inf
+    return local / ((local / measured) ** order - 1) ** (1 / order)
 
 
 # NODE CAPACITANCE FROM THE NETLIST

@@ -113,6 +113,13 @@ def _is_sub_source(name, names):
 
 
 def idd(folder):
+    active, powerdown = idd_currents(folder)
+    emit("active_ua", active * 1e6)
+    emit("pd_na", powerdown * 1e9)
+
+
+def idd_currents(folder):
+    """Mean supply current over the last microsecond active and in power-down, from idd.txt and the marks in run.log."""
     table = read_table(folder / "idd.txt")
     time = column(table, "time")
     supply = -column(table, "i(vdd)")
@@ -124,8 +131,7 @@ def idd(folder):
     # here means the sign or the source is wrong, and a negative figure would pass a max row.
     if active <= 0 or powerdown <= 0:
         raise MeasureError(f"supply current is not positive ({active:g} A active, {powerdown:g} A in power-down)")
-    emit("active_ua", active * 1e6)
-    emit("pd_na", powerdown * 1e9)
+    return active, powerdown
 
 
 def wake(folder):

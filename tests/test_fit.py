@@ -152,16 +152,115 @@ def test_tanh_curve_fails_on_a_short_sweep():
         fit.tanh_curve([0.0, 0.1], [-1e-6, 1e-6], 60e-6, 0.0)
 
 
+def test_tanh_curve_keeps_its_offset_and_crossing_when_scaled():
+    x = np.linspace(-0.25, 0.25, 251)
+    current = 60e-6 * 0.09 * np.tanh((x + 0.002) / 0.09) + 0.2e-6
+    found = fit.tanh_curve(x, current)
+    assert found["i0"] == pytest.approx(0.2e-6, rel=1e-2)
+    scaled = fit.tanh_curve(x, current, 120e-6, -0.002)
+    assert scaled["gm"] == pytest.approx(120e-6, rel=1e-3)
+    assert scaled["i0"] == pytest.approx(0.4e-6, rel=1e-2)
+
+
 # TRIM
 
-def test_trim_exponent_in_both_orders():
-    assert fit.trim_exponent(60e-6, 60e-6 * (39 / 35) ** 0.74, 7, 9) == pytest.approx(0.74, rel=1e-6)
-    assert fit.trim_exponent(60e-6 * (39 / 35) ** 0.74, 60e-6, 9, 7) == pytest.approx(0.74, rel=1e-6)
+def dac(base=1.2e-6, unit=0.114e-6):
+    return {code: base + unit * code for code in (0, 1, 2, 4, 8, 15)}
 
 
-def test_trim_exponent_fails_on_one_code():
+def test_trim_weights_recover_a_binary_trim():
+    base, weights = fit.trim_weights(dac())
+    assert base == pytest.approx(1.2e-6)
+    assert weights == pytest.approx([0.114e-6, 0.228e-6, 0.456e-6, 0.912e-6])
+    assert fit.trim_current(base, weights, 7) == pytest.approx(1.2e-6 + 7 * 0.114e-6)
+    assert fit.trim_current(base, weights, 15) == pytest.approx(dac()[15])
+
+
+def test_trim_weights_fail_on_a_bit_that_takes_current_away():
+    currents = dac()
+    currents[4] = currents[0] - 0.1e-6
+    with pytest.raises(MeasureError, match="bit 2"):
+        fit.trim_weights(currents)
+
+
+def test_trim_weights_fail_on_a_missing_code():
+    currents = dac()
+    del currents[8]
+    with pytest.raises(MeasureError, match="code 8"):
+        fit.trim_weights(currents)
+
+
+def test_log_quadratic_through_both_ends():
+    ratios = [0.6, 1.46]
+
+    def law(r, a, c):
+        return 60e-6 * math.exp(a * math.log(r) + c * math.log(r) ** 2)
+
+    slope, curvature = fit.log_quadratic(ratios, [law(r, 0.74, -0.08) for r in ratios], 60e-6)
+    assert slope == pytest.approx(0.74, rel=1e-9)
+    assert curvature == pytest.approx(-0.08, rel=1e-9)
+    slope, curvature = fit.log_quadratic(ratios, [law(r, -0.45, 0.02) for r in ratios], 60e-6)
+    assert slope == pytest.approx(-0.45, rel=1e-9)
+    assert curvature == pytest.approx(0.02, rel=1e-9)
+
+
+def test_log_quadratic_fails_without_a_spread_or_on_a_sign():
+    with pytest.raises(MeasureError, match="differ"):
+        fit.log_quadratic([1.0, 1.46], [60e-6, 70e-6], 60e-6)
+    with pytest.raises(MeasureError, match="differ"):
+        fit.log_quadratic([1.46, 1.46], [70e-6, 70e-6], 60e-6)
+    with pytest.raises(MeasureError, match="positive"):
+        fit.log_quadratic([0.6, 1.46], [-60e-6, 60e-6], 60e-6)
+
+
+# OUTPUT WINDOWS
+
+def logistic(v, edge, width, side):
+    return 1 / (1 + np.exp((v - edge) / width)) if side == "high" else 1 / (1 + np.exp((edge - v) / width))
+
+
+def test_window_edge_recovers_both_sides():
+    v = np.linspace(0, 1.2, 1201)
+    high = 5.5e-6 * logistic(v, 1.1, 0.04, "high")
+    edge, width = fit.window_edge(v, high, 0.41, "high")
+    assert edge == pytest.approx(1.1, abs=1e-3)
+    assert width == pytest.approx(0.04, rel=2e-2)
+    low = -5.5e-6 * logistic(v, 0.06, 0.02, "low")
+    edge, width = fit.window_edge(v, low, 0.41, "low")
+    assert edge == pytest.approx(0.06, abs=1e-3)
+    assert width == pytest.approx(0.02, rel=2e-2)
+
+
+def test_window_edge_takes_out_the_output_conductance():
+    v = np.linspace(0, 1.2, 1201)
+    current = (1.17e-6 - 2e-6 * (v - 0.41)) * logistic(v, 0.74, 0.02, "high")
+    edge, width = fit.window_edge(v, current, 0.41, "high")
+    assert edge == pytest.approx(0.74, abs=2e-3)
+    assert width == pytest.approx(0.02, rel=5e-2)
+
+
+def test_window_edge_fails_on_the_wrong_side():
+    v = np.linspace(0, 1.2, 1201)
+    with pytest.raises(MeasureError, match="never falls"):
+        fit.window_edge(v, 5.5e-6 * logistic(v, 1.1, 0.04, "high"), 0.41, "low")
+
+
+def test_window_edge_fails_on_a_missing_or_garbled_sweep():
+    v = np.linspace(0, 1.2, 1201)
+    with pytest.raises(MeasureError, match="no output current"):
+        fit.window_edge(v, np.zeros_like(v), 0.41, "high")
+    with pytest.raises(MeasureError, match="outside"):
+        fit.window_edge(v, logistic(v, 1.1, 0.04, "high"), 1.5, "high")
     with pytest.raises(MeasureError):
-        fit.trim_exponent(60e-6, 61e-6, 7, 7)
+        fit.window_edge(v, np.full_like(v, np.nan), 0.41, "high")
+
+
+def test_limit_amplitude_ends_the_curve_at_the_measured_saturation():
+    a = fit.limit_amplitude(13.1e-6, 8.8e-6)
+    assert 13.1e-6 / (1 + (13.1e-6 / a) ** 4) ** 0.25 == pytest.approx(8.8e-6, rel=1e-9)
+    assert fit.limit_amplitude(5.0e-6, 5.5e-6) == math.inf
+    with pytest.raises(MeasureError):
+        fit.limit_amplitude(-1e-6, 5.5e-6)
 
 
 # NETLIST
