@@ -1,4 +1,5 @@
-"""Model bench: block runs give the model's parameters, then the model and the transistors each give f0.
+"""Model bench: block runs give the model's parameters, the model trims itself, and the model and the
+transistors each give f0.
 
 Run by the sign-off command once for each corner, from the project's root, with the corner's
 header and cells in SIGNOFF_HEADER and SIGNOFF_NETLIST:
@@ -17,7 +18,7 @@ import numpy as np
 from . import fit, measure
 from .data import column, emit, read_scalars, read_table, scale
 from .measure import MeasureError
-from .post import ac_response, check_trim
+from .post import ac_response, check_trim, idd_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "kaybiq.osdi"
@@ -27,6 +28,13 @@ INPUT_DC = 0.5e-6
 LOW_HZ = 1e3
 HIGH_HZ = 1e6
 BIAS_RELEASE_S = 1e-6
+TRIM_CODES = 16
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.2
+DRIVE_V = 0.25                  # input step of the OTAs' output sweeps, past their linear range
+SPAN_CODES = (0, 15)            # codes at which the trim's effect on gm and the lags is measured
+DAC_CODES = (0, 1, 2, 4, 8, 15)
+CODE_LIMIT_PCT = 3.0
 
 
 # DECKS
@@ -44,9 +52,44 @@ def bench_params(overrides):
     return "\n".join(f".param {name}={text}" for name, text in params.items())
 
 
+def nominal_code():
+    """The code at which the model's blocks are characterised: the benches' nominal code."""
+    for line in (ROOT / "benches" / "params.spi").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("code_nominal="):
+            return int(words[1].split("=", 1)[1])
+    raise MeasureError("benches/params.spi sets no code_nominal")
+
+
 def environment():
     """Supply, reference, signal ground, control pins and sensor, as the benches place them."""
     return "\n".join([(ROOT / "benches" / "supply.spi").read_text(), (ROOT / "benches" / "env.spi").read_text()])
+
+
+def bench_parts(name):
+    """The stimulus lines (sources on PD, TEST and IN) and the analysis lines of one of the benches."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    stimulus = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].lower().startswith(("vpd", "vtest", "iph", "iambient", "iled"))]
+    inside = text.split(".control", 1)[1].split(".endc", 1)[0] if ".control" in text else ""
+    analysis = [line for line in inside.splitlines() if line.strip() and not line.strip().lower().startswith(("set ", ".include"))]
+    if not stimulus or not analysis:
+        raise MeasureError(f"benches/{name}.sp has no stimulus or no analysis")
+    return "\n".join(stimulus), "\n".join(analysis)
+
+
+def header_at(text, temp, vdd):
+    """A corner's header moved to another temperature and supply, its process and passives kept."""
+    lines, found = [], {"temp": 0, "vdd": 0}
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".temp"]:
+            line, found["temp"] = f".temp {temp:g}", found["temp"] + 1
+        elif words[:1] == [".param"] and len(words) >= 2 and words[1].replace(" ", "").startswith("vdd="):
+            line, found["vdd"] = f".param vdd={vdd:g}", found["vdd"] + 1
+        lines.append(line)
+    if found != {"temp": 1, "vdd": 1}:
+        raise MeasureError("the corner's header must set .temp and .param vdd once each")
+    return "\n".join(lines) + "\n"
 
 
 def transistor_deck(header, netlist):
@@ -71,12 +114,11 @@ set wr_vecnames
 ac dec 50 10k 100meg
 wrdata transistor_ac.txt v(OUT)
 op
-let op_in = v(IN)
 let op_n1 = v(xdut.xcore.n1)
 let op_n2 = v(xdut.xcore.n2)
 let op_out = v(OUT)
 let op_vsg = v(VSG)
-print op_in op_n1 op_n2 op_out op_vsg
+print op_n1 op_n2 op_out op_vsg
 .endc
 .end
 """
@@ -89,20 +131,180 @@ def opened_core(netlist_text):
     return "\n".join([head.replace("kb_core", "kb_core_open", 1) + " N1 N2", *lines, ".ends kb_core_open"])
 
 
-def block_deck(header, netlist, netlist_text, code, levels, units, code_step):
-    """Block runs at the chosen code, each group fed from its own bias block.
+def transconductor_supply(top_text):
+    """The transconductor's supply net in the top level and the kit devices that feed it (its cut).
 
-    The core, with N1, N2 and OUT held at the levels of the transistor run and IN driven through
-    the sensor, gives the transconductances, the follower and the node admittances as drawn. The
-    OTAs alone give their DC curves and the trim exponent, and the transconductor its port."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = {bit: ((code >> bit) & 1) * vdd for bit in range(4)}
-    n1, n2, out, vsg = (levels[name] for name in ("op_n1", "op_n2", "op_out", "op_vsg"))
+    Those devices are placed in the block runs as drawn, with VDD on a supply of their own."""
+    lines = fit.subcircuit(top_text, "kaybiq")
+    instances = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower().startswith("x")]
+    transconductor = [words for words in instances if words[-1].lower() == "kb_otr"]
+    if len(transconductor) != 1:
+        raise MeasureError("the top level must hold exactly one kb_otr")
+    supply = transconductor[0][6]
+    devices = []
+    for words in instances:
+        names = [word for word in words[1:] if "=" not in word]
+        if names and names[-1].lower().startswith("sg13_") and supply.lower() in (word.lower() for word in names):
+            nets = ["VDDT" if net.lower() == "vdd" else "0" if net.lower() == "vss" else net for net in names[:-1]]
+            devices.append(" ".join([words[0], *nets, names[-1], *[word for word in words[1:] if "=" in word]]))
+    return supply, devices
+
+
+def trim_sources(code):
+    return "\n".join(f"Vtrim{bit} TRIM{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in (3, 2, 1, 0))
+
+
+def trim_alters(code, vdd):
+    return "\n".join(f"alter vtrim{bit} dc = {((code >> bit) & 1) * vdd:g}" for bit in (3, 2, 1, 0))
+
+
+REFERENCE = "{name} VDDREF {node} I = 5u*(273.15+temper)/300.15 * (1 - exp((v({node}) - v(VDDREF))/0.05)){gate}\nR{name} VDDREF {node} 100meg"
+PD_GATE = " * (1 - 1/(1 + exp(-(v(PD) - vdd/2)/0.02)))"
+
+
+def curves_deck(header, netlist, code, vdd, vsg):
+    """The OTAs alone with their outputs at VSG: DC curves, output sweeps from rail to rail with the
+    input driven high and low, and the filter bias at the trim codes."""
+    dac = "\n".join(f"{trim_alters(k, vdd)}\nop\nlet ibf1_code{k} = -i(vm1)\nlet ibf2_code{k} = -i(vm2)\n"
+                    f"print ibf1_code{k} ibf2_code{k}" for k in DAC_CODES)
+    sweeps = []
+    for drive, sign in (("high", 1), ("low", -1)):
+        sweeps.append(f"alter v1in dc = {vsg + sign * DRIVE_V:g}\nalter v2in dc = {vsg + sign * DRIVE_V:g}")
+        for ota in "12":
+            for out in "pm":
+                sweeps.append(f"dc v{ota}{out} 0 {vdd:g} 10m\nwrdata out{ota}{out}_{drive}.txt i(v{ota}{out})")
+    sweeps.append(f"alter v1in dc = {vsg:g}\nalter v2in dc = {vsg:g}")
+    return f"""kaybiq model bench: OTAs alone
+.include {header}
+.include {netlist}
+Vref_supply VDDREF 0 {{vdd}}
+Vsg VSG 0 {vsg:g}
+{trim_sources(code)}
+Vpd PD 0 0
+Vtest TEST 0 0
+
+* BIAS
+{REFERENCE.format(name="Bref_b", node="IREF_B", gate="")}
+Vdd_bias_b VDDBB 0 {{vdd}}
+xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
+{chr(10).join(f"Rload_{net} {net}_B VDDBB 1k" for net in ("IBR", "IBC", "IBT"))}
+Vm1 IBF1_B IB1 0
+Vm2 IBF2_B IB2 0
+
+* OTAS
+Vdd_ota VDDO 0 {{vdd}}
+V1in A1 0 dc {vsg:g}
+V1p P1 0 dc {vsg:g}
+V1m M1 0 dc {vsg:g}
+xota1 A1 VSG P1 M1 IB1 HOLD_B HOLDB_B VDDO 0 kb_ota
+V2in A2 0 dc {vsg:g}
+V2p P2 0 dc {vsg:g}
+V2m M2 0 dc {vsg:g}
+xota2 A2 VSG P2 M2 IB2 HOLD_B HOLDB_B VDDO 0 kb_ota
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vdd_now = v(VDDO)
+let iref_level = v(IREF_B)
+print vdd_now iref_level
+
+* CURVES
+dc v1in {vsg - DRIVE_V:g} {vsg + DRIVE_V:g} 2m
+wrdata sweep1.txt i(v1p) i(v1m)
+dc v2in {vsg - DRIVE_V:g} {vsg + DRIVE_V:g} 2m
+wrdata sweep2.txt i(v2p) i(v2m)
+
+* OUTPUT SWEEPS WITH THE INPUTS DRIVEN HIGH, THEN LOW
+{chr(10).join(sweeps)}
+
+* TRIM CURRENTS
+{dac}
+.endc
+.end
+"""
+
+
+def outputs_deck(header, netlist, code, vdd, vsg):
+    """The follower and the transconductor alone, outputs at VSG: the follower's DC output and its
+    output sweep at 0.5 uA, the most it gives into a low IN, and the transconductor from rail to rail."""
+    return f"""kaybiq model bench: follower and transconductor alone
+.include {header}
+.include {netlist}
+Vref_supply VDDREF 0 {{vdd}}
+Vsg VSG 0 {vsg:g}
+{trim_sources(code)}
+Vpd PD 0 0
+Vtest TEST 0 0
+
+* BIAS
+{REFERENCE.format(name="Bref_b", node="IREF_B", gate="")}
+Vdd_bias_b VDDBB 0 {{vdd}}
+xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
+{chr(10).join(f"Rload_{net} {net}_B VDDBB 1k" for net in ("IBF1", "IBF2", "IBT"))}
+
+* FOLLOWER DRIVEN BY THE SENSOR CURRENT
+Vdd_follower VDDF 0 {{vdd}}
+Iin F 0 dc {INPUT_DC:g}
+Csensor F 0 {SENSOR_C:g}
+Rsensor F 0 {SENSOR_R:g}
+Vfo FO 0 dc {vsg:g}
+xcf F F FO IBC_B PDX_B PDXB_B HOLD_B HOLDB_B VDDF 0 kb_cf
+
+* TRANSCONDUCTOR
+Vdd_otr VDDR 0 {{vdd}}
+Vr R 0 dc {vsg:g}
+xotr R VSG IBR_B HOLD_B HOLDB_B VDDR 0 kb_otr
+
+* FOLLOWER WITH ITS INPUT HELD, ON A BIAS OF ITS OWN
+{REFERENCE.format(name="Bref_c", node="IREF_C", gate="")}
+Vdd_bias_c VDDBC 0 {{vdd}}
+xbias_c IREF_C PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_C IBF2_C IBR_C IBC_C IBT_C PDX_C PDXB_C HOLD_C HOLDB_C TSTX_C TSTXB_C VDDBC 0 kb_bias
+{chr(10).join(f"Rload_{net}_c {net}_C VDDBC 1k" for net in ("IBF1", "IBF2", "IBR", "IBT"))}
+Vdd_held VDDH 0 {{vdd}}
+Vfin G 0 dc {vdd - 0.3:g}
+Vgo GO 0 dc {vsg:g}
+xcf_held G G GO IBC_C PDX_C PDXB_C HOLD_C HOLDB_C VDDH 0 kb_cf
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let follower_out = i(vfo)
+let in_level = v(F)
+print follower_out in_level
+alter iin dc = 0
+op
+let follower_zero = i(vfo)
+print follower_zero
+alter iin dc = {INPUT_DC:g}
+dc vr 0 {vdd:g} 5m
+wrdata sweepr.txt i(vr)
+dc vfo 0 {vdd:g} 10m
+wrdata sweepk.txt i(vfo)
+dc vfin 0 {vdd - 0.3:g} 10m
+wrdata sweepf.txt i(vfin)
+.endc
+.end
+"""
+
+
+def core_deck(header, netlist, netlist_text, top_text, code, vdd, vsg, levels, zero_levels, units):
+    """The extracted core with its loops open, N1, N2 and OUT held at the model's own levels, fed by
+    the bias block, with the transconductor behind its supply cut and the injector.
+
+    Supply current at zero input, then each node driven in turn at the characterisation code, N1
+    and N2 again at the span codes, and supply current with PD high."""
+    supply, cut = transconductor_supply(top_text)
+    n1, n2, out = (levels[name] for name in ("n1", "n2", "out"))
     cap_lines = "\n".join(
         f"Vcu{k} cu{k} 0 dc 0 ac 1\nxcu{k} cu{k} 0 cap_cmim w={w:.6g} l={l:.6g}" for k, (w, l) in enumerate(units))
     cap_columns = "".join(f" i(vcu{k})" for k in range(len(units)))
-    trim_alter = "\n".join(f"alter vtrim{bit} dc = {((code_step >> bit) & 1) * vdd:g}" for bit in (3, 2, 1, 0))
     sources = ("vn1", "vn2", "vout", "iin", "vr")
+    supplies = "-(i(vdd_bias_a) + i(vdd_core) + i(vdd_top) + i(vdd_inject))"
 
     def ac_run(name, on):
         lines = [f"alter @{source}[acmag]={1 if source in on else 0}" for source in sources]
@@ -110,61 +312,48 @@ def block_deck(header, netlist, netlist_text, code, levels, units, code_step):
         lines.append(f"wrdata {name}.txt i(vn1) i(vn2) i(vout) v(in_core) i(vr){cap_columns}")
         return "\n".join(lines)
 
-    return f"""kaybiq model bench: block runs at the chosen code
+    def hold(values):
+        return "\n".join(f"alter {source} dc = {values[node]:.6g}" for source, node in (("vn1", "n1"), ("vn2", "n2"), ("vout", "out"), ("vr", "out")))
+
+    spans = []
+    for span in SPAN_CODES:
+        spans += [trim_alters(span, vdd), ac_run(f"drive_n1_code{span}", ("vn1",)), ac_run(f"drive_n2_code{span}", ("vn2",))]
+    spans.append(trim_alters(code, vdd))
+    return f"""kaybiq model bench: core with its loops open
 .include {header}
 .include {netlist}
 {opened_core(netlist_text)}
-.param vsg={vsg:.6g}
-Vdd VDD 0 {{vdd}}
 Vref_supply VDDREF 0 {{vdd}}
-Vsg VSG 0 {vsg:.6g}
-Vtrim3 TRIM3 0 {bits[3]:g}
-Vtrim2 TRIM2 0 {bits[2]:g}
-Vtrim1 TRIM1 0 {bits[1]:g}
-Vtrim0 TRIM0 0 {bits[0]:g}
+Vsg VSG 0 {vsg:g}
+{trim_sources(code)}
 Vpd PD 0 0
 Vtest TEST 0 0
 
-* CORE WITH ITS LOOPS OPEN
-Bref_a VDDREF IREF_A I = 5u*(273.15+temper)/300.15 * (1 - exp((v(IREF_A) - v(VDDREF))/0.05))
-Rref_a VDDREF IREF_A 100meg
+* BIAS
+{REFERENCE.format(name="Bref_a", node="IREF_A", gate=PD_GATE)}
 Vdd_bias_a VDDBA 0 {{vdd}}
-xbias_a IREF_A PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1 IBF2 IBR_A IBC IBT PDX PDXB HOLD HOLDB TSTX TSTXB VDDBA 0 kb_bias
+xbias_a IREF_A PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1 IBF2 IBR IBC IBT PDX PDXB HOLD HOLDB TSTX TSTXB VDDBA 0 kb_bias
+
+* CORE WITH ITS LOOPS OPEN
 Vdd_core VDDC 0 {{vdd}}
-Iin in_core 0 dc {INPUT_DC:g} ac 0
+Iin in_core 0 dc 0 ac 0
 Csensor in_core 0 {SENSOR_C:g}
 Rsensor in_core 0 {SENSOR_R:g}
-Vn1 N1 0 dc {n1:.6g} ac 0
-Vn2 N2 0 dc {n2:.6g} ac 0
-Vout OUT 0 dc {out:.6g} ac 0
+Vn1 N1 0 dc {zero_levels['n1']:.6g} ac 0
+Vn2 N2 0 dc {zero_levels['n2']:.6g} ac 0
+Vout OUT 0 dc {zero_levels['out']:.6g} ac 0
 xcore in_core OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDDC 0 N1 N2 kb_core_open
-Vdd_otr VDDR 0 {{vdd}}
-Vr R 0 dc {out:.6g} ac 0
-xotr R VSG IBR_A HOLD HOLDB VDDR 0 kb_otr
-Vdd_inject VDDI 0 {{vdd}}
-Vinj INJ 0 dc {{vdd-0.3}}
-xinject IBT INJ TSTX TSTXB VDDI 0 kb_inject
 
-* OTAS ALONE
-Bref_b VDDREF IREF_B I = 5u*(273.15+temper)/300.15 * (1 - exp((v(IREF_B) - v(VDDREF))/0.05))
-Rref_b VDDREF IREF_B 100meg
-Vdd_bias_b VDDBB 0 {{vdd}}
-xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
-Vdd_ota VDDO 0 {{vdd}}
-V1in A1 0 dc {n1:.6g}
-V1p P1 0 dc {n2:.6g}
-V1m M1 0 dc {n1:.6g}
-xota1 A1 VSG P1 M1 IBF1_B HOLD_B HOLDB_B VDDO 0 kb_ota
-V2in A2 0 dc {n2:.6g}
-V2p P2 0 dc {out:.6g}
-V2m M2 0 dc {n1:.6g}
-xota2 A2 VSG P2 M2 IBF2_B HOLD_B HOLDB_B VDDO 0 kb_ota
-Vdd_follower VDDF 0 {{vdd}}
-Vfin F 0 dc {{vdd-0.3}}
-Vfo FO 0 dc {n1:.6g}
-xcf F F FO IBC_B PDX_B PDXB_B HOLD_B HOLDB_B VDDF 0 kb_cf
-Rload_ibr IBR_B VDDBB 1k
-Rload_ibt IBT_B VDDBB 1k
+* TRANSCONDUCTOR BEHIND ITS SUPPLY CUT
+Vdd_top VDDT 0 {{vdd}}
+{chr(10).join(cut)}
+Vr R 0 dc {zero_levels['out']:.6g} ac 0
+xotr R VSG IBR HOLD HOLDB {supply} 0 kb_otr
+
+* INJECTOR
+Vdd_inject VDDI 0 {{vdd}}
+Vinj INJ 0 dc {vdd - 0.3:g}
+xinject IBT INJ TSTX TSTXB VDDI 0 kb_inject
 
 * CAPACITOR UNITS
 {cap_lines}
@@ -174,32 +363,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let idd_on = -(i(vdd_bias_a) + i(vdd_core) + i(vdd_otr) + i(vdd_inject))
-let in_level = v(in_core)
-let vdd_now = v(VDD)
-let iref_level = v(IREF_A)
-print idd_on in_level vdd_now iref_level
+let idd_active = {supplies}
+print idd_active
 
-* SMALL SIGNAL OF THE CORE, ONE NODE DRIVEN AT A TIME
+* SMALL SIGNAL, ONE NODE DRIVEN AT A TIME
+alter iin dc = {INPUT_DC:g}
+{hold(levels)}
 {ac_run("drive_n1", ("vn1",))}
 {ac_run("drive_n2", ("vn2",))}
 {ac_run("drive_out", ("vout", "vr"))}
 {ac_run("drive_in", ("iin",))}
+{chr(10).join(spans)}
 
-* LARGE SIGNAL
-dc v1in {n1 - 0.25:.6g} {n1 + 0.25:.6g} 2m
-wrdata sweep1.txt i(v1p) i(v1m)
-dc v2in {n2 - 0.25:.6g} {n2 + 0.25:.6g} 2m
-wrdata sweep2.txt i(v2p) i(v2m)
-dc vr {vsg - 0.25:.6g} {vsg + 0.25:.6g} 2m
-wrdata sweepr.txt i(vr)
-dc vfin 0 {vdd - 0.3:.6g} 10m
-wrdata sweepf.txt i(vfin)
-
-* SECOND CODE
-{trim_alter}
-dc v1in {n1 - 0.002:.6g} {n1 + 0.002:.6g} 1m
-wrdata second_code.txt i(v1p)
+* POWER-DOWN
+alter iin dc = 0
+{hold({'n1': vsg, 'n2': vsg, 'out': vsg})}
+alter vpd dc = {vdd:g}
+op
+let idd_pd = {supplies}
+print idd_pd
 .endc
 .end
 """
@@ -208,19 +390,13 @@ wrdata second_code.txt i(v1p)
 def bias_deck(header, netlist, code):
     """The bias block alone through a power-down release, its outputs on sources at the levels the
     blocks hold them: the start-up, the HOLD time and the test current."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = {bit: ((code >> bit) & 1) * vdd for bit in range(4)}
     return f"""kaybiq model bench: bias block through a power-down release
 .include {header}
 .include {netlist}
 Vref_supply VDDREF 0 {{vdd}}
-Bref VDDREF IREF I = 5u*(273.15+temper)/300.15 * (1 - exp((v(IREF) - v(VDDREF))/0.05)) * (1 - 1/(1 + exp(-(v(PD) - vdd/2)/0.02)))
-Rref VDDREF IREF 100meg
+{REFERENCE.format(name="Bref", node="IREF", gate=PD_GATE)}
 Vdd VDD 0 {{vdd}}
-Vtrim3 TRIM3 0 {bits[3]:g}
-Vtrim2 TRIM2 0 {bits[2]:g}
-Vtrim1 TRIM1 0 {bits[1]:g}
-Vtrim0 TRIM0 0 {bits[0]:g}
+{trim_sources(code)}
 Vpd pd_drive 0 pwl(0 {{vdd}} {BIAS_RELEASE_S:g} {{vdd}} {BIAS_RELEASE_S + 10e-9:g} 0)
 Rpd pd_drive PD 1k
 Vtest TEST 0 {{vdd}}
@@ -247,6 +423,11 @@ Vtest test_drive 0 0
 Iph IN 0 dc 0.5u ac 1"""
 AC_ANALYSIS = """ac dec 50 10k 100meg
 wrdata model_ac.txt v(OUT)"""
+LEVELS_ANALYSIS = """op
+let model_n1 = v(ndut#n1)
+let model_n2 = v(ndut#n2)
+let model_out = v(OUT)
+print model_n1 model_n2 model_out"""
 
 
 def model_deck(code, params, vdd, temp, stimulus=AC_STIMULUS, analysis=AC_ANALYSIS, input_dc="0.5u"):
@@ -288,6 +469,7 @@ def check_log(text, name):
 
 def run(folder, name, text):
     """Write a deck and run ngspice on it; a non-zero exit or an error in its log fails the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -301,6 +483,36 @@ def run(folder, name, text):
 
 def complex_row(table, name, row=0):
     return complex(column(table, f"{name}.re")[row], column(table, f"{name}.im")[row])
+
+
+_SEARCH_LINE = re.compile(r"^\s*f0_search\s*=\s*(\S+)\s*$")
+
+
+def search_f0s(text, codes=TRIM_CODES):
+    """f0 at every code of a trim search, in code order, from the measures it printed."""
+    found = []
+    for line in text.splitlines():
+        match = _SEARCH_LINE.match(line)
+        if match:
+            try:
+                found.append(float(match[1]))
+            except ValueError:
+                raise MeasureError(f"the trim search printed no number: {line.strip()}") from None
+    if len(found) != codes:
+        raise MeasureError(f"the trim search printed f0 for {len(found)} codes, not {codes}")
+    if not all(math.isfinite(value) and value > 0 for value in found):
+        raise MeasureError("the trim search printed an f0 that is not a positive number")
+    return found
+
+
+def code_errors(model, transistors):
+    """Error of the model's f0 at each code against the transistors' at the same code, in %, and the
+    code of the worst."""
+    if len(model) != len(transistors) or not model:
+        raise MeasureError("the model and the transistors must give f0 at the same codes")
+    errors = [100.0 * (m - t) / t for m, t in zip(model, transistors)]
+    worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
+    return errors, worst
 
 
 # PARAMETERS
@@ -318,32 +530,119 @@ def _slope_at(x, current, at):
     return float(np.interp(at, x, np.gradient(current, x)))
 
 
-def parameters(folder, netlist_text, code, code_step, levels, units):
-    """The model's parameters from the block runs' files, as a dict in the model's names."""
-    scalars = read_scalars(folder / "blocks.log")
-    vsg = levels["op_vsg"]
-    omega = 2 * math.pi * HIGH_HZ
-    p = {"code0": code, "vdrop": scalars["vdd_now"] - scalars["in_level"], "ich": INPUT_DC,
-         "iddon": scalars["idd_on"], "vref": scalars["iref_level"]}
+def curve_parameters(folder, code, vdd, vsg):
+    """What the blocks alone give: trim, tanh curves, output windows, the follower's DC output and
+    the transconductor's curve. Returned with the raw sweeps the core's runs anchor later."""
+    scalars = {**read_scalars(folder / "curves.log"), **read_scalars(folder / "outputs.log")}
+    p = {"vdrop": scalars["vdd_now"] - scalars["in_level"], "ich": INPUT_DC, "vref": scalars["iref_level"],
+         "v1c": 0.0, "v2c": 0.0, "voc": 0.0}
+    raw = {"in_level": scalars["in_level"], "follower_out": scalars["follower_out"]}
 
-    # transconductances in the core: the P outputs deliver current, the M outputs draw it
-    transfers = {
-        "1p": _pair(folder, "drive_n1", "i(vn2)"),
-        "2p": _pair(folder, "drive_n2", "i(vout)"),
-        "2m": tuple(-value for value in _pair(folder, "drive_n2", "i(vn1)")),
-    }
-    for name, (low, high) in transfers.items():
+    # trim
+    reference = {}
+    for ota in "12":
+        base, weights = fit.trim_weights({k: scalars[f"ibf{ota}_code{k}"] for k in DAC_CODES})
+        reference[ota] = fit.trim_current(base, weights, code)
+        p[f"t{ota}base"] = base / reference[ota]
+        for bit, weight in enumerate(weights):
+            p[f"t{ota}bit{bit}"] = weight / reference[ota]
+        raw[f"ratios{ota}"] = [fit.trim_current(base, weights, span) / reference[ota] for span in SPAN_CODES]
+
+    # OTA curves with the outputs at VSG; P outputs deliver current, M outputs draw it
+    for ota in "12":
+        sweep = read_table(folder / f"sweep{ota}.txt")
+        x = scale(sweep) - vsg
+        for out, sign in (("p", 1), ("m", -1)):
+            current = sign * column(sweep, f"i(v{ota}{out})")
+            raw[f"curve{ota}{out}"] = (x, current)
+            curve = fit.tanh_curve(x, current)
+            p.update({f"gm{ota}{out}": curve["gm"], f"vs{ota}{out}": curve["vs"], f"vos{ota}{out}": curve["vos"],
+                      f"io{ota}{out}": curve["i0"]})
+
+    # output windows and the standing current of each half
+    for ota in "12":
+        for out in "pm":
+            name = f"{ota}{out}"
+            full = {}
+            for drive in ("high", "low"):
+                sweep = read_table(folder / f"out{name}_{drive}.txt")
+                v, current = scale(sweep), column(sweep, f"i(v{name})")
+                full[drive] = float(np.interp(vsg, v, current))
+                side = "high" if full[drive] > 0 else "low"
+                edge, width = fit.window_edge(v, current, vsg, side)
+                if side == "high":
+                    p[f"vtop{name}"], p[f"stop{name}"] = vdd - edge, width
+                else:
+                    p[f"vbot{name}"], p[f"sbot{name}"] = edge, width
+            if full["high"] * full["low"] >= 0:
+                raise MeasureError(f"OTA output {name} does not both source and sink as its input swings")
+            raw[f"amplitude{name}"] = (abs(full["high"]) + abs(full["low"])) / 2
+            p[f"iq{name}"] = raw[f"amplitude{name}"] / 2
+
+    # transconductor from rail to rail: a local tanh and the saturation at the rails
+    sweep = read_table(folder / "sweepr.txt")
+    x, sink = scale(sweep) - vsg, -column(sweep, "i(vr)")
+    raw["curver"] = (x, sink)
+    curve = fit.tanh_curve(x, sink)
+    p.update(gmr=curve["gm"], vsr=curve["vs"], vosr=curve["vos"], ior=curve["i0"])
+    if not (sink.max() > 0 > sink.min()):
+        raise MeasureError("the transconductor does not both source and sink from rail to rail")
+    raw["amplituder"] = (sink.max() - sink.min()) / 2
+
+    # follower: output at 0.5 uA and at none, its window, and the most it gives into IN
+    gain = (scalars["follower_out"] - scalars["follower_zero"]) / INPUT_DC
+    if not gain > 0:
+        raise MeasureError(f"the follower's DC gain is {gain:g}")
+    p["k0"] = gain
+    sweep = read_table(folder / "sweepk.txt")
+    v, current = scale(sweep), column(sweep, "i(vfo)")
+    edge, p["stopk"] = fit.window_edge(v, current, vsg, "high")
+    p["vtopk"] = vdd - edge
+    p["gd1"] = max(-_slope_at(v, current, vsg), 0.0)
+    sweep = read_table(folder / "sweepf.txt")
+    p["ilim"] = float(np.interp(0.1, scale(sweep), column(sweep, "i(vfin)")))
+    if not p["ilim"] > 0:
+        raise MeasureError("the follower gives no current into a low IN")
+    return p, raw
+
+
+def follower_offset(p, raw):
+    """The follower's output beyond k0 times its input branch current, at 0.5 uA and VSG."""
+    return raw["follower_out"] - p["k0"] * (INPUT_DC + raw["in_level"] / SENSOR_R)
+
+
+def limits(p, raw):
+    """Soft limits that bring each local tanh to the saturation its block showed."""
+    for name in ("1p", "1m", "2p", "2m", "r"):
+        local = p[f"gm{name}"] * p[f"vs{name}"]
+        p[f"amax{name}"] = min(fit.limit_amplitude(local, raw[f"amplitude{name}"]), 1.0)
+
+
+def core_parameters(folder, netlist_text, p, raw, levels, units, vsg):
+    """The opened core's runs at the model's levels: transconductances and lags at three codes, node
+    admittances and capacitances, the transconductor's port, the follower, and the supply currents."""
+    p = dict(p)
+    scalars = read_scalars(folder / "core.log")
+    p["iddon"], p["iddpd"] = scalars["idd_active"], scalars["idd_pd"]
+    if not (p["iddon"] > 0 and p["iddpd"] > 0):
+        raise MeasureError(f"the blocks' supply current is not positive ({p['iddon']:g} A active, {p['iddpd']:g} A with PD high)")
+    omega = 2 * math.pi * HIGH_HZ
+    x1, x2, xo = (levels[name] - vsg for name in ("n1", "n2", "out"))
+
+    def transfers(suffix=""):
+        return {"1p": _pair(folder, f"drive_n1{suffix}", "i(vn2)"),
+                "2p": _pair(folder, f"drive_n2{suffix}", "i(vout)"),
+                "2m": tuple(-value for value in _pair(folder, f"drive_n2{suffix}", "i(vn1)"))}
+
+    for name, (low, high) in transfers().items():
         p[f"gm{name}"], p[f"tau{name}"] = fit.lag(low, high, HIGH_HZ)
 
     # N1 carries OTA1's M output as well as its input; its lag is taken as that of the P output,
     # which the same pair and mirrors drive
+    x_alone, current_p = raw["curve1p"]
+    share = _slope_at(x_alone, raw["curve1m"][1], x1) / _slope_at(x_alone, current_p, x1)
+    p["gm1m"], p["tau1m"] = p["gm1p"] * share, p["tau1p"]
     low, high = (-value for value in _pair(folder, "drive_n1", "i(vn1)"))
-    alone = read_table(folder / "sweep1.txt")
-    x_alone = scale(alone) - vsg
-    share = _slope_at(x_alone, -column(alone, "i(v1m)"), levels["op_n1"] - vsg) / _slope_at(
-        x_alone, column(alone, "i(v1p)"), levels["op_n1"] - vsg)
-    p["gm1m"] = p["gm1p"] * share
-    p["tau1m"] = p["tau1p"]
     lagged = fit.pole_zero_response(p["gm1m"], 0.0, p["tau1m"], HIGH_HZ)
     p["gd1"] = max(low.real - p["gm1m"], 0.0)
     cn1 = (high - lagged).imag / omega
@@ -352,29 +651,35 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
     low, high = (-value for value in _pair(folder, "drive_out", "i(vout)"))
     p["gdo"], cno = max(low.real, 0.0), high.imag / omega
 
-    # large-signal curves of the OTAs alone, with gm set so that their slope at the core's levels is
-    # the core's
-    for ota, node in (("1", "op_n1"), ("2", "op_n2")):
-        sweep = read_table(folder / f"sweep{ota}.txt")
-        x = scale(sweep) - vsg
-        for out, sign in (("p", 1), ("m", -1)):
-            curve = fit.tanh_curve(x, sign * column(sweep, f"i(v{ota}{out})"), p[f"gm{ota}{out}"], levels[node] - vsg)
-            p[f"gm{ota}{out}"], p[f"vs{ota}{out}"], p[f"vos{ota}{out}"] = curve["gm"], curve["vs"], curve["vos"]
+    # trim: gm and lag at the span codes against the bias ratio
+    spans = {span: transfers(f"_code{span}") for span in SPAN_CODES}
+    for ota, names in (("1", ("1p",)), ("2", ("2p", "2m"))):
+        gains, lags = [], []
+        for name in names:
+            found = [fit.lag(*spans[span][name], HIGH_HZ) for span in SPAN_CODES]
+            gains.append(fit.log_quadratic(raw[f"ratios{ota}"], [g for g, _ in found], p[f"gm{name}"]))
+            lags.append(fit.log_quadratic(raw[f"ratios{ota}"], [1 / t for _, t in found], 1 / p[f"tau{name}"]))
+        (p[f"p{ota}"], p[f"p{ota}c"]), (p[f"q{ota}"], p[f"q{ota}c"]) = np.mean(gains, axis=0), np.mean(lags, axis=0)
+
+    # curves of the blocks alone, scaled so that their slope at the model's levels is the core's
+    for ota, x_op in (("1", x1), ("2", x2)):
+        for out in "pm":
+            name = f"{ota}{out}"
+            curve = fit.tanh_curve(*raw[f"curve{name}"], p[f"gm{name}"], x_op)
+            p.update({f"gm{name}": curve["gm"], f"vs{name}": curve["vs"], f"vos{name}": curve["vos"], f"io{name}": curve["i0"]})
 
     # transconductor: its port admittance is its gm, lag and capacitance
     low, high = (-value for value in _pair(folder, "drive_out", "i(vr)"))
     gmr, p["taur"], p["cr"] = fit.lagged_admittance(low, high, HIGH_HZ)
-    sweep = read_table(folder / "sweepr.txt")
-    x = scale(sweep) - vsg
-    curve = fit.tanh_curve(x, -column(sweep, "i(vr)"), gmr, levels["op_out"] - vsg)
-    p.update(gmr=curve["gm"], vsr=curve["vs"], vosr=curve["vos"])
+    curve = fit.tanh_curve(*raw["curver"], gmr, xo)
+    p.update(gmr=curve["gm"], vsr=curve["vs"], vosr=curve["vos"], ior=curve["i0"])
+    limits(p, raw)
 
     # follower in the core, driven by a current drawn out of IN beside its sensor
     voltage = _pair(folder, "drive_in", "v(in_core)")
     output = _pair(folder, "drive_in", "i(vn1)")
     p.update(fit.follower((1.0 + 0j, 1.0 + 0j), voltage, output, (LOW_HZ, HIGH_HZ), SENSOR_C, SENSOR_R))
-    sweep = read_table(folder / "sweepf.txt")
-    p["ilim"] = float(np.interp(0.1, scale(sweep), column(sweep, "i(vfin)")))
+    p["ikoff"] = follower_offset(p, raw)
 
     # capacitors of the netlist, with the MIM units at the corner; the devices take the rest
     unit_c = {key: (-_pair(folder, "drive_n1", f"i(vcu{k})")[1]).imag / omega for k, key in enumerate(units)}
@@ -382,37 +687,52 @@ def parameters(folder, netlist_text, code, code_step, levels, units):
         counted, others = fit.node_capacitors(netlist_text, "kb_core", node)
         p[name] = sum(unit_c[key] * count for key, count in counted.items()) + others
         p[device] = total - p[name]
+    return p
 
-    # the offset current at each node that lets the model rest at the core's levels
-    x1, x2, xo = (levels[name] - vsg for name in ("op_n1", "op_n2", "op_out"))
-    p.update(v1c=x1, v2c=x2, voc=xo)
 
-    def static(name, x):
-        return p[f"gm{name}"] * p[f"vs{name}"] * math.tanh((x - p[f"vos{name}"]) / p[f"vs{name}"])
-
-    follower_dc = p["k0"] * (INPUT_DC + scalars["in_level"] / SENSOR_R)
-    ir = p["gmr"] * p["vsr"] * math.tanh((xo - p["vosr"]) / p["vsr"])
-    p["ioff1"] = static("1m", x1) + static("2m", x2) - follower_dc
-    p["ioff2"] = -static("1p", x1)
-    p["ioffo"] = ir - static("2p", x2)
-
-    # bias start-up to 1 %, HOLD time and test current after a power-down release
+def bias_parameters(folder, vdd):
+    """Bias start-up to 1 %, HOLD time and test current after a power-down release."""
     bias = read_table(folder / "bias.txt")
     time = scale(bias)
-    vdd = scalars["vdd_now"]
     released = measure.crossing_time(time, column(bias, "v(pd)"), vdd / 2, rising=False)
-    p["thold"] = measure.crossing_time(time, column(bias, "v(hold)"), vdd / 2, start=released, rising=False) - released
-    p["taub"] = measure.settling_time(time, column(bias, "i(vibf1)"), released) / math.log(100)
-    p["itest"] = -float(column(bias, "i(vibt)")[-1])
+    p = {"thold": measure.crossing_time(time, column(bias, "v(hold)"), vdd / 2, start=released, rising=False) - released,
+         "taub": measure.settling_time(time, column(bias, "i(vibf1)"), released) / math.log(100),
+         "itest": -float(column(bias, "i(vibt)")[-1])}
     if p["itest"] <= 0 or p["thold"] <= 0:
         raise MeasureError("the bias block gave no test current or no HOLD after its release")
+    return p
 
-    # trim: the slope of OTA1's P output alone at a second code
-    second = read_table(folder / "second_code.txt")
-    x = scale(second) - vsg
-    gm_second = _slope_at(x, column(second, "i(v1p)"), levels["op_n1"] - vsg)
-    p["ptrim"] = fit.trim_exponent(_slope_at(x_alone, column(alone, "i(v1p)"), levels["op_n1"] - vsg), gm_second,
-                                   code, code_step)
+
+def model_levels(folder, name, code, params, vdd, temp, input_dc):
+    run(folder, name, model_deck(code, params, vdd, temp, analysis=LEVELS_ANALYSIS, input_dc=input_dc))
+    found = read_scalars(folder / f"{name}.log")
+    return {node: found[f"model_{node}"] for node in ("n1", "n2", "out")}
+
+
+def characterise(folder, header_text, netlist, netlist_text, top_text, temp, vdd, vsg):
+    """Every parameter of the model at one temperature and supply, from block runs alone.
+
+    The blocks' DC curves place the model at its own levels, and the opened core is then run at
+    those levels for the small-signal parameters."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_at(header_text, temp, vdd))
+    code = nominal_code()
+    units = sorted({key for node in ("n1", "n2") for key in fit.node_capacitors(netlist_text, "kb_core", node)[0]})
+
+    run(folder, "curves", curves_deck(header, netlist, code, vdd, vsg))
+    run(folder, "outputs", outputs_deck(header, netlist, code, vdd, vsg))
+    run(folder, "bias", bias_deck(header, netlist, code))
+    p, raw = curve_parameters(folder, code, vdd, vsg)
+    p.update(bias_parameters(folder, vdd))
+    p["ikoff"] = follower_offset(p, raw)
+    limits(p, raw)
+
+    levels = model_levels(folder, "levels_dc", code, p, vdd, temp, f"{INPUT_DC:g}")
+    zero_levels = model_levels(folder, "levels_zero", code, p, vdd, temp, "0")
+    run(folder, "core", core_deck(header, netlist, netlist_text, top_text, code, vdd, vsg, levels, zero_levels, units))
+    p = core_parameters(folder, netlist_text, p, raw, levels, units, vsg)
+    (folder / "model_params.txt").write_text("".join(f"{name} = {number:.8g}\n" for name, number in p.items()))
     return p
 
 
@@ -424,30 +744,60 @@ def main():
         raise MeasureError(f"{OSDI} is missing; run make model")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    netlist_text = Path(netlist).read_text()
+    header_text, netlist_text = Path(header).read_text(), Path(netlist).read_text()
+    top_text = (ROOT / "spice" / "kaybiq.spice").read_text()
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    vsg = float(dict(line.split()[1].split("=", 1) for line in bench_params({}).splitlines())["vsg"])
 
-    # transistors
+    # transistors, with their own trim search
     log = run(folder, "transistors", transistor_deck(header, netlist))
     (folder / "run.log").write_text(log.read_text(errors="replace"))
-    code = check_trim(folder)
-    levels = read_scalars(log)
+    transistor_code = check_trim(folder)
+    transistor_search = search_f0s(log.read_text(errors="replace"))
+    transistor_levels = read_scalars(log)
     f0_t, gain_t, rt_t = ac_response(folder / "transistor_ac.txt")
 
-    # blocks
-    units = sorted({key for node in ("n1", "n2") for key in fit.node_capacitors(netlist_text, "kb_core", node)[0]})
-    code_step = code + 2 if code <= 13 else code - 2
-    run(folder, "blocks", block_deck(header, netlist, netlist_text, code, levels, units, code_step))
-    run(folder, "bias", bias_deck(header, netlist, code))
-    params = parameters(folder, netlist_text, code, code_step, levels, units)
-    (folder / "model_params.txt").write_text("".join(f"{name} = {number:.8g}\n" for name, number in params.items()))
+    # model parameters from block runs, at the trim search's conditions and at the corner
+    corner = characterise(folder / "corner", header_text, netlist, netlist_text, top_text, temp, vdd, vsg)
+    if math.isclose(temp, SEARCH_TEMP) and math.isclose(vdd, SEARCH_VDD):
+        search = corner
+    else:
+        search = characterise(folder / "search", header_text, netlist, netlist_text, top_text, SEARCH_TEMP, SEARCH_VDD, vsg)
+    (folder / "model_params.txt").write_text("".join(f"{name} = {number:.8g}\n" for name, number in corner.items()))
+    (folder / "model_params_search.txt").write_text("".join(f"{name} = {number:.8g}\n" for name, number in search.items()))
 
-    # model
-    run(folder, "model", model_deck(code, params, os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"]))
+    # the model's own trim search, then back to the corner at its code
+    trim = (ROOT / "benches" / "trim.spi").read_text()
+    search_log = run(folder, "model_search", model_deck(nominal_code(), search, SEARCH_VDD, SEARCH_TEMP, analysis=trim))
+    search_text = search_log.read_text(errors="replace")
+    model_search = search_f0s(search_text)
+    found = read_scalars(search_log)
+    model_code = int(found.get("trim_code", -1))
+    if not 0 <= model_code < TRIM_CODES or found["trim_code"] != model_code:
+        raise MeasureError(f"the model's trim search found no code (trim_code = {found.get('trim_code')})")
+    run(folder, "model", model_deck(model_code, corner, vdd, temp))
     f0_m, gain_m, rt_m = ac_response(folder / "model_ac.txt")
+    levels = model_levels(folder, "model_levels", model_code, corner, vdd, temp, f"{INPUT_DC:g}")
 
-    figures = {"trim_code": code, "transistor_f0_mhz": f0_t / 1e6, "model_f0_mhz": f0_m / 1e6,
+    # every code at the trim search's conditions
+    errors, worst = code_errors(model_search, transistor_search)
+    (folder / "model_codes.txt").write_text("code transistor_f0_mhz model_f0_mhz error_pct\n" + "".join(
+        f"{k} {t / 1e6:.6f} {m / 1e6:.6f} {e:.4f}\n" for k, (t, m, e) in enumerate(zip(transistor_search, model_search, errors))))
+
+    # supply current, as the idd bench measures it
+    stimulus, idd_analysis = bench_parts("idd")
+    run(folder / "model_idd", "run", model_deck(model_code, corner, vdd, temp, stimulus, idd_analysis, input_dc="0"))
+    idd_active, idd_pd = idd_currents(folder / "model_idd")
+
+    figures = {"transistor_code": transistor_code, "model_code": model_code,
+               "transistor_f0_mhz": f0_t / 1e6, "model_f0_mhz": f0_m / 1e6,
                "f0_error_pct": measure.percent_error(f0_m, f0_t), "transistor_gain_f0": gain_t,
-               "gain_f0": gain_m, "transistor_rt_kohm": rt_t / 1e3, "model_rt_kohm": rt_m / 1e3}
+               "gain_f0": gain_m, "transistor_rt_kohm": rt_t / 1e3, "model_rt_kohm": rt_m / 1e3,
+               "code_error_pct": abs(errors[worst]), "code_error_worst": worst,
+               "idd_active_ua": idd_active * 1e6, "idd_pd_na": idd_pd * 1e9}
+    for node, name in (("n1", "op_n1"), ("n2", "op_n2"), ("out", "op_out")):
+        figures[f"transistor_{node}_mv"] = (transistor_levels[name] - transistor_levels["op_vsg"]) * 1e3
+        figures[f"model_{node}_mv"] = (levels[node] - vsg) * 1e3
     (folder / "model_figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     for name, value in figures.items():
         emit(name, value)
@@ -456,6 +806,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, KeyError) as error:
+    except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)
