@@ -320,6 +320,33 @@ def excursion(time, value, start, reference):
     return float(min(after.min() - reference, 0.0)), float(max(after.max() - reference, 0.0))
 
 
+def recovery_time(time, value, start, level, band):
+    """Time from start until the signal comes back within band of level and stays there to the end."""
+    time, value = _record(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    outside = np.nonzero((time >= start) & (np.abs(value - level) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == time.size - 1:
+        raise MeasureError("the signal has not come back by the end of the record")
+    v0, v1 = value[k] - level, value[k + 1] - level
+    edge = band if v0 > 0 else -band
+    return float(time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0) - start)
+
+
+def peak_between(time, value, start, stop):
+    """Highest value from start to stop."""
+    time, value = _record(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the window lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    return float(value[inside].max())
+
+
 def mean_between(time, value, start, stop):
     time, value = _record(time, value)
     if not (time[0] <= start < stop <= time[-1]):

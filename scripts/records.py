@@ -1,11 +1,14 @@
-"""Records on the model: a duty-cycled pulse train, THD sweeps, f0 against trim code and the sensor's capacitance.
+"""Records on the model: a duty-cycled pulse train, THD sweeps, f0 against trim code, the sensor's
+capacitance and an overload pulse.
 
     python3 scripts/records.py STUDY RUNS
 
-STUDY is duty, thd, f0code, sensor or all. RUNS holds one sign-off run of the model bench per corner
-(RUNS/CORNER/spec/model/CORNER/), whose block runs gave the model's parameters, and the
-transistor runs each study compares one point with (RUNS/pulse, RUNS/thd). Each study writes
-doc/records/STUDY.md (and, but for the sensor study, doc/plots/STUDY.png), also when a point fails."""
+STUDY is duty, thd, f0code, sensor, overload or all. RUNS holds one sign-off run of the model bench
+per corner (RUNS/CORNER/spec/model/CORNER/), whose block runs gave the model's parameters, and the
+transistor runs each study compares with (RUNS/pulse, RUNS/thd; the overload study runs its own
+transistor transient with the tt model run's header and cells). Each study writes
+doc/records/STUDY.md (and, but for the sensor study, doc/plots/STUDY.png), also when a point fails,
+and a failed point makes the exit status non-zero."""
 
 import subprocess
 import sys
@@ -37,13 +40,28 @@ CYCLES = 3
 WAKE_LIMIT_S = 6e-6
 
 # THD
+# Only sines that stay inside the input range have a transistor counterpart.
+INPUT_RANGE_A = (0.0, 1.25e-6)
 THD_DC_A = 0.75e-6
-THD_AMPLITUDES_A = (0.1e-6, 0.25e-6, 0.5e-6, 0.75e-6, 1.0e-6, 1.2e-6)
+THD_AMPLITUDES_A = tuple(a for a in (0.1e-6, 0.2e-6, 0.3e-6, 0.4e-6, 0.5e-6)
+                         if INPUT_RANGE_A[0] <= THD_DC_A - a and THD_DC_A + a <= INPUT_RANGE_A[1] + 1e-12)
 THD_FREQUENCIES_HZ = (1e3, 5e3, 20e3, 100e3, 200e3, 500e3)
 THD_POINT = (0.5e-6, 20e3)
 
 # SENSOR
 SENSOR_PF = (5, 7.5, 10, 15, 20)
+
+# F0 AGAINST CODE
+CODE_LIMIT_PCT = 3.0
+
+# OVERLOAD
+OVERLOAD_AMBIENT_A = 0.25e-6
+OVERLOAD_A = 5e-6
+OVERLOAD_START_S = 5e-6
+OVERLOAD_S = 4e-6
+OVERLOAD_EDGE_S = 20e-9
+OVERLOAD_STOP_S = 30e-6
+RECOVERY_BAND_V = 1e-3
 
 
 class RecordError(Exception):
@@ -57,7 +75,7 @@ def corner_run(runs, corner):
         raise RecordError(f"no model parameters in {folder}: run 'make records'")
     figures = read_scalars(folder / "model_figures.txt")
     vdd, temp = CORNERS[corner]
-    return read_scalars(folder / "model_params.txt"), figures, int(figures["trim_code"]), vdd, temp
+    return read_scalars(folder / "model_params.txt"), figures, int(figures["model_code"]), vdd, temp
 
 
 def simulate(folder, name, text):
@@ -249,47 +267,54 @@ def thd(runs):
     return failures
 
 
+def code_table(runs, corner):
+    """The model bench's f0 at every code at the trim search's conditions, model and transistors."""
+    path = runs / corner / "spec" / "model" / corner / "model_codes.txt"
+    table = read_table(path)
+    codes = column(table, "code")
+    if list(codes) != list(range(16)):
+        raise RecordError(f"{path} does not hold codes 0 to 15 in order")
+    return [(int(k), t, m, e) for k, t, m, e in zip(codes, column(table, "transistor_f0_mhz"),
+                                                      column(table, "model_f0_mhz"), column(table, "error_pct"))]
+
+
 def f0code(runs):
-    rows, failures, curves = [], [], {}
+    failures, tables, rows = [], {}, []
     for corner in CORNERS:
         try:
-            params, figures, chosen, vdd, temp = corner_run(runs, corner)
-        except RecordError as error:
-            failures.append(str(error))
+            params, figures, code, vdd, temp = corner_run(runs, corner)
+            tables[corner] = code_table(runs, corner)
+        except (RecordError, MeasureError) as error:
+            failures.append(f"{corner}: {error}")
             continue
-        work = runs / "f0code" / corner
-        found = []
-        for code in range(16):
-            try:
-                simulate(work, f"code{code}", modelbench.model_deck(code, params, vdd, temp))
-                f0, gain, _ = ac_response(work / "model_ac.txt")
-                found.append((code, f0, gain))
-            except MeasureError as error:
-                failures.append(f"{corner} code {code}: {error}")
-        curves[corner] = found
-        rows.append((corner, chosen, figures["transistor_f0_mhz"], figures["model_f0_mhz"], figures["f0_error_pct"]))
-    lines = ["f0 (-90 degree point of V(OUT)/I(IN)) of the model at each code, at each corner's supply and temperature, "
-             "with the parameters that the model bench took at that corner's chosen code.", "",
-             "| code | " + " | ".join(f"{c} f0 (MHz)" for c in curves) + " |", "|---|" + "---|" * len(curves)]
-    for code in range(16):
-        cells = []
-        for corner in curves:
-            match = [f0 for k, f0, _ in curves[corner] if k == code]
-            cells.append(f"{match[0] / 1e6:.3f}" if match else "failed")
-        lines.append(f"| {code} | " + " | ".join(cells) + " |")
-    lines += ["", "Against the transistors at each corner's chosen code (model bench, core extracted):", "",
-              "| corner | code | transistors (MHz) | model (MHz) | difference (%) |", "|---|---|---|---|---|"]
-    lines += [f"| {c} | {k} | {t:.4f} | {m:.4f} | {e:.2f} |" for c, k, t, m, e in rows]
+        rows.append((corner, int(figures["transistor_code"]), code, figures["transistor_f0_mhz"], figures["model_f0_mhz"],
+                     figures["f0_error_pct"]))
+    if "tt" in tables:
+        worst = max(tables["tt"], key=lambda row: abs(row[3]))
+        if abs(worst[3]) > CODE_LIMIT_PCT:
+            failures.append(f"tt code {worst[0]}: the model's f0 is {worst[3]:+.2f} % from the transistors', more than {CODE_LIMIT_PCT:g} %")
+    lines = ["Each corner's process runs its trim search at 27 C and 1.2 V with 0.5 uA into the sensor: the transistors in "
+             "the model bench's own search, the model with its parameters from block runs at those conditions. f0 is the "
+             f"-90 degree point of V(OUT)/I(IN). The model must stay within {CODE_LIMIT_PCT:g} % of the transistors at every "
+             "code at tt.", ""]
+    for corner, table in tables.items():
+        lines += [f"{corner}:", "", "| code | transistors (MHz) | model (MHz) | difference (%) |", "|---|---|---|---|"]
+        lines += [f"| {k} | {t:.4f} | {m:.4f} | {e:+.2f} |" for k, t, m, e in table]
+        lines += [f"", f"Worst at {corner}: {max(abs(row[3]) for row in table):.2f} %.", ""]
+    lines += ["Each side's own code at the corner's supply and temperature (model bench):", "",
+              "| corner | transistor code | model code | transistors (MHz) | model (MHz) | difference (%) |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {c} | {kt} | {km} | {t:.4f} | {m:.4f} | {e:.2f} |" for c, kt, km, t, m, e in rows]
     lines += ["", "Failures: " + ("; ".join(failures) if failures else "none.")]
-    write_record("f0code", "f0 against trim code on the model", lines)
+    write_record("f0code", "f0 against trim code, model and transistors", lines)
 
     def draw(axes):
-        for corner, found in curves.items():
-            if found:
-                codes, f0s, _ = zip(*found)
-                axes.plot(codes, np.array(f0s) / 1e6, "o-", label=corner, markersize=3)
+        for corner, table in tables.items():
+            codes = [row[0] for row in table]
+            line, = axes.plot(codes, [row[1] for row in table], "o-", markersize=3, label=f"{corner} transistors")
+            axes.plot(codes, [row[2] for row in table], "x--", markersize=4, color=line.get_color(), label=f"{corner} model")
         axes.axhspan(0.85, 1.15, color="green", alpha=0.1, label="1 MHz +-15 %")
-    plot("f0code", draw, "trim code", "f0 (MHz)", "model: f0 against trim code")
+    plot("f0code", draw, "trim code", "f0 (MHz)", "f0 against trim code at 27 C, 1.2 V")
     return failures
 
 
@@ -320,7 +345,91 @@ def sensor(runs):
     return failures
 
 
-STUDIES = {"duty": duty, "thd": thd, "f0code": f0code, "sensor": sensor}
+def overload_stimulus():
+    start, stop = OVERLOAD_START_S, OVERLOAD_START_S + OVERLOAD_S
+    points = [(0, 0), (start, 0), (start + OVERLOAD_EDGE_S, OVERLOAD_A), (stop, OVERLOAD_A), (stop + OVERLOAD_EDGE_S, 0)]
+    return "\n".join(["Vpd pd_drive 0 0", "Vtest test_drive 0 0", f"Iambient IN 0 dc {OVERLOAD_AMBIENT_A:g} ac 1",
+                      "Ipulse IN 0 pwl(" + " ".join(f"{t:g} {i:g}" for t, i in points) + ")"])
+
+
+def overload_analysis(n1, n2, name):
+    return "\n".join([f"tran 5n {OVERLOAD_STOP_S:g} 0 5n", "let out_sg = v(OUT)-v(VSG)", f"let n1_sg = {n1}-v(VSG)",
+                      f"let n2_sg = {n2}-v(VSG)", f"wrdata {name}.txt out_sg n1_sg n2_sg"])
+
+
+def overload_figures(path):
+    """Peaks of N1, N2 and OUT above VSG during the pulse and the time OUT takes after it to come back
+    within the band of its level before the pulse."""
+    table = read_table(path)
+    time = column(table, "time")
+    start, stop = OVERLOAD_START_S, OVERLOAD_START_S + OVERLOAD_S + OVERLOAD_EDGE_S
+    output = column(table, "out_sg")
+    before = measure.sample(time, output, start, 0.5e-6)
+    figures = {f"peak_{node}_mv": 1e3 * measure.peak_between(time, column(table, f"{node}_sg"), start, stop + 1e-6)
+               for node in ("n1", "n2", "out")}
+    figures["before_mv"] = 1e3 * before
+    figures["recovery_us"] = 1e6 * measure.recovery_time(time, output, stop, before, RECOVERY_BAND_V)
+    return figures
+
+
+def overload(runs):
+    params, figures, code, vdd, temp = corner_run(runs, "tt")
+    folder = runs / "tt" / "spec" / "model" / "tt"
+    work = runs / "overload"
+    failures, found, traces = [], {}, {}
+    trim = (ROOT / "benches" / "trim.spi").read_text()
+    transistor = f"""kaybiq overload: transistors at tt
+.include {folder / 'header.spice'}
+.include {folder / 'cells.spice'}
+.include {ROOT / 'spice' / 'kaybiq.spice'}
+{modelbench.bench_params({'input_dc': f'{OVERLOAD_AMBIENT_A:g}'})}
+{modelbench.environment()}
+Xdut IN OUT VSG IREF PD TEST TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 kaybiq
+Cload OUT 0 0.1p
+{overload_stimulus()}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{trim}
+{overload_analysis('v(xdut.xcore.n1)', 'v(xdut.xcore.n2)', 'overload_transistors')}
+.endc
+.end
+"""
+    model = modelbench.model_deck(code, params, vdd, temp, overload_stimulus(),
+                                  overload_analysis("v(ndut#n1)", "v(ndut#n2)", "overload_model"),
+                                  input_dc=f"{OVERLOAD_AMBIENT_A:g}")
+    for side, text in (("transistors", transistor), ("model", model)):
+        try:
+            simulate(work, f"overload_{side}", text)
+            found[side] = overload_figures(work / f"overload_{side}.txt")
+            table = read_table(work / f"overload_{side}.txt")
+            traces[side] = (column(table, "time"), column(table, "out_sg"), column(table, "n2_sg"))
+        except (MeasureError, OSError) as error:
+            failures.append(f"{side}: {error}")
+    labels = (("peak_n1_mv", "highest N1 during the pulse (mV over VSG)"), ("peak_n2_mv", "highest N2 (mV over VSG)"),
+              ("peak_out_mv", "highest OUT (mV over VSG)"), ("before_mv", "OUT before the pulse (mV over VSG)"),
+              ("recovery_us", f"OUT back within {RECOVERY_BAND_V * 1e3:g} mV of that level after the pulse (us)"))
+    lines = [f"A pulse of {OVERLOAD_A * 1e6:g} uA for {OVERLOAD_S * 1e6:g} us on {OVERLOAD_AMBIENT_A * 1e6:g} uA ambient "
+             f"at tt, four times the input range, with the transistors (trimmed by their own search, code from the run) "
+             f"and the model (its own code, {code}). Each node's level is taken against VSG.", "",
+             "| figure | transistors | model |", "|---|---|---|"]
+    for key, label in labels:
+        cells = [f"{found[side][key]:.2f}" if side in found else "failed" for side in ("transistors", "model")]
+        lines.append(f"| {label} | {cells[0]} | {cells[1]} |")
+    lines += ["", "Failures: " + ("; ".join(failures) if failures else "none.")]
+    write_record("overload", "Overload pulse on the model and the transistors", lines)
+
+    def draw(axes):
+        for side, (time, output, n2) in traces.items():
+            line, = axes.plot(time * 1e6, output * 1e3, label=f"{side}, OUT", linewidth=0.9)
+            axes.plot(time * 1e6, n2 * 1e3, "--", color=line.get_color(), label=f"{side}, N2", linewidth=0.7)
+    plot("overload", draw, "time (us)", "level over VSG (mV)", f"tt: {OVERLOAD_A * 1e6:g} uA for {OVERLOAD_S * 1e6:g} us")
+    return failures
+
+
+STUDIES = {"duty": duty, "thd": thd, "f0code": f0code, "sensor": sensor, "overload": overload}
 
 
 def main(argv):
@@ -333,7 +442,7 @@ def main(argv):
     for name in names:
         try:
             failures = STUDIES[name](runs)
-        except RecordError as error:
+        except (RecordError, MeasureError, OSError) as error:
             print(f"records: {name}: {error}")
             return 1
         print(f"records: {name}: {'failures: ' + '; '.join(failures) if failures else 'done'}")

@@ -346,3 +346,37 @@ def test_step_from_ac_of_single_pole():
 def test_step_from_ac_refuses_a_short_record():
     with pytest.raises(MeasureError):
         measure.step_from_ac([1e3, 1e4], [1, 1], [0, 0], [1e-6])
+
+
+# OVERLOAD RECOVERY
+
+def overload_case(tau=0.5e-6, sign=1.0):
+    time = np.linspace(0, 20e-6, 4001)
+    value = np.full_like(time, 0.0375)
+    after = time >= 9e-6
+    value[after] += sign * 0.2 * np.exp(-(time[after] - 9e-6) / tau)
+    return time, value
+
+
+def test_recovery_time_of_an_exponential_either_way():
+    for sign in (1.0, -1.0):
+        time, value = overload_case(sign=sign)
+        assert measure.recovery_time(time, value, 9e-6, 0.0375, 1e-3) == pytest.approx(0.5e-6 * math.log(200), rel=2e-3)
+    time, value = overload_case(tau=1e-6)
+    assert measure.recovery_time(time, value, 9e-6, 0.0375, 1e-3) == pytest.approx(1e-6 * math.log(200), rel=2e-3)
+
+
+def test_recovery_time_fails_on_a_signal_that_never_comes_back():
+    time, value = overload_case(tau=1e-3)
+    with pytest.raises(MeasureError, match="not come back"):
+        measure.recovery_time(time, value, 9e-6, 0.0375, 1e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.recovery_time(time, value, 30e-6, 0.0375, 1e-3)
+
+
+def test_peak_between_takes_the_window_only():
+    time, value = overload_case()
+    assert measure.peak_between(time, value, 9e-6, 12e-6) == pytest.approx(0.2375, rel=1e-3)
+    assert measure.peak_between(time, value, 0.0, 8e-6) == pytest.approx(0.0375)
+    with pytest.raises(MeasureError):
+        measure.peak_between(time, value, 15e-6, 25e-6)
