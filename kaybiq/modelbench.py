@@ -32,6 +32,7 @@ TRIM_CODES = 16
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.2
 DRIVE_V = 0.25                  # input step of the OTAs' output sweeps, past their linear range
+FULL_SCALE_A = 1.25e-6          # input of the follower's output sweep
 SPAN_CODES = (0, 15)            # codes at which the trim's effect on gm and the lags is measured
 DAC_CODES = (0, 1, 2, 4, 8, 15)
 CODE_LIMIT_PCT = 3.0
@@ -228,8 +229,11 @@ wrdata sweep2.txt i(v2p) i(v2m)
 
 
 def outputs_deck(header, netlist, code, vdd, vsg):
-    """The follower and the transconductor alone, outputs at VSG: the follower's DC output and its
-    output sweep at 0.5 uA, the most it gives into a low IN, and the transconductor from rail to rail."""
+    """The follower and the transconductor alone, outputs at VSG: the follower's DC output, its
+    output sweep at full scale, the most it gives into a low IN, and the transconductor from rail to rail.
+
+    The follower's window is taken at full scale, because at 0.5 uA and 85 C its output conductance
+    alone takes its current to zero near the window's edge."""
     return f"""kaybiq model bench: follower and transconductor alone
 .include {header}
 .include {netlist}
@@ -280,11 +284,12 @@ alter iin dc = 0
 op
 let follower_zero = i(vfo)
 print follower_zero
+alter iin dc = {FULL_SCALE_A:g}
+dc vfo 0 {vdd:g} 10m
+wrdata sweepk.txt i(vfo)
 alter iin dc = {INPUT_DC:g}
 dc vr 0 {vdd:g} 5m
 wrdata sweepr.txt i(vr)
-dc vfo 0 {vdd:g} 10m
-wrdata sweepk.txt i(vfo)
 dc vfin 0 {vdd - 0.3:g} 10m
 wrdata sweepf.txt i(vfin)
 .endc

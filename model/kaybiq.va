@@ -246,6 +246,8 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         iin = (drive - vpar) / rin;
         I(follow) <+ -1e-3 * vpar;
         I(follow) <+ ddt(1e-9 * lin * V(follow));
+        // The branch's current would otherwise run down over lin / rin, microseconds, into power-down.
+        I(follow) <+ 1e-3 * (1.0 - en) * V(follow);
         I(VDD, IN) <+ iin;
         I(IN, VSS) <+ (1.0 - en) * gpd * V(IN, VSS);
         I(lagk) <+ 1e-3 * (V(lagk) - 1e6 * iin) * speedb;
