@@ -472,14 +472,14 @@ def check_log(text, name):
             raise MeasureError(f"{name}: ngspice reported: {line.strip()}")
 
 
-def run(folder, name, text):
+def run(folder, name, text, env=None):
     """Write a deck and run ngspice on it; a non-zero exit or an error in its log fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {done.returncode}, see {log}")
     check_log(log.read_text(errors="replace"), name)

@@ -10,6 +10,8 @@ transistor transient with the tt model run's header and cells). Each study write
 doc/records/STUDY.md (and, but for the sensor study, doc/plots/STUDY.png), also when a point fails,
 and a failed point makes the exit status non-zero."""
 
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -78,9 +80,23 @@ def corner_run(runs, corner):
     return read_scalars(folder / "model_params.txt"), figures, int(figures["model_code"]), vdd, temp
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, env=None):
     folder.mkdir(parents=True, exist_ok=True)
-    return modelbench.run(folder, name, text)
+    return modelbench.run(folder, name, text, env)
+
+
+def kit_setup(folder):
+    """The kit's ngspice start-up file beside a transistor deck run outside the sign-off command,
+    which loads the device models, and the environment it reads."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RecordError("PDK_ROOT is not set, so the transistor run has no device models")
+    source = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise RecordError(f"no {source}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, folder / ".spiceinit")
+    return {**os.environ, "PDK": "ihp-sg13g2"}
 
 
 def command_line():
@@ -400,9 +416,10 @@ set wr_vecnames
     model = modelbench.model_deck(code, params, vdd, temp, overload_stimulus(),
                                   overload_analysis("v(ndut#n1)", "v(ndut#n2)", "overload_model"),
                                   input_dc=f"{OVERLOAD_AMBIENT_A:g}")
+    env = kit_setup(work)
     for side, text in (("transistors", transistor), ("model", model)):
         try:
-            simulate(work, f"overload_{side}", text)
+            simulate(work, f"overload_{side}", text, env)
             found[side] = overload_figures(work / f"overload_{side}.txt")
             table = read_table(work / f"overload_{side}.txt")
             traces[side] = (column(table, "time"), column(table, "out_sg"), column(table, "n2_sg"))

@@ -116,7 +116,7 @@ def datasheet_view(row, run, entries):
     """schematic, extracted or model, as each figure was made."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        if row["figure"] == "model.f0_error_pct":
+        if row["figure"] in ("model.f0_error_pct", "model.code_error_pct"):
             return "model against transistors (core extracted)"
         return "model (parameters from block runs, core extracted)"
     if row["figure"].endswith("area_um2"):
