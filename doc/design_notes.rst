@@ -436,3 +436,33 @@ Model distortion
 ----------------
 
 The tanh curves were first fitted to the OTAs' and the transconductor's DC sweeps within 150 mV of their crossings, with the centre at the crossing, and the model's THD at 0.5 uA, 20 kHz read -35.1 dB against the transistors' -39.9 dB. A degenerated pair is flatter in the middle and sharper at the ends than a tanh, so a wide fit overstates the curvature that the signal sees, and a centre moved to balance the operating point changes the even harmonics. With the wider transconductor the gap grew to 4.5 dB (-41.5 against -46.0 dB). The fit now spans 40 mV below the crossing to 90 mV above it, the range the nodes swing through from rest to full scale, with the centre and an offset current free, and the model balances its operating point with the node offset currents instead. The model then read -44.7 dB, 1.2 dB above the transistors, as ``doc/records/thd.md`` states.
+
+Model from block runs alone
+===========================
+
+The model bench no longer takes anything from the whole-circuit run. The OTAs, the follower and the transconductor alone, each output held at VSG, give the tanh curves with their offsets, the output sweeps from rail to rail and the follower's DC output. The bias block alone gives the trim's base and bit weights. The model then rests at its own levels, and the extracted core with its loops opened is run at those levels for the small-signal parameters, at code 7 and again at codes 0 and 15 for the trim's effect on gm and the mirror lags. The model runs its own trim search at 27 C and 1.2 V with parameters taken at those conditions, and only then goes back to the corner. The notes below record what the first runs of this bench showed. Figures are model against transistors with the core extracted, from ``signoff sim signoff/kaybiq.toml model --corner CORNER``.
+
+A limit divided by the bias
+---------------------------
+
+The first model with soft limits stopped in its operating point ("trouble with node iref"). The limit divided each curve by an amplitude that scaled with the bias, which is zero where Newton starts, and OpenVAF's ``pow`` of a negative base gave NaN. The limit now acts on the curve before the bias scales it, and its fourth power is written out as products.
+
+The follower's window read its conductance
+------------------------------------------
+
+The follower's output falls by about 2 uS from rest before its copy collapses near 0.74 V at tt. Normalised by its current at VSG alone, the sweep gave a window 94 mV wide that took 4% off the copy at N1's rest level, and the model's transimpedance read 47.5 kohm against 49.6 kohm. A straight line through the level is now taken out before the edge is sought, because the node conductance already carries that slope. At fast, 85 C and 0.5 uA the line alone reaches zero before the edge, so the follower's window is taken at full scale (1.25 uA).
+
+One power law for the trim
+--------------------------
+
+With gm and the lags as one power of the filter bias, fitted through codes 0 and 15, the model read +2.0% at code 0 and -0.4% in the middle codes at tt. gm's exponent is 0.78 from code 0 to code 7 and 0.71 from code 7 to code 15, because the pairs leave weak inversion as the bias grows. ln(gm) and the lags' speed are now quadratic in the logarithm of the bias ratio, exact at the three measured codes, and the worst code at tt reads 0.7%.
+
+Reference capacitance charged in power-down
+-------------------------------------------
+
+The model's power-down current read 8.2 nA at tt against 1.85 nA from the blocks with PD high. The 2 pF of the reference's diode gates sat on the IREF pin, and the bench's 100 Mohm reference resistance was still charging it 18 us into power-down. The capacitance now sits behind the model's power-down cut, as the gates do behind the transistors' cut.
+
+The follower's branch current in power-down
+-------------------------------------------
+
+At slow the model's power-down current read 4.8 nA against 0.27 nA from the blocks. The follower's input branch holds its current in an inductance that ran down over lin / rin (about 2 us) into power-down, from VDD into IN. The branch state is now discharged while PD is high.
