@@ -294,6 +294,16 @@ def code_table(runs, corner):
                                                       column(table, "model_f0_mhz"), column(table, "error_pct"))]
 
 
+def code_limit(table, corner):
+    """A failure for the worst code of a table, if it lies further from the transistors than the limit."""
+    if not table:
+        return [f"{corner}: no codes"]
+    code, _, _, error = max(table, key=lambda row: abs(row[3]))
+    if abs(error) > CODE_LIMIT_PCT:
+        return [f"{corner} code {code}: the model's f0 is {error:+.2f} % from the transistors', more than {CODE_LIMIT_PCT:g} %"]
+    return []
+
+
 def f0code(runs):
     failures, tables, rows = [], {}, []
     for corner in CORNERS:
@@ -306,9 +316,7 @@ def f0code(runs):
         rows.append((corner, int(figures["transistor_code"]), code, figures["transistor_f0_mhz"], figures["model_f0_mhz"],
                      figures["f0_error_pct"]))
     if "tt" in tables:
-        worst = max(tables["tt"], key=lambda row: abs(row[3]))
-        if abs(worst[3]) > CODE_LIMIT_PCT:
-            failures.append(f"tt code {worst[0]}: the model's f0 is {worst[3]:+.2f} % from the transistors', more than {CODE_LIMIT_PCT:g} %")
+        failures += code_limit(tables["tt"], "tt")
     lines = ["Each corner's process runs its trim search at 27 C and 1.2 V with 0.5 uA into the sensor: the transistors in "
              "the model bench's own search, the model with its parameters from block runs at those conditions. f0 is the "
              f"-90 degree point of V(OUT)/I(IN). The model must stay within {CODE_LIMIT_PCT:g} % of the transistors at every "
