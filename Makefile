@@ -58,7 +58,8 @@ plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
 
 # Records on the model: the model bench at each corner gives the parameters, the pulse and thd
-# benches at tt the transistor points they are compared with.
+# benches at tt the transistor points they are compared with. The overload record runs its own
+# transistor transient at tt.
 RECORD_RUNS := build/records
 
 records: setup layout $(OSDI)

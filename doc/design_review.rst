@@ -149,3 +149,13 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - OUT is a window node, and VSG sits about 15 mV under the window's centre.
      - ``window`` rows, from the measured levels of N1, N2 and OUT
+   * - DR34
+     - The model was handed the transistors' operating point (the levels of N1, N2 and OUT from the whole-circuit run set its offsets and gm slopes) and their trim code, so ``model_f0`` compared two copies of one small-signal point. Away from the chosen code the trim law was off (code 0 at tt: 0.736 MHz on the model against 0.702 MHz on the transistors). The power-down current was a default, and the active current counted the signal current twice.
+     - serious
+     - Every parameter comes from block runs: the OTAs, the follower and the transconductor alone, the bias block's trim currents, and the extracted core opened at the model's own levels at codes 0, 7 and 15. The model rests at its own levels, runs its own trim search at 27 C and 1.2 V and goes back to the corner. gm and the mirror lags follow the filter bias. Supply current comes from the blocks at zero input and with PD high.
+     - ``model`` at every corner (rows ``model_f0`` and ``model_gain_f0``, and ``model_code`` over all 16 codes at tt); ``doc/records/f0code.md``; ``tests/test_modelbench.py``
+   * - DR35
+     - The model had no output window or supply bound. 5 uA for 4 us at tt drove N2 to 1.98 V above VSG, and the THD record held input currents outside 0 to 1.25 uA.
+     - serious
+     - Each OTA output has a source half and a sink half, whose edges are logistic windows fitted to the block's own output sweep from rail to rail. Each curve is limited to the saturation current its block showed, the follower's copy has a window of its own, and N1, N2, OUT and IN have smooth junctions to both rails. The THD record keeps sines inside 0 to 1.25 uA.
+     - ``doc/records/overload.md`` (the model against one transistor transient at tt, made by ``make records``); window and limit cases in ``tests/test_fit.py``

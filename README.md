@@ -138,7 +138,9 @@ make job      # the pulse bench at tt: prints the input currents, the expected a
 
 ## Model
 
-`model/kaybiq.va` is a continuous-time Verilog-A model of the whole IP with the IP's pins, compiled by OpenVAF into `build/model/kaybiq.osdi`. It reads as the biquad's node equations: the follower's input branch and copy, each OTA output as a tanh curve through its mirror's lag, the transconductor as a grounded tanh conductance, the node capacitances, the offsets, and PD, HOLD, TEST and TRIM as smooth functions of their pins. The bench `model` (`kaybiq/modelbench.py`) takes every parameter from block runs at the corner and the chosen code, with the extracted core's loops opened at N1, N2 and OUT, and prints how far the model's f0 lies from the transistors' (row `model_f0`) and the model's gain at f0 (row `model_gain_f0`). The planted fault `ibf2_base_copy` moves that gain out of its band. The duty-cycled pulse train, the THD sweeps, f0 against code and the sensor's capacitance run on the model (`make records`), each compared with the transistors at one point.
+`model/kaybiq.va` is a continuous-time Verilog-A model of the whole IP with the IP's pins, compiled by OpenVAF into `build/model/kaybiq.osdi`. It reads as the biquad's node equations: the follower's input branch and copy, each OTA output as a tanh curve through its mirror's lag into a source half and a sink half with windows at the rails, the transconductor as a grounded tanh conductance limited to its saturation current, the node capacitances, junctions to both rails, and PD, HOLD, TEST and TRIM as smooth functions of their pins.
+
+The bench `model` (`kaybiq/modelbench.py`) takes every parameter from block runs at the corner. The OTAs, the follower and the transconductor alone give their DC curves, offsets and output sweeps, and the bias block gives the trim's bit weights. The model rests at its own levels, and the extracted core, its loops opened at N1, N2 and OUT, is run at those levels for the transconductances, lags and node admittances at codes 7, 0 and 15. The model then runs the benches' trim search itself, with parameters taken at 27 C and 1.2 V on the corner's process, and goes back to the corner at its own code. The bench prints how far the model's f0 lies from the transistors' (row `model_f0`), the model's gain at f0 (row `model_gain_f0`) and the worst difference over the 16 codes of the trim search at tt (row `model_code`). The planted fault `ibf2_base_copy` moves that gain out of its band. The duty-cycled pulse train, the THD sweeps, f0 against code, the sensor's capacitance and an overload pulse run on the model (`make records`), each compared with the transistors.
 
 ## Documents
 

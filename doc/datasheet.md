@@ -115,7 +115,7 @@ AC response at the three corners after trim, with the f0 band (sign-off run, cor
 
 ![AC response](plots/ac.png)
 
-f0 against trim code at each corner (record f0code, model; each corner's chosen code compared with the transistors in `records/f0code.md`):
+f0 against trim code at 27 C and 1.2 V on each corner's process, model and transistors (record f0code; the table in `records/f0code.md`):
 
 ![f0 against trim code](plots/f0code.png)
 
@@ -139,6 +139,10 @@ THD against amplitude at 20 kHz on 0.75 uA DC (record thd, model):
 
 ![THD](plots/thd.png)
 
+An overload of 5 uA for 4 us on 0.25 uA at tt, transistors and model (record overload):
+
+![Overload](plots/overload.png)
+
 Layout of the core (Magic, kit device generators):
 
 ![Layout](plots/kb_core_layout.png)
@@ -154,6 +158,8 @@ The production tester asserts TEST, which draws a 0.25 uA step out of IN, and re
 
 ## Model
 
-`model/kaybiq.va` is a continuous-time Verilog-A model compiled by OpenVAF (`make model`). Its pins are the IP's pins, and it reads as the node equations of the biquad: the follower's input branch (its resistance at low frequency, then an inductance with a resistance across it as the loop gain falls) and its copy of gain K with a pole and a zero, both OTAs' outputs as tanh curves through their mirrors' lags, the transconductor as a grounded tanh conductance with its lag, the node capacitances (the netlist's capacitors and wiring plus the devices' share), the offsets, and smooth functions of PD, HOLD, TEST and TRIM. The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner and the chosen code: the extracted core with its loops opened at N1, N2 and OUT gives the transconductances, the follower and the node admittances, the OTAs alone give their DC curves, the transconductor its port, and the bias block alone its start-up, HOLD time and test current. It then simulates the model's and the transistors' AC and prints the difference in f0 (row model_f0) and the model's gain at f0 (row model_gain_f0).
+`model/kaybiq.va` is a continuous-time Verilog-A model compiled by OpenVAF (`make model`). Its pins are the IP's pins, and it reads as the node equations of the biquad: the follower's input branch (its resistance at low frequency, then an inductance with a resistance across it as the loop gain falls) and its copy of gain K with a pole and a zero, both OTAs' outputs as tanh curves through their mirrors' lags, the transconductor as a grounded tanh conductance with its lag, the node capacitances (the netlist's capacitors and wiring plus the devices' share), and smooth functions of PD, HOLD, TEST and TRIM. Each OTA output is a source half and a sink half, each lost at its rail through a window fitted to the block's own output sweep, each curve is limited to the saturation current its block showed, and N1, N2, OUT and IN have junctions to both rails, so an overload stays inside the supply and recovers as the transistors do.
 
-The records in `doc/records/` run on the model and each compares one point with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency), `f0code.md` (f0 against code at each corner) and `sensor.md` (sensor capacitance). `make records` makes them.
+The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner. The OTAs, the follower and the transconductor alone give their DC curves, offsets and output sweeps, the bias block alone its trim currents, start-up, HOLD time and test current, and the blocks together their supply current at zero input and with PD high. The model rests at its own levels, and the extracted core with its loops opened at N1, N2 and OUT is run at those levels for the transconductances, lags, follower and node admittances, at code 7 and at codes 0 and 15 for the trim's effect on gm and the lags. The model then runs the trim search itself, with parameters taken at 27 C and 1.2 V on the corner's process, and goes back to the corner at its own code. The bench prints the difference in f0 from the transistors (row model_f0), the model's gain at f0 (row model_gain_f0) and the largest difference over the 16 codes of the search (row model_code, held at tt).
+
+The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors.
