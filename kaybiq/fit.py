@@ -256,7 +256,7 @@ def window_edge(v, current, level, side):
     return edge, width
 
 
-def limit_amplitude(local, measured, order=4):
+def limit_amplitude(local, measured, order=8):
     """Amplitude a for which i / (1 + (i / a)^order)^(1 / order) on a curve of amplitude local ends at measured.
 
     A local curve that stays under the measured saturation needs no limit, and gets infinity."""

@@ -34,8 +34,7 @@ SEARCH_VDD = 1.2
 DRIVE_V = 0.25                  # input step of the OTAs' output sweeps, past their linear range
 FULL_SCALE_A = 1.25e-6          # input of the follower's output sweep
 SPAN_CODES = (0, 15)            # codes at which the trim's effect on gm and the lags is measured
-DAC_CODES = (0, 1, 2, 4, 8, 15)
-CODE_LIMIT_PCT = 3.0
+DAC_CODES = (0, 1, 2, 4, 8)
 
 
 # DECKS

@@ -167,13 +167,14 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         delivered = (iq + 0.5 * x) * falling((v - vdd + vtop) / stop) - (iq - 0.5 * x) * falling((vbot - v) / sbot);
     endfunction
 
-    // pow() of a negative base is not defined, so the fourth power is written out
+    // i / (1 + (i / a)^8)^(1/8), whose eighth order leaves the linear range alone. pow() of a
+    // negative base is not defined, so the powers are written out.
     analog function real limited;
         input i, a;
         real i, a, u;
         begin
             u = (i / a) * (i / a);
-            limited = i / sqrt(sqrt(1.0 + u * u));
+            limited = i / sqrt(sqrt(sqrt(1.0 + u * u * u * u)));
         end
     endfunction
 

@@ -257,6 +257,8 @@ def test_window_edge_fails_on_a_missing_or_garbled_sweep():
 
 def test_limit_amplitude_ends_the_curve_at_the_measured_saturation():
     a = fit.limit_amplitude(13.1e-6, 8.8e-6)
+    assert 13.1e-6 / (1 + (13.1e-6 / a) ** 8) ** 0.125 == pytest.approx(8.8e-6, rel=1e-9)
+    a = fit.limit_amplitude(13.1e-6, 8.8e-6, order=4)
     assert 13.1e-6 / (1 + (13.1e-6 / a) ** 4) ** 0.25 == pytest.approx(8.8e-6, rel=1e-9)
     assert fit.limit_amplitude(5.0e-6, 5.5e-6) == math.inf
     with pytest.raises(MeasureError):
