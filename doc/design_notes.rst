@@ -466,3 +466,8 @@ The follower's branch current in power-down
 -------------------------------------------
 
 At slow the model's power-down current read 4.8 nA against 0.27 nA from the blocks. The follower's input branch holds its current in an inductance that ran down over lin / rin (about 2 us) into power-down, from VDD into IN. The branch state is now discharged while PD is high.
+
+A soft limit in the linear range
+--------------------------------
+
+The first soft limit, i / (1 + (i / a)^4)^(1/4), brought each OTA's tanh from 5.9 uA down to the 5.5 uA its block saturates at, but it also compressed OTA2's M output, which carries K times the input at N1. THD at 0.5 uA, 20 kHz on 0.75 uA read -42.7 dB on the model against -46.0 dB on the transistors, and -44.1 dB with no limit. An eighth-order limit reaches the same saturation and reads -44.2 dB.
