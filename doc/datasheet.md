@@ -107,7 +107,7 @@ Configuration `signoff/kb_core.toml`:
 
 <!-- results: end -->
 
-The core occupies 420 um x 313 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.28 to 1.33 nC a cycle, and its LED samples of 0.25 uA read within 2.1% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (-1.5% in the dark, +2.1% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
+The core occupies 420 um x 313 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.23 to 1.27 nC a cycle, and its LED samples of 0.25 uA read within 2.4% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (-1.4% in the dark, +2.4% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
 
 ## Curves
 
@@ -150,7 +150,7 @@ Layout of the core (Magic, kit device generators):
 ## Sensitivities
 
 - **Supply step.** IN follows VDD, so a supply step reaches the input through the sensor's capacitance: 10 pA for each V/s with 10 pF. A 10 mV ramp over 1 us moves V(OUT) - V(VSG) by the figure in row supply_step (sign-off run), about 0.5 mV at OUT for each millivolt of supply moved in a microsecond, since 100 nA through 50 kohm gives 5 mV.
-- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.660 at 5 pF to 0.826 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.044 MHz to 0.919 MHz (record sensor, model at tt; the model is within 0.2% of the transistors' f0 and 0.001 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
+- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.660 at 5 pF to 0.825 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.042 MHz to 0.918 MHz (record sensor, model at tt; the model is within 0.4% of the transistors' f0 and 0.003 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
 
 ## Tester constant
 
