@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -149,21 +149,6 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - OUT is a window node, and VSG sits about 15 mV under the window's centre.
      - ``window`` rows, from the measured levels of N1, N2 and OUT
-   * - DR30
-     - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
-     - serious
-     - Every element of the extracted core is placed in its block from the net names of the run's ``cells.spice``. An element that cannot be placed fails the bench.
-     - ``noise`` shares (``in_share_cf_na``, ``in_share_ota1_na``, ``in_share_ota2_na``, ``in_share_otr_na``, ``in_share_bias_na``); ``tests/test_post.py`` with names and nets from a real run (``tests/cases/noise_cells.spice``, ``tests/cases/noise_total.txt``)
-   * - DR31
-     - The wake and start-up rows passed a dead circuit, because the settling time never checked its final value. The start-up deck wired the top level by hand and had lost the transconductor's supply cut.
-     - serious
-     - The wake must end within 20% of 50 mV, each bias current within 5% of the deck's own operating point, and a record already at its final value at the release fails. The start-up deck instantiates ``kaybiq`` and reads the currents inside kb_bias.
-     - ``wake`` and ``startup`` at every corner; dead, stuck, half-gain and garbled records in ``tests/test_post.py``
-   * - DR33
-     - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.
-     - moderate
-     - Switches are left out by their gate net, taken from the run's netlist. The row then read 2.6 mV at ff, 1.32 V, 85 C, set by XF1 and XF2 (``op --corner fast --at temp=85``, core extracted).
-     - ``op``; ``tests/test_post.py`` with a 0.5 um device and switches at negative margin
    * - DR28
      - The saturation row never ran at ss, 1.14 V, 85 C, where it failed at full scale (OTA2's turnaround cascode XNCTB, -12.3 mV), because XRTA and XRTB were sized for the rest current while the turnaround carries 16.3 uA at full scale.
      - serious
@@ -174,31 +159,41 @@ The last column names the bench or run that covers each case. The figures those 
      - serious
      - Mirrors of kb_otr and the OTAs' PMOS turnarounds and output sources at four times the area, the OTAs' NMOS mirrors at 1.56 times, all at the same density, and a sixteenth C2 unit for the phase of the longer mirrors (``doc/design_notes.rst``, Flicker noise and the gain at f0).
      - ``noise`` at every corner and at ss, 1.14 V, 85 C (rows ``noise_slow_hot`` and the stretch row ``noise_margin`` at 2.8 nA); ``ac`` gain at f0 at every corner and under mismatch; ``window``
+   * - DR30
+     - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
+     - serious
+     - Every element of the extracted core is placed in its block from the net names of the run's ``cells.spice``. An element that cannot be placed fails the bench.
+     - ``noise`` shares (``in_share_cf_na``, ``in_share_ota1_na``, ``in_share_ota2_na``, ``in_share_otr_na``, ``in_share_bias_na``); ``tests/test_post.py`` with names and nets from a real run (``tests/cases/noise_cells.spice``, ``tests/cases/noise_total.txt``)
+   * - DR31
+     - The wake and start-up rows passed a dead circuit, because the settling time never checked its final value. The start-up deck wired the top level by hand and had lost the transconductor's supply cut.
+     - serious
+     - The wake must end within 20% of 50 mV, each bias current within 5% of the deck's own operating point, and a record already at its final value at the release fails. The start-up deck instantiates ``kaybiq`` and reads the currents inside kb_bias.
+     - ``wake`` and ``startup`` at every corner; dead, stuck, half-gain and garbled records in ``tests/test_post.py``
    * - DR32
      - The tester row under mismatch ran only at tt, where its constant was calibrated, while the nominal error at fast was 7.25%.
      - serious
      - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are.
      - ``tester`` with 10 mismatch samples at slow and fast (row ``tester_f0_mismatch_corners``)
+   * - DR33
+     - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.
+     - moderate
+     - Switches are left out by their gate net, taken from the run's netlist. The row then read 2.6 mV at ff, 1.32 V, 85 C, set by XF1 and XF2 (``op --corner fast --at temp=85``, core extracted).
+     - ``op``; ``tests/test_post.py`` with a 0.5 um device and switches at negative margin
+   * - DR34
+     - The model was handed the transistors' operating point (the levels of N1, N2 and OUT from the whole-circuit run set its offsets and gm slopes) and their trim code, so ``model_f0`` compared two copies of one small-signal point. Away from the chosen code the trim law was off (code 0 at tt: 0.736 MHz on the model against 0.702 MHz on the transistors). The power-down current was a default, and the active current counted the signal current twice.
+     - serious
+     - Every parameter comes from block runs: the OTAs, the follower and the transconductor alone, the bias block's trim currents, and the extracted core opened at the model's own levels at codes 0, 7 and 15. The model rests at its own levels, runs its own trim search at 27 C and 1.2 V and goes back to the corner. gm and the mirror lags follow the filter bias. Supply current comes from the blocks at zero input and with PD high.
+     - ``model`` at every corner (rows ``model_f0`` and ``model_gain_f0``, and ``model_code`` over all 16 codes at tt); ``doc/records/f0code.md``; ``tests/test_modelbench.py``
+   * - DR35
+     - The model had no output window or supply bound. 5 uA for 4 us at tt drove N2 to 1.98 V above VSG, and the THD record held input currents outside 0 to 1.25 uA.
+     - serious
+     - Each OTA output has a source half and a sink half, whose edges are logistic windows fitted to the block's own output sweep from rail to rail. Each curve is limited to the saturation current its block showed, the follower's copy has a window of its own, and N1, N2, OUT and IN have smooth junctions to both rails. The THD record keeps sines inside 0 to 1.25 uA.
+     - ``doc/records/overload.md`` (the model against one transistor transient at tt, made by ``make records``); window and limit cases in ``tests/test_fit.py``
    * - DR36
      - On a fresh clone ``make setup`` then ``make job`` stopped because the drawn core was missing; CI passed only because ``make test`` draws it first.
      - serious
      - ``job``, ``model-bench`` and every bench target depend on the drawn core and the compiled model.
      - the README's two commands on a fresh clone
-   * - DR41
-     - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
-     - moderate
-     - kb_bias holds the timer reset while VDD is under about 0.9 V or rises faster than about 30 mV/us, so HOLD falls only after the ramp (``doc/design_notes.rst``, Power-up with PD low).
-     - ``powerup`` at every corner (row ``powerup``, at most 6 us from VDD reaching 1.14 V); ``wake``, ``startup`` and ``idd`` after the change
-   * - DR42
-     - The ``labels`` row of ``signoff/pending`` called signoff's status label a fault, but signoff labels a run by its least extracted block, and kb_bias, kb_otr and kb_inject are schematics.
-     - moderate
-     - The row is gone, and the README says why the status reads "on the schematic".
-     - ``signoff/pending``
-   * - DR43
-     - The datasheet's plots came from an older run than the one its figures named.
-     - minor
-     - Every plot is drawn from the named run's folders and names that run under its title.
-     - ``make plots`` after the sign-off run; reading the datasheet
    * - DR37
      - In ``kb_ota`` three of the eight input-pair fingers sat 0.65 um from their n-well edge and the rest 2.1 to 4.8 um, unevenly between the sides, and only the A wells had dummies. The TA copies' centroid sat 5.6 um left of their diode and the TB copies' 5.6 um right of theirs. The kit's models leave out the well-edge effect, so no offset figure can show it.
      - serious
@@ -219,3 +214,18 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,456 um2.
      - ``core_area`` (``kb_core.area_um2``)
+   * - DR41
+     - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
+     - moderate
+     - kb_bias holds the timer reset while VDD is under about 0.9 V or rises faster than about 30 mV/us, so HOLD falls only after the ramp (``doc/design_notes.rst``, Power-up with PD low).
+     - ``powerup`` at every corner (row ``powerup``, at most 6 us from VDD reaching 1.14 V); ``wake``, ``startup`` and ``idd`` after the change
+   * - DR42
+     - The ``labels`` row of ``signoff/pending`` called signoff's status label a fault, but signoff labels a run by its least extracted block, and kb_bias, kb_otr and kb_inject are schematics.
+     - moderate
+     - The row is gone, and the README says why the status reads "on the schematic".
+     - ``signoff/pending``
+   * - DR43
+     - The datasheet's plots came from an older run than the one its figures named.
+     - minor
+     - Every plot is drawn from the named run's folders and names that run under its title.
+     - ``make plots`` after the sign-off run; reading the datasheet

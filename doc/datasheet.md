@@ -107,7 +107,7 @@ Configuration `signoff/kb_core.toml`:
 
 <!-- results: end -->
 
-The core occupies 420 um x 313 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.28 to 1.33 nC a cycle, and its LED samples of 0.25 uA read within 2.1% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (-1.5% in the dark, +2.1% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
+The core occupies 420 um x 313 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.23 to 1.27 nC a cycle, and its LED samples of 0.25 uA read within 2.4% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (-1.4% in the dark, +2.4% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
 
 ## Curves
 
@@ -115,7 +115,7 @@ AC response at the three corners after trim, with the f0 band (sign-off run, cor
 
 ![AC response](plots/ac.png)
 
-f0 against trim code at each corner (record f0code, model; each corner's chosen code compared with the transistors in `records/f0code.md`):
+f0 against trim code at 27 C and 1.2 V on each corner's process, model and transistors (record f0code; the table in `records/f0code.md`):
 
 ![f0 against trim code](plots/f0code.png)
 
@@ -139,6 +139,10 @@ THD against amplitude at 20 kHz on 0.75 uA DC (record thd, model):
 
 ![THD](plots/thd.png)
 
+An overload of 5 uA for 4 us on 0.25 uA at tt, transistors and model (record overload):
+
+![Overload](plots/overload.png)
+
 Layout of the core (Magic, kit device generators):
 
 ![Layout](plots/kb_core_layout.png)
@@ -146,7 +150,7 @@ Layout of the core (Magic, kit device generators):
 ## Sensitivities
 
 - **Supply step.** IN follows VDD, so a supply step reaches the input through the sensor's capacitance: 10 pA for each V/s with 10 pF. A 10 mV ramp over 1 us moves V(OUT) - V(VSG) by the figure in row supply_step (sign-off run), about 0.5 mV at OUT for each millivolt of supply moved in a microsecond, since 100 nA through 50 kohm gives 5 mV.
-- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.660 at 5 pF to 0.826 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.044 MHz to 0.919 MHz (record sensor, model at tt; the model is within 0.2% of the transistors' f0 and 0.001 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
+- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.660 at 5 pF to 0.825 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.042 MHz to 0.918 MHz (record sensor, model at tt; the model is within 0.4% of the transistors' f0 and 0.003 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
 
 ## Tester constant
 
@@ -154,6 +158,8 @@ The production tester asserts TEST, which draws a 0.25 uA step out of IN, and re
 
 ## Model
 
-`model/kaybiq.va` is a continuous-time Verilog-A model compiled by OpenVAF (`make model`). Its pins are the IP's pins, and it reads as the node equations of the biquad: the follower's input branch (its resistance at low frequency, then an inductance with a resistance across it as the loop gain falls) and its copy of gain K with a pole and a zero, both OTAs' outputs as tanh curves through their mirrors' lags, the transconductor as a grounded tanh conductance with its lag, the node capacitances (the netlist's capacitors and wiring plus the devices' share), the offsets, and smooth functions of PD, HOLD, TEST and TRIM. The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner and the chosen code: the extracted core with its loops opened at N1, N2 and OUT gives the transconductances, the follower and the node admittances, the OTAs alone give their DC curves, the transconductor its port, and the bias block alone its start-up, HOLD time and test current. It then simulates the model's and the transistors' AC and prints the difference in f0 (row model_f0) and the model's gain at f0 (row model_gain_f0).
+`model/kaybiq.va` is a continuous-time Verilog-A model compiled by OpenVAF (`make model`). Its pins are the IP's pins, and it reads as the node equations of the biquad: the follower's input branch (its resistance at low frequency, then an inductance with a resistance across it as the loop gain falls) and its copy of gain K with a pole and a zero, both OTAs' outputs as tanh curves through their mirrors' lags, the transconductor as a grounded tanh conductance with its lag, the node capacitances (the netlist's capacitors and wiring plus the devices' share), and smooth functions of PD, HOLD, TEST and TRIM. Each OTA output is a source half and a sink half, each lost at its rail through a window fitted to the block's own output sweep, each curve is limited to the saturation current its block showed, and N1, N2, OUT and IN have junctions to both rails, so an overload stays inside the supply and recovers as the transistors do.
 
-The records in `doc/records/` run on the model and each compares one point with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency), `f0code.md` (f0 against code at each corner) and `sensor.md` (sensor capacitance). `make records` makes them.
+The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner. The OTAs, the follower and the transconductor alone give their DC curves, offsets and output sweeps, the bias block alone its trim currents, start-up, HOLD time and test current, and the blocks together their supply current at zero input and with PD high. The model rests at its own levels, and the extracted core with its loops opened at N1, N2 and OUT is run at those levels for the transconductances, lags, follower and node admittances, at code 7 and at codes 0 and 15 for the trim's effect on gm and the lags. The model then runs the trim search itself, with parameters taken at 27 C and 1.2 V on the corner's process, and goes back to the corner at its own code. The bench prints the difference in f0 from the transistors (row model_f0), the model's gain at f0 (row model_gain_f0) and the largest difference over the 16 codes of the search (row model_code, held at tt).
+
+The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors.
