@@ -550,6 +550,8 @@ The shorter degeneration raised the PMOS output sources' noise, so the mirrors a
 
 The extracted core read 0.02 higher in gain at f0 than the schematic at fast, and the mismatch samples spread 0.015 above the nominal, so every version above 0.74 on the schematic would put a sample near the 0.78 limit. We kept the last version. The sixteenth C2 unit (C2/C1 = 4) takes back the phase of the longer mirrors, and costs about 0.02 nA because the trim raises the bias to hold f0. The follower's shunt is the largest single source left (1.0 nA each unit, 35% flicker), and its area costs the most phase at node A.
 
+The redrawn core with that version read 2.78 nA, but the tester's error at fast rose from 7.25% to 8.48% (``tester --corner fast``, core extracted), over the 8% limit, while the schematic read 1.6%. The tester's constant comes from the typical response, so its error at a corner follows how far that corner's outside phase lies from tt's, and the trim takes the bias, and with it every mirror pole, lowest at fast. The extracted core adds the drawn diffusion and wiring on the turnaround nodes, where the four-times PMOS gates already sat. With the OTAs' PMOS turnarounds and output sources back at 4 um by 1 um the error at fast fell to 4.35%. With the transconductor's mirrors back at their old size it rose to 12.5% instead, because their lag at OUT offsets part of the OTAs'. So only the OTAs' PMOS went back, which gives up part of the noise gained.
+
 Power-up with PD low
 --------------------
 
@@ -558,9 +560,10 @@ The wake timer's charge current comes from the bias, so with PD held low during 
 - A branch of a PMOS copy of PG, rhigh and an NMOS diode, compared with a smaller copy of PG. It never tripped. PG starves behind the timer's cascode at a low supply, so the branch's current, and with it the threshold, falls with the supply it should measure.
 - A PMOS diode, a PTAT drop on rhigh and a sink copy of NGATE, compared with a three-quarter copy (SUPOK). HOLD then fell at 0.81, 0.88 and 0.69 V of VDD at tt, slow and fast, and power-up read 5.6, 2.1 and 12.2 us. With rppd for the drop (it spreads less than rhigh and its temperature coefficient is small) the thresholds moved to 0.87, 0.90 and 0.84 V, and power-up read 5.9, 2.1 and 9.3 us.
 - OUT then still crept by 0.35 to 0.6 mV for 20 us after the ramp. While VDD rises, the follower's gate filter (2.7 Mohm, 3 pF) lags the replica by a few millivolts, and the lag then leaks out through the sensor's 10 pF. Tying rhigh's body to VDD made it worse (8.0 and 10.9 us), so the lag is not the resistor's own capacitance. HOLD must not fall before the ramp ends.
-- A ramp detector: 2.9 pF from VDD into an NMOS diode, whose copy is compared with a ninth of the level branch (SLWB), and a NAND of SUPOK and SLWB drives the timer's reset. The first version took the comparison current and a standing current for the diode from PG, and the operating points at ss then needed source stepping 38 times in one ac run and failed three times. Without any standing current the diode node floats in DC and the wake deck's operating point failed at tt. Both currents now come from the level branch's diode, 0.1 uA and 14 nA.
+- A ramp detector: 2.9 pF from VDD into an NMOS diode, whose copy is compared with a ninth of the level branch (SLWB), and a NAND of SUPOK and SLWB drives the timer's reset. The first version took the comparison current and a standing current for the diode from PG, and the operating points at ss then needed source stepping 38 times in one ac run and failed three times. Without any standing current the diode node floats in DC and the wake deck's operating point failed at tt. Both currents now come from the level branch's diode, 0.1 uA and 14 nA. On the schematic core power-up then read 4.2, 4.1 and 5.2 us.
+- With the redrawn core the op deck at ss, -20 C failed its operating points in the trim search twice. Run directly on that deck's netlist, the circuit without the detector needed source stepping 6 times and failed none, with the detector 12 times and failed twice, with the rppd of the level branch replaced by an ideal resistor twice and failed none, and with it split in eight, replaced by rhigh or by an NMOS diode it still failed. Only the branch without any resistor converged as well as the circuit without the detector (source stepping 4 times, no failure), and the level comparator helps too (28 steps and 6 failures without it). So the level branch is now the PMOS diode on its sink alone, and its threshold falls to about 0.6 V. The ramp condition keeps HOLD until the ramp ends, which is what the power-up bench needs, but a supply that rises slower than about 30 mV/us can see HOLD fall once it passes 0.6 V.
 
-With the last version power-up reads 4.2, 4.1 and 5.2 us at tt, slow and fast, wake 2.8 us at tt and 2.3 us at fast, and no operating point needed gmin or source stepping (schematic core). The ramp threshold is about 30 mV/us at tt, three times the supply bench's 10 mV/us step, and 22 to 40 mV/us over the corners. A supply that rises faster than that while the filter runs restarts the hold, as a power-down release would.
+The ramp threshold is about 30 mV/us at tt, three times the supply bench's 10 mV/us step, and 22 to 40 mV/us over the corners. A supply that rises faster than that while the filter runs restarts the hold, as a power-down release would. The power-up sequence for slower supplies is to keep PD high until VDD is in its range, as the datasheet says.
 
 Layout of the core
 ==================

@@ -157,7 +157,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR29
      - Noise was 2.92 nA at ss, 1.14 V, 85 C against 3 nA, 35% of it flicker from small NMOS mirrors in kb_otr and small NMOS copies in the OTAs.
      - serious
-     - Mirrors of kb_otr and the OTAs' PMOS turnarounds and output sources at four times the area, the OTAs' NMOS mirrors at 1.56 times, all at the same density, and a sixteenth C2 unit for the phase of the longer mirrors (``doc/design_notes.rst``, Flicker noise and the gain at f0).
+     - Mirrors of kb_otr at four times the area, the OTAs' NMOS mirrors at 1.56 times, both at the same density, and a sixteenth C2 unit for the phase of the longer mirrors. Larger OTA PMOS turnarounds were tried and dropped, because they pushed the tester's error at fast over 8% (``doc/design_notes.rst``, Flicker noise and the gain at f0).
      - ``noise`` at every corner and at ss, 1.14 V, 85 C (rows ``noise_slow_hot`` and the stretch row ``noise_margin`` at 2.8 nA); ``ac`` gain at f0 at every corner and under mismatch; ``window``
    * - DR30
      - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
@@ -217,7 +217,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR41
      - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
      - moderate
-     - kb_bias holds the timer reset while VDD is under about 0.9 V or rises faster than about 30 mV/us, so HOLD falls only after the ramp (``doc/design_notes.rst``, Power-up with PD low).
+     - kb_bias holds the timer reset while its reference branch is starved (VDD under about 0.6 V) or VDD rises faster than about 30 mV/us, so HOLD falls only after the ramp; the datasheet asks for PD high during slower ramps (``doc/design_notes.rst``, Power-up with PD low).
      - ``powerup`` at every corner (row ``powerup``, at most 6 us from VDD reaching 1.14 V); ``wake``, ``startup`` and ``idd`` after the change
    * - DR42
      - The ``labels`` row of ``signoff/pending`` called signoff's status label a fault, but signoff labels a run by its least extracted block, and kb_bias, kb_otr and kb_inject are schematics.

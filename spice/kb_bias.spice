@@ -123,16 +123,15 @@ XCP3 PG VSS cparasitic c=5f
 XCP4 CAPN VSS cparasitic c=5f
 
 * SUPPLY LEVEL
-* The timer is held reset while VDD is too low for a PMOS diode, a PTAT drop on rppd and a sink
-* copy of NGATE in series (about 0.9 V at tt), or while VDD rises faster than about 30 mV/us, so
+* The timer is held reset while the reference branch (a PMOS diode on a sink copy of NGATE) is
+* starved, which it is until VDD is about 0.6 V, and while VDD rises faster than about 30 mV/us, so
 * HOLD outlasts a supply ramp even with PD low. During a ramp the follower's gate filter lags the
-* replica, so HOLD must not fall before the ramp ends. The diode's and the drop's temperature terms
-* largely cancel, and rppd spreads less than rhigh. The copies run from NGATE and the branch, never
-* from PG, because PG starves with the timer's cascode at a low supply, and copies of PG left the
-* operating point without a solution at ss.
+* replica, so HOLD must not fall before the ramp ends. The copies run from NGATE and the branch,
+* never from PG, because PG starves with the timer's cascode at a low supply, and copies of PG
+* left the operating point without a solution at ss. A PTAT drop on rppd or rhigh in the branch
+* raised the level to 0.9 V but also stopped operating points at ss, -20 C.
 XPSD SLP SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                   ; branch diode
-XRSD SLP SLN VSS rppd w=0.5u l=960u b=0                                                                                ; 0.45 V at 0.91 uA
-XNSB SLN NGATE QL VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                               ; 16 fingers, 0.91 uA branch sink
+XNSB SLP NGATE QL VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                               ; 16 fingers, 0.91 uA branch sink
 XPSE SUPOK SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 ; copies the branch current
 XNSE SUPOK NGATE QLE VSS sg13_lv_nmos w=6u l=4u ng=12 ad=2.04p as=2.04p pd=20.16u ps=20.16u                             ; 12 fingers, so SUPOK rises once the branch carries three quarters
 XSSL QL PDXB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                           ; source switch, same drop per finger
