@@ -3,7 +3,9 @@
 * temperature, supply and the bench's own input come back. The deck gives its own DC input as
 * input_dc, and Itrim makes up the difference during the search.
 * The code and supply are set with alter, never alterparam and reset, because an operating point
-* after reset often fails to converge on these models.
+* after reset often fails to converge on these models. The codes are visited in Gray order, so each
+* operating point starts from one that differs by a single trim bit; a step of all four bits (7 to 8)
+* failed to converge at ss with the extracted core.
 op
 let corner_temp = v(temp_probe)
 let corner_vdd = v(VDD)
@@ -20,10 +22,15 @@ let search = 0
 alter vdd dc = 1.2
 option temp = 27
 while search < 16
-  let bit3 = floor(search/8)
-  let bit2 = floor(search/4) - 2*floor(search/8)
-  let bit1 = floor(search/2) - 2*floor(search/4)
-  let bit0 = search - 2*floor(search/2)
+  let step3 = floor(search/8)
+  let step2 = floor(search/4) - 2*floor(search/8)
+  let step1 = floor(search/2) - 2*floor(search/4)
+  let step0 = search - 2*floor(search/2)
+  let bit3 = step3
+  let bit2 = abs(step3 - step2)
+  let bit1 = abs(step2 - step1)
+  let bit0 = abs(step1 - step0)
+  let code_tried = 8*bit3 + 4*bit2 + 2*bit1 + bit0
   alter vtrim3 dc = $&bit3 * 1.2
   alter vtrim2 dc = $&bit2 * 1.2
   alter vtrim1 dc = $&bit1 * 1.2
@@ -31,11 +38,12 @@ while search < 16
   ac dec 40 100k 10meg
   let f0_search = 0
   meas ac f0_search when vp(OUT)=-1.5707963 fall=1
+  echo "trim_search: $&code_tried $&f0_search"
   let search_error = abs(f0_search - 1e6)
   if f0_search > 0
     if search_error < best_error
       let best_error = search_error
-      let best_code = search
+      let best_code = code_tried
       let best_f0 = f0_search
     end
   end

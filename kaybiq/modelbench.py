@@ -489,24 +489,34 @@ def complex_row(table, name, row=0):
     return complex(column(table, f"{name}.re")[row], column(table, f"{name}.im")[row])
 
 
-_SEARCH_LINE = re.compile(r"^\s*f0_search\s*=\s*(\S+)\s*$")
+_SEARCH_LINE = re.compile(r"^\s*trim_search:\s*(.*?)\s*$")
 
 
 def search_f0s(text, codes=TRIM_CODES):
-    """f0 at every code of a trim search, in code order, from the measures it printed."""
-    found = []
+    """f0 at every code of a trim search, in code order, from its 'trim_search: CODE F0' lines.
+
+    The search visits the codes in Gray order, so each line names its code."""
+    found = {}
     for line in text.splitlines():
         match = _SEARCH_LINE.match(line)
-        if match:
-            try:
-                found.append(float(match[1]))
-            except ValueError:
-                raise MeasureError(f"the trim search printed no number: {line.strip()}") from None
+        if not match:
+            continue
+        words = match[1].split()
+        try:
+            code, f0 = float(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"the trim search printed no code and number: {line.strip()}") from None
+        if len(words) != 2 or code != int(code) or not 0 <= code < codes:
+            raise MeasureError(f"the trim search printed an unknown code: {line.strip()}")
+        if int(code) in found:
+            raise MeasureError(f"the trim search printed code {int(code)} twice")
+        found[int(code)] = f0
     if len(found) != codes:
         raise MeasureError(f"the trim search printed f0 for {len(found)} codes, not {codes}")
-    if not all(math.isfinite(value) and value > 0 for value in found):
+    values = [found[code] for code in range(codes)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
         raise MeasureError("the trim search printed an f0 that is not a positive number")
-    return found
+    return values
 
 
 def code_errors(model, transistors):

@@ -13,8 +13,8 @@ set ota_mirror_w 2.5           ;# XNMA, XNMB, XNMP, XNMM, and XNMTA and XNMTB th
 set ota_mirror_l 2.5
 set ota_cascode_w 12           ;# XNCTA and XNCTB six fingers, XNCP and XNCM two
 set ota_cascode_l 1
-set ota_turn_w 4               ;# XPTA and XPTB three fingers, XPOP, XPOM
-set ota_turn_l 1
+set ota_turn_w 6               ;# XPTA and XPTB three fingers, XPOP, XPOM
+set ota_turn_l 1.5
 set ota_vcd_w 1                ;# XND
 set ota_vcd_l 7.4
 set ota_clamp_w 1              ;# XSH

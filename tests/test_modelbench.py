@@ -10,25 +10,40 @@ CASES = Path(__file__).parent / "cases"
 
 # TRIM SEARCH LOG
 
-def test_search_f0s_reads_every_code_in_order():
+def test_search_f0s_puts_the_gray_order_back_in_code_order():
     found = modelbench.search_f0s((CASES / "trim_search.log").read_text())
     assert len(found) == 16
-    assert found[0] == pytest.approx(702412.9)
-    assert found[7] == pytest.approx(999278.7)
-    assert found[15] == pytest.approx(1232166.0)
+    assert found[0] == pytest.approx(695331)
+    assert found[7] == pytest.approx(995053)
+    assert found[8] == pytest.approx(1.02961e6)
+    assert found[15] == pytest.approx(1.23383e6)
     assert found == sorted(found)
 
 
 def test_search_f0s_fails_on_a_missing_code():
     lines = (CASES / "trim_search.log").read_text().splitlines()
-    first = next(k for k, line in enumerate(lines) if "f0_search" in line)
+    first = next(k for k, line in enumerate(lines) if line.startswith("trim_search:"))
     with pytest.raises(MeasureError, match="15 codes"):
         modelbench.search_f0s("\n".join(lines[:first] + lines[first + 1:]))
 
 
+def test_search_f0s_fails_on_a_repeated_or_unknown_code():
+    text = (CASES / "trim_search.log").read_text()
+    with pytest.raises(MeasureError, match="twice"):
+        modelbench.search_f0s(text.replace("trim_search: 8 ", "trim_search: 9 "))
+    with pytest.raises(MeasureError, match="unknown code"):
+        modelbench.search_f0s(text.replace("trim_search: 8 ", "trim_search: 16 "))
+
+
 def test_search_f0s_fails_on_a_garbled_value():
-    text = (CASES / "trim_search.log").read_text().replace("8.868082e+05", "8.868082x+05")
-    with pytest.raises(MeasureError, match="no number"):
+    text = (CASES / "trim_search.log").read_text().replace("trim_search: 4 880907", "trim_search: 4 88x907")
+    with pytest.raises(MeasureError, match="no code and number"):
+        modelbench.search_f0s(text)
+
+
+def test_search_f0s_fails_on_a_failed_measure():
+    text = (CASES / "trim_search.log").read_text().replace("trim_search: 4 880907", "trim_search: 4 0")
+    with pytest.raises(MeasureError, match="not a positive number"):
         modelbench.search_f0s(text)
 
 
