@@ -550,7 +550,35 @@ The shorter degeneration raised the PMOS output sources' noise, so the mirrors a
 
 The extracted core read 0.02 higher in gain at f0 than the schematic at fast, and the mismatch samples spread 0.015 above the nominal, so every version above 0.74 on the schematic would put a sample near the 0.78 limit. We kept the last version. The sixteenth C2 unit (C2/C1 = 4) takes back the phase of the longer mirrors, and costs about 0.02 nA because the trim raises the bias to hold f0. The follower's shunt is the largest single source left (1.0 nA each unit, 35% flicker), and its area costs the most phase at node A.
 
-The redrawn core with that version read 2.78 nA, but the tester's error at fast rose from 7.25% to 8.48% (``tester --corner fast``, core extracted), over the 8% limit, while the schematic read 1.6%. The tester's constant comes from the typical response, so its error at a corner follows how far that corner's outside phase lies from tt's, and the trim takes the bias, and with it every mirror pole, lowest at fast. The extracted core adds the drawn diffusion and wiring on the turnaround nodes, where the four-times PMOS gates already sat. With the OTAs' PMOS turnarounds and output sources back at 4 um by 1 um the error at fast fell to 4.35%. With the transconductor's mirrors back at their old size it rose to 12.5% instead, because their lag at OUT offsets part of the OTAs'. So only the OTAs' PMOS went back, which gives up part of the noise gained.
+The redrawn core with that version read 2.78 nA, but the tester's error at fast rose from 7.25% to 8.48% (``tester --corner fast``, core extracted), over the 8% limit, while the schematic read 1.6%. The tester's constant comes from the typical response, so its error at a corner follows how far that corner's outside phase lies from tt's, and the trim takes the bias, and with it every mirror pole, lowest at fast. The extracted core adds the drawn diffusion and wiring on the turnaround nodes, where the four-times PMOS gates already sat. With the OTAs' PMOS turnarounds and output sources back at 4 um by 1 um the error at fast fell to 4.35%, but the error at slow rose to 8.52%. With the transconductor's mirrors back at their old size the error at fast rose to 12.5% instead, because their lag at OUT offsets part of the OTAs'. The PMOS turnarounds and output sources now sit between the two, at 6 um by 1.5 um (2.25 times the first area), where the tester reads 7.27% at slow and 6.12% at fast (``tester --corner slow,fast --samples 0``, core extracted).
+
+Tester error over the corners
+-----------------------------
+
+The tester's constant comes from the typical AC response (0.3252), so its error at a corner is set by how far that corner's rise constant lies from tt's, and the mismatch samples spread about 2% on either side of it. The three versions of the OTA's PMOS turnaround, each on the redrawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - turnaround and output source
+     - rise constant, slow / fast
+     - tester error, slow / fast (%)
+   * - 8 um by 2 um
+     - 0.349 / 0.304
+     - 5.59 / 8.48
+   * - 4 um by 1 um
+     - 0.349 / 0.315
+     - 8.52 / 4.35 (samples at slow 6.7 to 9.7)
+   * - 6 um by 1.5 um
+     - 0.355 / 0.311
+     - 7.27 / 6.12
+
+The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture.
+
+Trim search in Gray order
+-------------------------
+
+With the redrawn core, the tester's mismatch sample 2 at tt and the op deck at ss, -20 C lost an operating point in the trim search: gmin stepping and source stepping failed at the step from code 7 to code 8, which flips all four trim bits and moves both OTAs' bias by 30% at once. The search now visits the codes in Gray order, so each operating point starts from one a single bit away, and the same sample's netlist then ran with no failure. Each code is printed with its f0 (``trim_search: CODE F0``), and the model bench reads those lines.
 
 Power-up with PD low
 --------------------

@@ -157,7 +157,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR29
      - Noise was 2.92 nA at ss, 1.14 V, 85 C against 3 nA, 35% of it flicker from small NMOS mirrors in kb_otr and small NMOS copies in the OTAs.
      - serious
-     - Mirrors of kb_otr at four times the area, the OTAs' NMOS mirrors at 1.56 times, both at the same density, and a sixteenth C2 unit for the phase of the longer mirrors. Larger OTA PMOS turnarounds were tried and dropped, because they pushed the tester's error at fast over 8% (``doc/design_notes.rst``, Flicker noise and the gain at f0).
+     - Mirrors of kb_otr at four times the area, the OTAs' NMOS mirrors at 1.56 times, both at the same density, and a sixteenth C2 unit for the phase of the longer mirrors. the OTAs' PMOS turnarounds and output sources at 2.25 times; at four times they pushed the tester's error at fast over 8% (``doc/design_notes.rst``, Flicker noise and the gain at f0).
      - ``noise`` at every corner and at ss, 1.14 V, 85 C (rows ``noise_slow_hot`` and the stretch row ``noise_margin`` at 2.8 nA); ``ac`` gain at f0 at every corner and under mismatch; ``window``
    * - DR30
      - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
@@ -172,7 +172,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR32
      - The tester row under mismatch ran only at tt, where its constant was calibrated, while the nominal error at fast was 7.25%.
      - serious
-     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are.
+     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are. Three sizes of the OTA's PMOS turnaround moved the error between slow and fast but not the 13% spread of the rise constant between them, so the row stays printed as out of reach (``doc/design_notes.rst``, Tester error over the corners).
      - ``tester`` with 10 mismatch samples at slow and fast (row ``tester_f0_mismatch_corners``)
    * - DR33
      - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.

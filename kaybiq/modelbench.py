@@ -162,6 +162,25 @@ REFERENCE = "{name} VDDREF {node} I = 5u*(273.15+temper)/300.15 * (1 - exp((v({n
 PD_GATE = " * (1 - 1/(1 + exp(-(v(PD) - vdd/2)/0.02)))"
 
 
+def blocks_preamble(header, netlist, code, vsg, unused_lines):
+    """Includes, supplies, pins and the bias block for a deck of blocks alone; the bias lines that
+    the deck does not use are loaded to the supply."""
+    loads = "\n".join(f"Rload_{net} {net}_B VDDBB 1k" for net in unused_lines)
+    return f""".include {header}
+.include {netlist}
+Vref_supply VDDREF 0 {{vdd}}
+Vsg VSG 0 {vsg:g}
+{trim_sources(code)}
+Vpd PD 0 0
+Vtest TEST 0 0
+
+* BIAS
+{REFERENCE.format(name="Bref_b", node="IREF_B", gate="")}
+Vdd_bias_b VDDBB 0 {{vdd}}
+xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
+{loads}"""
+
+
 def curves_deck(header, netlist, code, vdd, vsg):
     """The OTAs alone with their outputs at VSG: DC curves, output sweeps from rail to rail with the
     input driven high and low, and the filter bias at the trim codes."""
@@ -175,19 +194,7 @@ def curves_deck(header, netlist, code, vdd, vsg):
                 sweeps.append(f"dc v{ota}{out} 0 {vdd:g} 10m\nwrdata out{ota}{out}_{drive}.txt i(v{ota}{out})")
     sweeps.append(f"alter v1in dc = {vsg:g}\nalter v2in dc = {vsg:g}")
     return f"""kaybiq model bench: OTAs alone
-.include {header}
-.include {netlist}
-Vref_supply VDDREF 0 {{vdd}}
-Vsg VSG 0 {vsg:g}
-{trim_sources(code)}
-Vpd PD 0 0
-Vtest TEST 0 0
-
-* BIAS
-{REFERENCE.format(name="Bref_b", node="IREF_B", gate="")}
-Vdd_bias_b VDDBB 0 {{vdd}}
-xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
-{chr(10).join(f"Rload_{net} {net}_B VDDBB 1k" for net in ("IBR", "IBC", "IBT"))}
+{blocks_preamble(header, netlist, code, vsg, ("IBR", "IBC", "IBT"))}
 Vm1 IBF1_B IB1 0
 Vm2 IBF2_B IB2 0
 
@@ -234,19 +241,7 @@ def outputs_deck(header, netlist, code, vdd, vsg):
     The follower's window is taken at full scale, because at 0.5 uA and 85 C its output conductance
     alone takes its current to zero near the window's edge."""
     return f"""kaybiq model bench: follower and transconductor alone
-.include {header}
-.include {netlist}
-Vref_supply VDDREF 0 {{vdd}}
-Vsg VSG 0 {vsg:g}
-{trim_sources(code)}
-Vpd PD 0 0
-Vtest TEST 0 0
-
-* BIAS
-{REFERENCE.format(name="Bref_b", node="IREF_B", gate="")}
-Vdd_bias_b VDDBB 0 {{vdd}}
-xbias_b IREF_B PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1_B IBF2_B IBR_B IBC_B IBT_B PDX_B PDXB_B HOLD_B HOLDB_B TSTX_B TSTXB_B VDDBB 0 kb_bias
-{chr(10).join(f"Rload_{net} {net}_B VDDBB 1k" for net in ("IBF1", "IBF2", "IBT"))}
+{blocks_preamble(header, netlist, code, vsg, ("IBF1", "IBF2", "IBT"))}
 
 * FOLLOWER DRIVEN BY THE SENSOR CURRENT
 Vdd_follower VDDF 0 {{vdd}}
