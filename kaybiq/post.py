@@ -29,14 +29,13 @@ BIAS_OP_TOLERANCE = 0.05
 # one of these nets: power-down, hold, test and trim controls, the pin buffers, the HOLD timer's Schmitt
 # trigger and the supply-level logic.
 SWITCH_GATES = frozenset(
-    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb", "supok", "slwb", "lowv"]
+    ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb"]
     + [f"{net}{bit}" for net in ("trim", "trn", "ten") for bit in range(4)])
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
-# Series stacks in the bias make one long device from several; their lower members work in triode. The
-# supply-level comparators' PMOS loads win over their sinks while VDD is in range and sit in triode by design.
-STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch", "xbias.xpse", "xbias.xpsl")
+# Series stacks in the bias make one long device from several; their lower members work in triode.
+STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch")
 
 
 def check_trim(folder):

@@ -122,38 +122,6 @@ XCHOLD CAPN VSS cap_cmim w=19u l=19u ; 0.54 pF sets t_hold with the charge curre
 XCP3 PG VSS cparasitic c=5f
 XCP4 CAPN VSS cparasitic c=5f
 
-* SUPPLY LEVEL
-* The timer is held reset while the reference branch (a PMOS diode on a sink copy of NGATE) is
-* starved, which it is until VDD is about 0.6 V, and while VDD rises faster than about 30 mV/us, so
-* HOLD outlasts a supply ramp even with PD low. During a ramp the follower's gate filter lags the
-* replica, so HOLD must not fall before the ramp ends. The copies run from NGATE and the branch,
-* never from PG, because PG starves with the timer's cascode at a low supply, and copies of PG
-* left the operating point without a solution at ss. A PTAT drop on rppd or rhigh in the branch
-* raised the level to 0.9 V but also stopped operating points at ss, -20 C.
-XPSD SLP SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                   ; branch diode
-XNSB SLP NGATE QL VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                               ; 16 fingers, 0.91 uA branch sink
-XPSE SUPOK SLP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 ; copies the branch current
-XNSE SUPOK NGATE QLE VSS sg13_lv_nmos w=6u l=4u ng=12 ad=2.04p as=2.04p pd=20.16u ps=20.16u                             ; 12 fingers, so SUPOK rises once the branch carries three quarters
-XSSL QL PDXB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                           ; source switch, same drop per finger
-XSSE QLE PDXB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u                          ; own switch, since a shared source let both copies leak in series at ff 85 C
-XCSL SLD VDD cap_cmim w=44u l=44u                                                                                    ; 2.9 pF, 86 nA at 30 mV/us
-XSDD SLD SLD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  ; ramp current diode
-XPSB SLD SLP VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                             ; 14 nA, so the diode has a level of its own while VDD is still and the operating point converges
-XSDM SLWB SLD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                 ; copies the ramp current
-XPSL SLWB SLP VDD VDD sg13_lv_pmos w=0.45u l=4u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u                            ; a ninth of the branch, 0.1 uA, sets the ramp rate with XPSB
-XNSLD SLWB PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; SLWB low in power-down, so XSDM has no drain voltage to leak with
-XNLPD SUPOK PDX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; SUPOK low in power-down
-XSLU SLP PDXB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; branch gates at VDD in power-down, else XPSE leaks 30 nA into XNLPD at ff 85 C
-XILN1 LOWV SUPOK NLV VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; nand, long against crossbar current
-XILN2 NLV SLWB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; nand, long against crossbar current
-XILP1 LOWV SUPOK VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                           ; nand, long against crossbar current
-XILP2 LOWV SLWB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                            ; nand, long against crossbar current
-XNLOW CAPN LOWV VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               ; long, so it sinks the charge current from a 0.5 V supply
-XCP9 SLP VSS cparasitic c=5f
-XCP10 SUPOK VSS cparasitic c=2f
-XCP11 LOWV VSS cparasitic c=2f
-XCP12 SLWB VSS cparasitic c=2f
-
 * HOLD SCHMITT TRIGGER
 * Long PMOS in the input stage limit the crossbar current on the slow ramp.
 XSTN1 STNM CAPN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         ; Schmitt input, short for low leakage
