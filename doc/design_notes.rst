@@ -591,7 +591,10 @@ The wake timer's charge current comes from the bias, so with PD held low during 
 - A ramp detector: 2.9 pF from VDD into an NMOS diode, whose copy is compared with a ninth of the level branch (SLWB), and a NAND of SUPOK and SLWB drives the timer's reset. The first version took the comparison current and a standing current for the diode from PG, and the operating points at ss then needed source stepping 38 times in one ac run and failed three times. Without any standing current the diode node floats in DC and the wake deck's operating point failed at tt. Both currents now come from the level branch's diode, 0.1 uA and 14 nA. On the schematic core power-up then read 4.2, 4.1 and 5.2 us.
 - With the redrawn core the op deck at ss, -20 C failed its operating points in the trim search twice. Run directly on that deck's netlist, the circuit without the detector needed source stepping 6 times and failed none, with the detector 12 times and failed twice, with the rppd of the level branch replaced by an ideal resistor twice and failed none, and with it split in eight, replaced by rhigh or by an NMOS diode it still failed. Only the branch without any resistor converged as well as the circuit without the detector (source stepping 4 times, no failure), and the level comparator helps too (28 steps and 6 failures without it). So the level branch is now the PMOS diode on its sink alone, and its threshold falls to about 0.6 V. The ramp condition keeps HOLD until the ramp ends, which is what the power-up bench needs, but a supply that rises slower than about 30 mV/us can see HOLD fall once it passes 0.6 V.
 
-The ramp threshold is about 30 mV/us at tt, three times the supply bench's 10 mV/us step, and 22 to 40 mV/us over the corners. A supply that rises faster than that while the filter runs restarts the hold, as a power-down release would. The power-up sequence for slower supplies is to keep PD high until VDD is in its range, as the datasheet says.
+- The first full sign-off run of that version on the redrawn core lost operating points in the trim search of mismatch samples (ac, dc and tester at tt, tester at slow and fast) and in the window sweep at fast and slow (VSG 0.76 to 0.79 V at fast, -20 C). Run directly on two of those netlists (the ac sample and the window sweep at fast, -20 C), the same core with the old kb_bias converged in both. A nodeset on the comparators' outputs saved the ac sample but not the window sweep, and a reltol of 1e-3 saved neither. The comparators and the NAND tie HOLD, and with it the clamps on every filter node, to high-gain nodes whose level in an intermediate Newton step is arbitrary, so one wrong guess moves the whole core.
+- A ramp copy without comparators: twice the ramp current drains the timer's capacitor directly, against its 0.23 uA charge current, with a 15 nA standing current in the ramp diode. The window sweep then converged with 2 gmin failures instead of 68 to 136, but the ac sample and the wake deck at tt and slow still lost operating points, and power-up read 5.9, 6.3 and 6.7 us at tt, slow and fast, because the ramp current decays only as C n UT / t after the ramp ends.
+
+kb_bias is therefore built as before, with no supply condition on the timer, and the row ``powerup`` stays out of reach with the three attempts above (``out_of_reach`` in ``signoff/kaybiq.toml``). The datasheet asks for PD high until VDD is in range. A detector that keeps every operating point solvable needs its decision outside the DC solution, for example a latch set by PD and reset by a level detector whose threshold has hysteresis, with the benches giving it a defined state; we did not build it.
 
 Layout of the core
 ==================

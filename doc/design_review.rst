@@ -217,7 +217,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR41
      - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
      - moderate
-     - kb_bias holds the timer reset while its reference branch is starved (VDD under about 0.6 V) or VDD rises faster than about 30 mV/us, so HOLD falls only after the ramp; the datasheet asks for PD high during slower ramps (``doc/design_notes.rst``, Power-up with PD low).
+     - Three supply conditions on the timer were built and run (``doc/design_notes.rst``, Power-up with PD low). A level and ramp detector met the row at 3.6 to 4.8 us, but its comparators left operating points of the extracted core without a solution, so it is not kept. The row stays out of reach with those attempts, and the datasheet asks for PD high until VDD is in range.
      - ``powerup`` at every corner (row ``powerup``, at most 6 us from VDD reaching 1.14 V); ``wake``, ``startup`` and ``idd`` after the change
    * - DR42
      - The ``labels`` row of ``signoff/pending`` called signoff's status label a fault, but signoff labels a run by its least extracted block, and kb_bias, kb_otr and kb_inject are schematics.

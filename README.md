@@ -4,7 +4,7 @@
 
 kaybiq is the photodiode front end of a pulsed-LED optical heart-rate channel, built on IHP SG13G2 sg13_lv devices. It turns the photodiode current into a voltage through a second-order low-pass response of 1 MHz and Q = 0.707 with a DC transimpedance of 50 kohm, and it is ready within a few microseconds after power-down is released, so the channel can sleep between LED pulses. It runs from 1.14 V to 1.32 V between -20 C and 85 C.
 
-The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III) with two grounded cap_cmim capacitors. The follower copies the sensor current into N1 with a gain K = 2.5, and C2, both OTAs' gm and the output transconductor's gm are scaled by K, so the noise of everything after the follower refers to the input divided by K while the node swings stay small. Each OTA output is formed as iA - iB, so the tail current's noise and mismatch cancel. C2/C1 = 4 is predistorted for the 25 to 30 degrees of phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC. The wake timer holds the filter at rest while VDD is low or still ramping, so the channel also settles after power-up with PD held low.
+The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III) with two grounded cap_cmim capacitors. The follower copies the sensor current into N1 with a gain K = 2.5, and C2, both OTAs' gm and the output transconductor's gm are scaled by K, so the noise of everything after the follower refers to the input divided by K while the node swings stay small. Each OTA output is formed as iA - iB, so the tail current's noise and mismatch cancel. C2/C1 = 4 is predistorted for the 25 to 30 degrees of phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC.
 
 ```
             IREF  PD  TRIM[3:0]  TEST
@@ -28,7 +28,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 
 | cell | file | function |
 |---|---|---|
-| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer, whose capacitor is held at zero while VDD is under about 0.6 V or rises faster than about 30 mV/us |
+| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer |
 | kb_ota | `spice/kb_ota.spice` | PMOS pair in wells of its own with split tails and rppd degeneration, NMOS mirrors with cascoded copies, two iA - iB outputs through PMOS turnarounds with rppd-degenerated sources, HOLD clamp of the sensed input to VSG |
 | kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), rppd-degenerated sink units, output steered to a dump diode while HOLD is high |
 | kb_otr | `spice/kb_otr.spice` | the kb_ota structure with one iA - iB output, wired as a 20 kohm resistor (50 kohm / K) from OUT to VSG, on the fixed current IBR |

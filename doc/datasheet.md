@@ -53,11 +53,11 @@ The design has no clocked logic. PD, TEST and TRIM are static CMOS levels buffer
 | input current | 0 to 1.25 uA full scale, unipolar, out of IN |
 | load at OUT | one gate, at most 0.1 pF |
 | trim | one code a part, chosen at 27 C and 1.2 V and held over supply and temperature |
-| power-up with PD low | VDD rising at 50 mV/us or faster (0 to VDD in 20 us or less); with a slower supply, PD is held high until VDD is in range |
+| power-up | PD held high until VDD is within 1.14 to 1.32 V |
 
 ### Power-up
 
-The wake timer in kb_bias keeps HOLD high, and with it the filter at rest, while the bias is not yet up (VDD under about 0.6 V) and while VDD rises faster than about 30 mV/us (22 to 40 mV/us over the corners). HOLD then falls one hold time after the ramp ends, and OUT settles from rest as after a power-down release. The row powerup ramps VDD from 0 in 20 us with PD low and 0.5 uA in, and measures from VDD reaching 1.14 V. A supply that rises slower than about 30 mV/us can see HOLD fall during the ramp, while the follower's gate filter still lags the replica, so such a supply needs PD high until it is in range. A supply step faster than the threshold during operation restarts the hold, as a power-down release would; the supply bench's 10 mV step in 1 us does not.
+PD must be held high while the supply comes up and released only once VDD is within its range. The wake timer starts when the bias does, so with PD low during a supply ramp HOLD falls near 0.56 V of VDD, and the follower's gate filter then lags its replica for the rest of the ramp. On a ramp from 0 in 20 us with PD low and 0.5 uA in, OUT needs about 21 us after VDD reaches 1.14 V to settle within 1% (row powerup, out of reach, listed in `signoff/pending`). After a release of PD at a steady supply, OUT settles within the wake row's 6 us.
 
 ### What the IP needs from VSG and IREF
 
