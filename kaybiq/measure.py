@@ -190,27 +190,33 @@ def settling_time(time, value, start, tolerance=0.01, final=None, hold=0.1):
     The signal must then stay inside for at least the share hold of the record after start, or it is
     taken as not settled."""
     time, value = _record(time, value)
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("start lies outside the record")
     if final is None:
         final = value[-1]
     if final == 0:
         raise MeasureError("the final value is zero, so a share of it settles nothing")
-    band = abs(final) * tolerance
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
-    if outside.size == 0:
+    t = _band_entry(time, value, start, final, abs(final) * tolerance, "settled")
+    if t is None:
         return 0.0
-    k = outside[-1]
-    if k == time.size - 1:
-        raise MeasureError("the signal has not settled by the end of the record")
-    # Interpolate the crossing into the band after the last excursion.
-    v0, v1 = value[k] - final, value[k + 1] - final
-    edge = band if v0 > 0 else -band
-    t = time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0) if v1 != v0 else time[k + 1]
     if time[-1] - t < hold * (time[-1] - start):
         raise MeasureError("the signal has not settled by the end of the record")
     return float(t - start)
+
+
+def _band_entry(time, value, start, level, band, verb):
+    """Time at which the signal enters the band about level for the last time after start, or None
+    where it never leaves the band."""
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    outside = np.nonzero((time >= start) & (np.abs(value - level) > band))[0]
+    if outside.size == 0:
+        return None
+    k = outside[-1]
+    if k == time.size - 1:
+        raise MeasureError(f"the signal has not {verb} by the end of the record")
+    # Interpolate the crossing into the band after the last excursion.
+    v0, v1 = value[k] - level, value[k + 1] - level
+    edge = band if v0 > 0 else -band
+    return float(time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0) if v1 != v0 else time[k + 1])
 
 
 def crossing_time(time, value, level, start=None, rising=True):
@@ -323,19 +329,10 @@ def excursion(time, value, start, reference):
 def recovery_time(time, value, start, level, band):
     """Time from start until the signal comes back within band of level and stays there to the end."""
     time, value = _record(time, value)
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("start lies outside the record")
     if not band > 0:
         raise MeasureError("the band must be positive")
-    outside = np.nonzero((time >= start) & (np.abs(value - level) > band))[0]
-    if outside.size == 0:
-        return 0.0
-    k = outside[-1]
-    if k == time.size - 1:
-        raise MeasureError("the signal has not come back by the end of the record")
-    v0, v1 = value[k] - level, value[k + 1] - level
-    edge = band if v0 > 0 else -band
-    return float(time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0) - start)
+    t = _band_entry(time, value, start, level, band, "come back")
+    return 0.0 if t is None else float(t - start)
 
 
 def peak_between(time, value, start, stop):
