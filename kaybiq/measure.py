@@ -249,9 +249,9 @@ def rise_time(time, value, start, low=0.1, high=0.9, baseline=None, final=None):
 RISE_CONSTANT_IDEAL = 0.342
 
 # The tester's constant: f0 times the 10-90 % rise of the step response that rise_constant_from_ac
-# computes from the tester bench's AC response at tt with the extracted core (0.3252). The phase
-# outside the biquad shortens the rise against the ideal response.
-RISE_CONSTANT_TYPICAL = 0.3252
+# computes from the tester bench's AC response at tt with the extracted core (0.3418). It lies near
+# the ideal because the predistorted C2/C1 and the phase outside the biquad nearly cancel in the rise.
+RISE_CONSTANT_TYPICAL = 0.3418
 
 
 def step_from_ac(freq, real, imag, time, points=20000):

@@ -9,8 +9,8 @@ set ota_bias_w 1.5             ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
 set ota_bias_l 2
 set ota_pair_w 12              ;# XMA and XMB, four fingers each
 set ota_pair_l 1
-set ota_mirror_w 2.5           ;# XNMA, XNMB, XNMP, XNMM, and XNMTA and XNMTB three fingers each
-set ota_mirror_l 2.5
+set ota_mirror_w 2           ;# XNMA, XNMB, XNMP, XNMM, and XNMTA and XNMTB three fingers each
+set ota_mirror_l 2
 set ota_cascode_w 12           ;# XNCTA and XNCTB six fingers, XNCP and XNCM two
 set ota_cascode_l 1
 set ota_turn_w 6               ;# XPTA and XPTB three fingers, XPOP, XPOM

@@ -19,30 +19,30 @@ XMB DB INN SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38
 XRD SA SB VSS rppd w=0.5u l=6u b=0 ; about 3 kohm, gm R/2 near 0.1 puts the tt trim code near 7 with the follower's phase
 
 * NMOS MIRRORS
-XNMA DA DA VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; diode A, 0.2 V saturation voltage at ss 85 C; 2.5 um for flicker, no larger because its pole adds phase at f0
-XNMB DB DB VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; diode B, matched to XNMA
+XNMA DA DA VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode A, 0.2 V saturation voltage at ss 85 C, narrow for a pole above 20 MHz; at 2.5 um the pole spread the tester error over the corners
+XNMB DB DB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode B, matched to XNMA
 
 * TURNAROUNDS
 * Each side is copied again into a PMOS diode at three times the output current, which cuts the turnaround's noise at the output to a third.
 XNCTA TA VCD ZA VSS sg13_lv_nmos w=72u l=1u ng=6 ad=12.24p as=16.32p pd=38.04u ps=50.72u ; cascode, density of XNCP
-XNMTA ZA DA VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=3 ad=1.7p as=1.7p pd=6.36u ps=6.36u ; copy of side A, 3:1
+XNMTA ZA DA VSS VSS sg13_lv_nmos w=6u l=2u ng=3 ad=1.36p as=1.36p pd=5.36u ps=5.36u ; copy of side A, 3:1
 XPTA TA TA RTA VDD sg13_lv_pmos w=18u l=1.5u ng=3 ad=4.08p as=4.08p pd=13.36u ps=13.36u ; diode, density of the output copies, 1.5 um long against flicker; at 2 um the turnaround pole put the tester error at fast at 8.5%, at 1 um the error at slow at 8.5%
 XRTA VDD RTA VSS rppd w=0.5u l=12u b=0 ; 0.11 V at the full-scale 16 uA and wcs, leaves the turnaround cascode saturated at ss 85 C
 XNCTB TB VCD ZB VSS sg13_lv_nmos w=72u l=1u ng=6 ad=12.24p as=16.32p pd=38.04u ps=50.72u ; matched to XNCTA
-XNMTB ZB DB VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=3 ad=1.7p as=1.7p pd=6.36u ps=6.36u ; copy of side B, 3:1
+XNMTB ZB DB VSS VSS sg13_lv_nmos w=6u l=2u ng=3 ad=1.36p as=1.36p pd=5.36u ps=5.36u ; copy of side B, 3:1
 XPTB TB TB RTB VDD sg13_lv_pmos w=18u l=1.5u ng=3 ad=4.08p as=4.08p pd=13.36u ps=13.36u ; matched to XPTA
 XRTB VDD RTB VSS rppd w=0.5u l=12u b=0 ; matched to XRTA
 
 * OUTPUT P
 * iB - iA: the tail current and its noise reach both sides alike and cancel.
 XNCP OUTP VCD YP VSS sg13_lv_nmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; cascode in weak inversion, the least saturation voltage at the node
-XNMP YP DA VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; copy of side A, 1:1
+XNMP YP DA VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of side A, 1:1
 XPOP OUTP TB RP VDD sg13_lv_pmos w=6u l=1.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy of side B, a third of XPTB
 XRP VDD RP VSS rppd w=0.5u l=36u b=0 ; three times XRTB, same drop
 
 * OUTPUT M
 XNCM OUTM VCD YM VSS sg13_lv_nmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=12.68u ps=25.36u ; cascode, matched to XNCP
-XNMM YM DB VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; copy of side B, 1:1
+XNMM YM DB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of side B, 1:1
 XPOM OUTM TA RM VDD sg13_lv_pmos w=6u l=1.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy of side A, a third of XPTA
 XRM VDD RM VSS rppd w=0.5u l=36u b=0 ; three times XRTA, same drop
 
