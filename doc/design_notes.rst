@@ -550,7 +550,9 @@ The shorter degeneration raised the PMOS output sources' noise, so the mirrors a
 
 The extracted core read 0.02 higher in gain at f0 than the schematic at fast, and the mismatch samples spread 0.015 above the nominal, so every version above 0.74 on the schematic would put a sample near the 0.78 limit. We kept the last version. The sixteenth C2 unit (C2/C1 = 4) takes back the phase of the longer mirrors, and costs about 0.02 nA because the trim raises the bias to hold f0. The follower's shunt is the largest single source left (1.0 nA each unit, 35% flicker), and its area costs the most phase at node A.
 
-The redrawn core with that version read 2.78 nA, but the tester's error at fast rose from 7.25% to 8.48% (``tester --corner fast``, core extracted), over the 8% limit, while the schematic read 1.6%. The tester's constant comes from the typical response, so its error at a corner follows how far that corner's outside phase lies from tt's, and the trim takes the bias, and with it every mirror pole, lowest at fast. The extracted core adds the drawn diffusion and wiring on the turnaround nodes, where the four-times PMOS gates already sat. With the OTAs' PMOS turnarounds and output sources back at 4 um by 1 um the error at fast fell to 4.35%, but the error at slow rose to 8.52%. With the transconductor's mirrors back at their old size the error at fast rose to 12.5% instead, because their lag at OUT offsets part of the OTAs'. The PMOS turnarounds and output sources now sit between the two, at 6 um by 1.5 um (2.25 times the first area), where the tester reads 7.27% at slow and 6.12% at fast (``tester --corner slow,fast --samples 0``, core extracted).
+The redrawn core with that version read 2.78 nA, but the tester's error at fast rose from 7.25% to 8.48% (``tester --corner fast``, core extracted), over the 8% limit, while the schematic read 1.6%. The tester's constant comes from the typical response, so its error at a corner follows how far that corner's outside phase lies from tt's, and the trim takes the bias, and with it every mirror pole, lowest at fast. The extracted core adds the drawn diffusion and wiring on the turnaround nodes, where the four-times PMOS gates already sat. With the OTAs' PMOS turnarounds and output sources back at 4 um by 1 um the error at fast fell to 4.35%, but the error at slow rose to 8.52%. With the transconductor's mirrors back at their old size the error at fast rose to 12.5% instead, because their lag at OUT offsets part of the OTAs'. The PMOS turnarounds and output sources now sit between the two, at 6 um by 1.5 um (2.25 times the first area), where the tester read 7.27% at slow and 6.12% at fast (``tester --corner slow,fast --samples 0``, core extracted).
+
+Those figures still used the tester's constant of the signed-off design (0.3252). Taken again from this design's typical AC response, as the constant must be, it is 0.3315, and the error at fast then reads 8.17%. The turnaround size moves the rise constants of all three corners together (0.3363, 0.3595 and 0.3155 at tt, slow and fast at 4 um by 1 um), so it cannot help once the constant follows the design. The OTAs' NMOS mirrors set the spread: back at 2 um by 2 um the rise constants are 0.3418, 0.3636 and 0.3226, and the tester reads 1.14%, -4.99% and 7.29% with the new constant 0.3418 (gain at f0 0.699, 0.674 and 0.722). Noise at ss, 85 C is then 2.85 nA, under the 3 nA limit but over the 2.8 nA stretch row. The design keeps the NMOS mirrors at 2 um, the PMOS turnarounds and output sources at 6 um by 1.5 um, the transconductor's mirrors at four times their area and sixteen C2 units.
 
 Tester error over the corners
 -----------------------------
@@ -573,7 +575,7 @@ The tester's constant comes from the typical AC response (0.3252), so its error 
      - 0.355 / 0.311
      - 7.27 / 6.12
 
-The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture.
+The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture. The table uses the constant of the signed-off design (0.3252); the built design, with the constant taken from its own typical response (0.3418) and the OTAs' NMOS mirrors at 2 um, is in ``runs/attempts/tester_corners_3.md`` and the README.
 
 Trim search in Gray order
 -------------------------

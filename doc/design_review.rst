@@ -157,7 +157,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR29
      - Noise was 2.92 nA at ss, 1.14 V, 85 C against 3 nA, 35% of it flicker from small NMOS mirrors in kb_otr and small NMOS copies in the OTAs.
      - serious
-     - Mirrors of kb_otr at four times the area, the OTAs' NMOS mirrors at 1.56 times, both at the same density, and a sixteenth C2 unit for the phase of the longer mirrors. the OTAs' PMOS turnarounds and output sources at 2.25 times; at four times they pushed the tester's error at fast over 8% (``doc/design_notes.rst``, Flicker noise and the gain at f0).
+     - Mirrors of kb_otr at four times the area and the OTAs' PMOS turnarounds and output sources at 2.25 times, both at the same density, and a sixteenth C2 unit. Larger OTA NMOS mirrors (1.56 times) met 2.8 nA but spread the tester's error over the corners past 8% at fast once its constant followed the design, so they stayed at 2 um; noise is under 3 nA and the 2.8 nA stretch row is missed (``doc/design_notes.rst``, Flicker noise and the gain at f0).
      - ``noise`` at every corner and at ss, 1.14 V, 85 C (rows ``noise_slow_hot`` and the stretch row ``noise_margin`` at 2.8 nA); ``ac`` gain at f0 at every corner and under mismatch; ``window``
    * - DR30
      - With the core extracted, the noise bench printed one share per renumbered device (``in_share_0_na`` to ``in_share_321_na``) and no follower or OTA share, and its test used a device name that ngspice never writes.
