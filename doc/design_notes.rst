@@ -612,7 +612,7 @@ The core was redrawn for matching, guard rings and area (DR37 to DR40). The foll
      - Source
    * - Core area
      - 131,700 um2
-     - 70,456 um2 (245.3 x 287.1 um)
+     - 69,230 um2 (245.3 x 282.1 um, final sizes)
      - ``kb_core.area_um2``
    * - N1-N2 coupling
      - 70.3 fF
