@@ -16,7 +16,7 @@ TRIM_CODES = 16
 
 # WAKE, POWER-UP AND START-UP
 WAKE_INPUT_A = 1e-6
-WAKE_FINAL_TOLERANCE = 0.2
+FINAL_TOLERANCE = 0.2
 POWERUP_INPUT_A = 0.5e-6
 SUPPLY_LOW_V = 1.14
 # VDD counts as in range half a millivolt under its floor, so a ramp that ends exactly there still crosses.
@@ -26,8 +26,7 @@ BIAS_LINES = ("ibf1", "ibf2", "ibr", "ibc", "ibt")
 BIAS_OP_TOLERANCE = 0.05
 
 # Switches and logic work in triode, so the saturation row leaves out every MOS whose gate sits on
-# one of these nets: power-down, hold, test and trim controls, the pin buffers, the HOLD timer's Schmitt
-# trigger and the supply-level logic.
+# one of these nets: power-down, hold, test and trim controls, the pin buffers and the HOLD timer's Schmitt trigger.
 SWITCH_GATES = frozenset(
     ["pd", "pdn", "pdx", "pdxb", "hold", "holdb", "hs", "capn", "test", "tstn", "tstx", "tstxb"]
     + [f"{net}{bit}" for net in ("trim", "trn", "ten") for bit in range(4)])
@@ -305,9 +304,9 @@ def check_final(output, input_current):
     final = output[-1]
     emit("final_mv", final * 1e3)
     expected = RT_TARGET_OHM * input_current
-    if abs(final / expected - 1) > WAKE_FINAL_TOLERANCE:
+    if abs(final / expected - 1) > FINAL_TOLERANCE:
         raise MeasureError(f"V(OUT) - V(VSG) ends at {final * 1e3:.4g} mV, not within "
-                           f"{WAKE_FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
+                           f"{FINAL_TOLERANCE:.0%} of {expected * 1e3:g} mV")
 
 
 def woken(time, value, release, what):
