@@ -76,7 +76,7 @@ results: setup
 	$(PYTHON) scripts/results.py --datasheet
 
 # The block benches at the crossings of the supply, temperature and passive ranges, once, outside CI.
-crossings: setup
+crossings: setup layout $(OSDI)
 	scripts/crossings.sh
 
 # LAYOUT OF THE CORE

@@ -6,7 +6,7 @@ kaybiq ac: f0 at -90 degrees of V(OUT)/I(IN) after trim
 .include dut.spi
 Vpd pd_drive 0 0
 Vtest test_drive 0 0
-Iph IN 0 dc 0.5u ac 1
+Iph IN 0 dc {input_dc} ac 1
 
 .control
 set wr_singlescale
