@@ -60,7 +60,8 @@ plots: setup
 	PYTHONPATH=. $(PYTHON) scripts/plots.py "$(RUN)"
 
 # Records on the model: the model bench at each corner gives the parameters, the pulse and thd
-# benches at tt the transistor points they are compared with. The overload record runs its own
+# benches at tt the transistor points they are compared with, and the tester bench at tt the
+# transistors' rise constant beside the model's. The overload record runs its own
 # transistor transient at tt.
 RECORD_RUNS := build/records
 
@@ -68,6 +69,7 @@ records: setup layout $(OSDI)
 	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --out $(RECORD_RUNS)/$$corner || exit 1; done
 	signoff sim $(CONFIG) pulse --corner tt --out $(RECORD_RUNS)/pulse
 	signoff sim $(CONFIG) thd --corner tt --out $(RECORD_RUNS)/thd
+	signoff sim $(CONFIG) tester --corner tt --out $(RECORD_RUNS)/tester
 	$(PYTHON) scripts/records.py all $(RECORD_RUNS)
 
 # The README's results section and the datasheet's table are rewritten from the same run.

@@ -1,5 +1,5 @@
 .param vdd=1.2
-.param vsg=0.41
+.param vsg=0.455
 .param iref_nom=5u
 .param code=7
 .param code_nominal=7

@@ -24,12 +24,17 @@ echo "mark: step 2e-6"
 
 * VSG SWEEP
 * Gain at 1 kHz holds the DC path, gain at 1 MHz holds both OTAs and the follower.
-* The sweep runs to 1.05 V, because the top edge passes 0.85 V at the fast corner.
+* The sweep runs to 1.05 V, because the top edge passes 0.85 V at the fast corner, but stops
+* 0.2 V under VDD: there every node is against the supply and operating points fail to converge.
 setplot const
 let nominal = @Vsg[dc]
 echo "mark: nominal $&nominal"
+let level_end = 1.0501
+if $corner_vdd_text - 0.1999 < level_end
+  let level_end = $corner_vdd_text - 0.1999
+end
 let level = 0.05
-while level < 1.0501
+while level < level_end
   set level_text = "$&level"
   alter @Vsg[dc] = $level_text
   ac dec 1 1k 1meg

@@ -56,7 +56,7 @@ The trim search first set each code with ``alterparam`` and ``reset``. After a r
 Rise constant
 -------------
 
-The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant is now taken from the typical AC response: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted (0.3252), and the transient's own f0 times rise time at tt (0.321) differs from it by 1.3%. The gain-at-f0 row guards the Q that the constant assumes.
+The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant was then taken from the typical AC response alone: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted. With the centred OTA outputs the 0.25 uA step from a dark input rises about 6 to 7% faster than that response predicts, because the step takes OTA2 from its resting imbalance towards balance, where its gm is higher (DR50). The constant is now that AC constant at tt times the model's own ratio at tt of its step's constant to its AC constant, which ``make records`` derives (``doc/records/tester.md``: 0.3557 x 0.9424 = 0.3352), and the record fails when ``kaybiq/measure.py`` holds another. The gain-at-f0 row guards the Q that the constant assumes.
 
 Noise shares
 ------------
@@ -100,10 +100,10 @@ The plan expected about 12 degrees from the follower at 1 MHz. With the 2.5-fold
 
 The shunt's flicker noise at fixed overdrive grows with its current and falls with its area, while the loop's speed grows with current and overdrive and falls with length, so only overdrive helps both. The IN drop (0.24 to 0.35 V below VDD over temperature) caps it near 0.2 V. The extra phase is absorbed by C2/C1 (3.75, with the extracted core's wiring) and by OTA gm, not by the follower.
 
-No return cascode in the follower
----------------------------------
+Return cascodes in the follower
+-------------------------------
 
-A cascode over a degenerated return sink needs more than the 0.29 V that N1's bottom edge leaves at ss, 1.14 V, 85 C, because PSP puts the saturation voltage near 0.13 V there even in weak inversion. The return sink is five degenerated low-density units without a cascode, and their output resistance suffices.
+The second circuit's return sink had no cascode. A cascode over a degenerated sink needs more than the 0.29 V that N1's bottom edge then left at ss, 1.14 V, 85 C, because PSP puts the saturation voltage near 0.13 V there even in weak inversion, and the five degenerated units alone seemed to have output resistance enough. They did not: their 1.7 uS at N1 carried a current that changed with N1's level, which moved OTA2's resting point at full scale (see f0 at full scale, cold). With OTA1's pins exchanged N1 rests above VSG, and with VSG at 0.455 V the return sink has cascodes XKO1 to XKO5 at the density of the follower sink's, on the follower's own cascode gate.
 
 Cascodes on the OTA copies only
 -------------------------------
@@ -190,7 +190,7 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
 Crossings
 ---------
 
-The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, schematic with the wire loads of the second extraction, C2 at 15 units, before the tester's constant changed). Every bench ran, and every figure but one tester reading is inside its limit. The tester column gives the error with the ideal constant 0.342 that the run used, and in brackets the error recomputed from the same run's rise time and AC f0 with the typical constant 0.3252 now in use. At ff, bcs, 1.14 V, 85 C the ideal constant read 8.96% against 8%, which the typical constant brings to 3.6%.
+The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the present sources), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit but the tester's error at ss, bcs, 1.14 V, 27 C: 11.8% against 8%, with the constant 0.3352. There the step's constant (f0 times rise, 0.300) lies 9% under tt's (0.330), and the gain at f0 is the highest of the crossings (0.755 at 0.5 uA), so the phase outside the biquad is largest there: the slow transistors run at the low bias that the fast passives' trim code (5) sets. It is the spread of the rise constant that keeps ``tester_f0_mismatch_corners`` out of reach, here wider, and ``signoff/pending`` lists it (``tester_crossing_ss_bcs``).
 
 .. list-table::
    :header-rows: 1
@@ -198,66 +198,83 @@ The block benches ran once at the crossings of the ranges with ``make crossings`
    * - crossing
      - follower margin (deg)
      - follower phase at 1 MHz (deg)
-     - trim code, f0 (MHz)
-     - gain at f0
+     - trim code, f0 at 0.5 uA (MHz)
+     - f0 dark / at 1.25 uA (MHz)
+     - gain at f0, 0.5 uA / 1.25 uA
      - R_T (kohm)
      - bias start-up (us)
      - tester error (%)
      - least saturation margin (mV)
    * - ss, wcs, 1.14 V, -20 C
-     - 65.5
-     - -20.3
-     - 10, 1.000
-     - 0.681
-     - 55.0
-     - 2.66
-     - 3.17 (7.93)
-     - 2.1
+     - 69.3
+     - -20.2
+     - 12, 1.017
+     - 0.948 / 1.052
+     - 0.705 / 0.709
+     - 53.0
+     - 0.93
+     - 2.62
+     - 17.4
    * - ff, bcs, 1.14 V, 85 C
-     - 66.7
-     - -21.2
-     - 4, 1.006
-     - 0.728
-     - 46.9
-     - 1.37
-     - 8.96 (3.60)
-     - 14.1
+     - 70.4
+     - -21.4
+     - 4, 0.965
+     - 0.896 / 0.994
+     - 0.735 / 0.735
+     - 48.1
+     - 0.50
+     - 7.43
+     - 7.7
+   * - ff, bcs, 1.14 V, -20 C
+     - 67.7
+     - -18.7
+     - 4, 1.002
+     - 0.921 / 0.966
+     - 0.736 / 0.694
+     - 48.4
+     - 2.06
+     - 6.06
+     - 8.8
    * - ss, wcs, 1.14 V, 85 C
-     - 68.6
-     - -22.5
-     - 10, 0.998
-     - 0.699
-     - 51.5
-     - 1.80
-     - 0.23 (5.14)
-     - 20.4
+     - 72.3
+     - -22.6
+     - 12, 0.975
+     - 0.922 / 1.020
+     - 0.698 / 0.709
+     - 53.1
+     - 0.74
+     - 3.17
+     - 11.8
    * - ff, bcs, 1.32 V, -20 C
-     - 63.9
-     - -18.1
-     - 4, 1.016
-     - 0.695
-     - 49.5
-     - 2.27
-     - 3.76 (1.33)
-     - 8.1
+     - 68.0
+     - -18.2
+     - 4, 1.019
+     - 0.942 / 0.981
+     - 0.731 / 0.689
+     - 48.3
+     - 2.28
+     - 4.91
+     - 8.3
    * - ss, bcs, 1.14 V, 27 C
-     - 64.4
-     - -19.9
-     - 5, 1.012
-     - 0.715
-     - 49.7
-     - 1.84
-     - 7.24 (1.97)
-     - 10.1
+     - 68.1
+     - -20.0
+     - 5, 0.997
+     - 0.922 / 1.009
+     - 0.755 / 0.744
+     - 48.2
+     - 0.71
+     - 11.83
+     - 17.5
    * - ff, wcs, 1.32 V, 27 C
-     - 66.6
-     - -20.3
-     - 8, 0.999
-     - 0.684
-     - 51.0
-     - 2.25
-     - 3.09 (7.85)
-     - 15.4
+     - 70.7
+     - -20.4
+     - 10, 1.000
+     - 0.940 / 1.039
+     - 0.684 / 0.690
+     - 52.8
+     - 2.26
+     - 7.08
+     - 32.8
 
 Noise before and after
 ----------------------
@@ -340,7 +357,7 @@ The gate filter took the replica off the list (the 2.7 Mohm resistor gives 0.19 
 Signal ground
 -------------
 
-VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured. In the sign-off run of a66082c (core extracted) the window common to all corners runs from 0.318 V (ss, 85 C) to 0.575 V (ss, -20 C). N1 dips about 35 mV and OUT rises about 68 mV at full scale, so the swing-adjusted centre lies near 0.43 V, and VSG sits 20 mV under it. The least margins are 59 mV at the bottom (slow, 85 C) and 97 mV at the top (slow, -20 C), against the 15 mV the window rows keep. VSG was not moved again, because the OTA mirrors' overdrive was sized for 0.41 V.
+VSG moved from 0.35 V to 0.41 V once the second circuit's window was measured, and to 0.455 V with the centred OTA outputs, when N2 rested low enough at ss, 85 C to take OTA1's output cascode out of saturation (see f0 at full scale, cold). In the window runs of the present sources (``signoff sim signoff/kaybiq.toml window``, core extracted, -20 C and 85 C at each corner) the window common to all corners runs from 0.343 V to 0.604 V, both edges at ss, 1.14 V, 85 C, and the least margins are 76 mV at the bottom and 82 mV at the top, both there, against the 15 mV the window rows keep.
 
 Transconductor linearity
 ------------------------
@@ -575,7 +592,57 @@ The tester's constant comes from the typical AC response (0.3252), so its error 
      - 0.355 / 0.311
      - 7.27 / 6.12
 
-The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture. The table uses the constant of the signed-off design (0.3252); the built design, with the constant taken from its own typical response (0.3418) and the OTAs' NMOS mirrors at 2 um, is in ``runs/attempts/tester_corners_3.md`` and the README.
+The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture. The table uses the constant of the signed-off design (0.3252). ``runs/attempts/tester_corners_3.md`` holds the design before the centred OTA outputs, with its constant 0.3418; the present design's figures are in the README.
+
+f0 at full scale, cold
+----------------------
+
+With 1.25 uA of DC input, f0 fell to 0.686 MHz and the gain at f0 to 0.497 at ff, bcs, 1.32 V, -20 C, and to 0.682 MHz and 0.50 at ff, bcs, 1.14 V, -20 C (rows ``f0_full_scale`` and ``gain_f0_full_scale``, and ``make crossings``, core extracted). At DC the follower puts K times the input, 3.1 uA at full scale, into N1, and OTA2's output into N1 must carry all of it. Its outputs were iA - iB, zero with the pair balanced, and the split tails let iA - iB reach at most three times IBF2, least at ff and cold (code 4, and a PTAT reference 16% under its 27 C value), about 1.4 uA a side. OTA2's input then stood 68.5 mV off balance at full scale and its incremental gm was about half its small-signal value. The benches had taken f0 at 0.5 uA only.
+
+- Larger OTA tails, 4/3 and 5/3 of the old current with more degeneration to hold gm, took the full-scale f0 at ff, -20 C to 0.81 and 0.93 MHz, but the noise at ss, 85 C rose to 3.05 and 3.29 nA and the supply current to 144 and 163 uA, so neither was kept.
+- Centred outputs, kept. Each output copies side B at 1.5 and side A at 0.6, so it is zero with side A at 5/7 of the tail, and XMA is twice XMB, so that split falls within about 25 mV of equal gates. OTA2 rests at that imbalance in the dark and swings through balance near mid-scale, which halves the largest imbalance at full scale. The tail current and its noise still reach both outputs alike and cancel.
+- With the outputs centred, N2 rested low enough at ss, 85 C to take OTA1's output cascode out of saturation, and the follower's uncascoded return sink moved OTA2's resting point with N1's level (see Return cascodes in the follower). OTA1's inputs and outputs are exchanged, which keeps the biquad's signs and puts its resting offset above VSG, so N1 rests above VSG and the return sink has room for cascodes. VSG moved from 0.41 V to 0.455 V, and the side-A turnaround copy from 3:1 to 2:1, because side A now carries 5/7 of the tail, which keeps XNCTA saturated at ss, 85 C.
+- The copies whose finger width differs from their diode's (XNMP 1.25 um, XNMM 2.82 um and XPOM 5.3 um against 2 um and 6 um) are drawn wider or narrower by 2 to 6%, the shift the kit's models give such a finger, so each ratio holds (DR51).
+- With the core redrawn, the trim search chose codes 10, 15 (the end of the range) and 6 at tt, slow and fast, because the redrawn N1 carries about 204 fF of wiring, and the saturation row read -3.5 mV at ss, 85 C on OTA1's output cascode. The C1 and C2 units went from 0.75 to 0.68 pF. With the transconductor's wider XMB (see Transconductor second harmonic) the codes are 8, 12 and 4.
+
+On the present sources (``signoff sim signoff/kaybiq.toml`` with every bench, core extracted) the full-scale rows read f0 0.981 to 1.052 MHz and gain at f0 0.689 to 0.731 at tt, slow and fast, -20 C and 85 C, the least at fast, -20 C, and the crossing ff, bcs, 1.14 V, -20 C reads 0.966 MHz and 0.694 (Crossings). Noise at ss, 1.14 V, 85 C is 2.87 nA (2.85 nA before), the supply current at tt 114.7 uA (125 uA before), and the least saturation margin 3.0 mV (fast, 85 C).
+
+Transconductor second harmonic
+------------------------------
+
+With the repaired core (see f0 at full scale, cold) the THD stretch row read -39.9 dB at slow (``thd --corner slow``, core extracted), against -41.5 dB before, and VSG at 0.41 or 0.43 V gave the same. A DC sweep of the input from 0 to 1.3 uA on the same netlist at code 11, with a probe source between the core's OUT and the transconductor, split the curve: the core's current into OUT against the input has its second harmonic at -75 dB for 0.5 uA on 0.75 uA, and V(OUT) against that current at -39.8 dB. All of the distortion is the transconductor's, almost all second harmonic. Its output iB - iA is zero with OUT at VSG, so the input range from dark to full scale takes the pair from balance to one side of its curve only, and the curve's bend shows as even order. The same sweep gave -39.5 dB at ff, 1.32 V, -20 C and -39.9 dB at tt, 1.14 V, -20 C.
+
+The transconductor's output now takes a B share of 0.43 and an A share of 0.57, as the OTAs take unequal shares, and XMB is twice XMA, so the output is zero with OUT near VSG while the pair balances near 0.7 uA of input, and the swing runs across the middle of its curve. The sweeps of the same netlist, the THD taken on the DC curve for 0.5 uA at 20 kHz on 0.75 uA (the bench runs at 20 kHz, far below f0, and the swept figure for the old transconductor, -39.9 dB, matched it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair XMA : XMB, output shares B : A, XRD
+     - offset at OUT, tt / slow / fast (mV)
+     - R_T, tt / slow / fast (kohm)
+     - THD, tt / slow / fast (dB)
+   * - 1 : 1, 0.5 : 0.5, 14.6 um (before)
+     - 1.9 / 1.0 / 3.8
+     - 50.7 / 53.6 / 48.2
+     - -43.7 / -39.9 / -47.0
+   * - 1 : 2 (24 and 48 um), 0.4 : 0.6, 14.6 um
+     - not run / -8.5 / not run
+     - not run / 55.3 / not run
+     - not run / -60.8 / not run
+   * - 1 : 2 (24 and 48 um), 0.42 : 0.58, 14.6 um
+     - 3.1 / -0.7 / 8.5
+     - 53.1 / 55.6 / 50.7
+     - -63.7 / -54.7 / -61.0
+   * - 1 : 2 (48 and 96 um), 0.42 : 0.58, 14.6 um
+     - 0.1 / -3.0 / 4.6
+     - 47.2 / 49.5 / 45.1
+     - -62.3 / -53.4 / -63.7
+   * - 1 : 2 (48 and 96 um), 0.43 : 0.57, 17 um (kept)
+     - 0.3 / -2.9 / 5.1
+     - 50.5 / 53.1 / 48.1
+     - -60.8 / -52.6 / -66.3
+
+The kept version reads -51.3 dB at ff, 1.32 V, -20 C, -52.6 dB at tt, 1.14 V, -20 C and -62.9 dB at ss, 1.14 V, 85 C in the same sweep. A narrower XMA would have served as well, but its mismatch reaches OUT one to one, so XMB was widened instead; the capacitance its gate adds at OUT is in every sign-off bench. The offset spread over the corners follows the pair's size ratio, a voltage near n UT ln 2 set against a ratio of currents, and stays within about 5 mV.
 
 Trim search in Gray order
 -------------------------
@@ -612,26 +679,26 @@ The core was redrawn for matching, guard rings and area (DR37 to DR40). The foll
      - Source
    * - Core area
      - 131,700 um2
-     - 69,230 um2 (245.3 x 282.1 um, final sizes)
+     - 70,533 um2 (243.4 x 289.8 um, final sizes)
      - ``kb_core.area_um2``
    * - N1-N2 coupling
      - 70.3 fF
-     - 1.0 fF
+     - 0.4 fF
      - Magic extraction printed by ``make layout``
    * - Least distance from a pair gate to its well edge
      - 0.65 um
      - 2.31 um
-     - measured on ``build/layout/kb_core.gds``
+     - measured on ``build/layout/kb_core.gds`` before the pair became 2:1; the wells keep the same margins (``pair_margin`` in ``layout/kb_core.tcl``)
    * - Farthest N+ from a substrate tie (LU.b)
      - 17.1 um
      - 17.1 um
      - ``make rules``
 
-Each OTA input pair is a cross-quad of four identical wells, each with a tap at both ends and a dummy on either side of its two fingers. The NMOS mirror row is a sequence followed by its reverse with the sides swapped, so the turnaround copies XNMTA and XNMTB share the centroids of XNMA and XNMB. The PMOS turnaround row does the same about a centre dummy, so XPOM shares the centroid of XPTA and XPOP that of XPTB. XNMP and XNMM are single fingers, so they cannot share a centroid with their single-finger diodes; each sits one pitch (3.88 um) beside its diode.
+Each OTA input pair is a cross-quad of four wells, the two of each side alike, each with a tap at both ends and a dummy on either side of its fingers: two of XMA's four, one of XMB's two. The NMOS mirror row is mirrored about the centre finger of XNMTB with the sides swapped, so the turnaround copies XNMTA (two fingers) and XNMTB (three) share the row's centroid, and XNMP and XNMM, single fingers, sit beside their diodes. The PMOS turnaround row is a sequence and its reverse with the sides swapped about a centre dummy, so in finger order XPOM stands at the centroid of XPTA and XPOP at that of XPTB; their unequal widths move them off it by a few microns.
 
 The follower and each OTA sit in a P+ ring with its own Metal3 strap to the VSS pin. The capacitors' bottom plates have a strap of their own, and the sources share a 2 um VSS track. The PMOS rows of each block sit in one VDD well inside an N+ ring. The follower's gate-filter and compensation capacitors stand over its resistor bank, whose VDD bottom plates shield the resistors from the top plates.
 
-C1 fills the centre column of a 5 x 4 array of 0.75 pF units and C2 the two columns on either side. The units of a column are joined on TopMetal1, and a VSS shield on TopMetal1 runs in every gap between columns. Each feed starts at its column's end unit and leaves over the dummy ring only. The dummy ring is a 4 um MIM strip at the units' own spacing, with its top plate on VSS.
+C1 fills the centre column of a 5 x 4 array of 0.68 pF units and C2 the two columns on either side. The units of a column are joined on TopMetal1, and a VSS shield on TopMetal1 runs in every gap between columns. Each feed starts at its column's end unit and leaves over the dummy ring only. The dummy ring is a 4 um MIM strip at the units' own spacing, with its top plate on VSS.
 
 Ring feed on a track's via
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -197,7 +197,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR37
      - In ``kb_ota`` three of the eight input-pair fingers sat 0.65 um from their n-well edge and the rest 2.1 to 4.8 um, unevenly between the sides, and only the A wells had dummies. The TA copies' centroid sat 5.6 um left of their diode and the TB copies' 5.6 um right of theirs. The kit's models leave out the well-edge effect, so no offset figure can show it.
      - serious
-     - A cross-quad of four identical wells, each with a dummy on either side of its two fingers and every gate at least 2.31 um from its well edge. Mirror rows are a sequence followed by its reverse with the sides swapped, so XNMTA, XNMTB, XPOM and XPOP share their diodes' centroids. XNMP and XNMM, single fingers, sit one pitch beside their diodes.
+     - A cross-quad of four wells, those of each side alike, each with a dummy on either side of its fingers (two of XMA, one of XMB) and every gate at least 2.31 um from its well edge. The NMOS mirror row is mirrored about the centre finger of XNMTB with the sides swapped, so the turnaround copies share the row's centroid; the PMOS row is a sequence and its reverse about a centre dummy. XNMP and XNMM, single fingers, sit beside their diodes.
      - ``signoff run signoff/kb_core.toml`` (drc, lvs); ``offset`` under mismatch at tt on the redrawn core
    * - DR38
      - The core had no guard rings (``tie_ring`` was never called). Each NMOS row had one substrate tie strip on the shared VSS, which also carried the sources and the capacitors' bottom plates on a 0.3 um Metal3 track of about 95 ohm.
@@ -207,12 +207,12 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR39
      - The capacitor feeds crossed plates of the other net in the array's three centre columns, and facing plate edges added up to 70.3 fF between N1 and N2.
      - moderate
-     - C1 fills the centre column of the array and C2 the columns on either side, with a VSS shield in every gap between columns. Each feed starts at its column's end unit and crosses only the dummy ring. OTA1's outputs and OTA2's input no longer run side by side. The extracted coupling is 1.0 fF.
+     - C1 fills the centre column of the array and C2 the columns on either side, with a VSS shield in every gap between columns. Each feed starts at its column's end unit and crosses only the dummy ring. OTA1's outputs and OTA2's input no longer run side by side. The extracted coupling is 0.4 fF.
      - ``make layout``, which prints the N1-N2 coupling from Magic's extraction and fails when it cannot find it
    * - DR40
      - The core was 131,700 um2, of which 79,500 um2 held blocks. 26 of the 45 MIM units were dummies, and the array left 96 x 134 um empty on each side.
      - moderate
-     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 69,230 um2 with the final device sizes.
+     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,533 um2 with the final device sizes.
      - ``core_area`` (``kb_core.area_um2``)
    * - DR41
      - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
@@ -229,3 +229,43 @@ The last column names the bench or run that covers each case. The figures those 
      - minor
      - Every plot is drawn from the named run's folders and names that run under its title.
      - ``make plots`` after the sign-off run; reading the datasheet
+   * - DR44
+     - Disabled band-pass and notch outputs held at VSS would short VSG to VSS through kb_otr's clamps, which stay closed in power-down.
+     - serious
+     - Disabled outputs held at VSG by their own transconductor's clamp, each new path cut at its source, and the idd bench adding VSG's source current.
+     - not built: ``bp_notch`` in ``signoff/pending``
+   * - DR45
+     - A full twin of the follower's copy adds 0.45 pF at node A, which moves f0 by 4.3% and the gain at f0 by 3% when the notch is enabled.
+     - serious
+     - A one-unit twin (K/5), the notch's band-pass copy at a fifth and the notch transconductor at gmR/5.
+     - not built: ``bp_notch`` in ``signoff/pending``
+   * - DR46
+     - The notch depth is limited by the loop's excess phase at N1, to 17 to 25 dB, with its null 7 to 11% above the band-pass peak.
+     - serious
+     - A notch copy about 7.5% weaker than a fifth of the damping output, set from the extracted lags, and the notch frequency held within 15% of its typical value.
+     - not built: ``bp_notch`` in ``signoff/pending``
+   * - DR47
+     - With both new outputs on, the supply current reaches about 220 uA against 200 uA.
+     - serious
+     - No dummy outputs on OTA2, the two new transconductors at most 25 uA together, the one-unit twin.
+     - not built: ``bp_notch`` in ``signoff/pending``
+   * - DR48
+     - A full-scale LED edge swings OUTBP 38 to 43 mV below VSG, which the window bench's 20 kHz signal does not reach.
+     - moderate
+     - The window bench adds a full-scale pulse and a 0.5 uA tone at the band-pass peak, and measures OUTBP and OUTNOTCH.
+     - not built: ``bp_notch`` in ``signoff/pending``
+   * - DR49
+     - At 1.25 uA DC, OTA2's iA - iB, at most three times IBF2, could not carry K times the input: f0 0.682 MHz, gain at f0 0.50 at ff, 1.14 V, -20 C.
+     - serious
+     - Centred OTA outputs (``doc/design_notes.rst``, f0 at full scale, cold).
+     - ``ac`` at 1.25 uA DC at every corner, -20 C and 85 C (rows ``f0_full_scale`` and ``gain_f0_full_scale``); ``make crossings`` at 0, 0.5 and 1.25 uA
+   * - DR50
+     - A 0.25 uA step from a dark input rises faster than the small-signal AC response predicts, because it takes OTA2 from its resting imbalance towards balance, where its gm is higher. A tester constant taken from AC alone reads high at every corner.
+     - moderate
+     - The constant is the transistors' AC constant at tt times the model's ratio at tt of its step constant to its AC constant.
+     - ``make records`` (record ``tester``, which fails when the constant in ``kaybiq/measure.py`` lies more than 0.0005 from the one it derives); ``tester`` rows
+   * - DR51
+     - The centred outputs' copies differ from their diodes in finger width (1.25, 2.82, 5.3 and 9 um against 2 and 6 um), and narrow- and wide-finger effects move each ratio by several percent, which moves the point where each output is zero.
+     - moderate
+     - XNMP drawn 4% wide, XNMM 6% narrow and XPOM 2% narrow, the shifts the kit's models give each finger.
+     - ``dc`` (``vos0_mv``) and ``offset`` under mismatch at tt; ``window``

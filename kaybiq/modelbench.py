@@ -203,7 +203,9 @@ Vdd_ota VDDO 0 {{vdd}}
 V1in A1 0 dc {vsg:g}
 V1p P1 0 dc {vsg:g}
 V1m M1 0 dc {vsg:g}
-xota1 A1 VSG P1 M1 IB1 HOLD_B HOLDB_B VDDO 0 kb_ota
+* OTA1 is wired as in the core, its inputs and outputs exchanged: it senses A1 on INN and drives
+* P1 (N2) from OUTM and M1 (N1) from OUTP.
+xota1 VSG A1 M1 P1 IB1 HOLD_B HOLDB_B VDDO 0 kb_ota
 V2in A2 0 dc {vsg:g}
 V2p P2 0 dc {vsg:g}
 V2m M2 0 dc {vsg:g}
@@ -467,16 +469,20 @@ def check_log(text, name):
 
 
 def run(folder, name, text, env=None):
-    """Write a deck and run ngspice on it; a non-zero exit or an error in its log fails the bench."""
+    """Write a deck and run ngspice on it; a non-zero exit or an error in its log fails the bench.
+    ngspice's notes on stderr go to their own file, since stdout reaches its file in buffered blocks
+    and a note could land inside a printed value; both files are checked."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
+    notes = folder / f"{name}.err"
+    with open(log, "w") as handle, open(notes, "w") as note_handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=note_handle, env=env)
     if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+        raise MeasureError(f"{name}: ngspice exited with {done.returncode}, see {log} and {notes}")
     check_log(log.read_text(errors="replace"), name)
+    check_log(notes.read_text(errors="replace"), name)
     return log
 
 

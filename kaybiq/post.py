@@ -108,8 +108,9 @@ def core_blocks(circuits, cell="kb_core"):
 
     An extracted element is placed by a net named after its block, by a core pin that only one
     block uses, or through Magic's unnamed nets (net_...) from elements already placed. Elements on
-    shared nets alone are placed by what they connect: dummies, C1 and C2, the HOLD clamps on each
-    OTA's input, the OTAs' supply cut and the extraction's ties on floating nets. An element that
+    shared nets alone are placed by what they connect: dummies (a charge dummy on VSG among them),
+    C1 and C2, the HOLD clamps on each OTA's input, the OTAs' supply cut and the extraction's ties
+    on floating nets. An element that
     fits none of these fails the bench."""
     if cell not in circuits:
         raise MeasureError(f"the run's netlist has no subcircuit {cell}")
@@ -191,6 +192,9 @@ def _shared_block(element, devices_on):
         channel = {nets[0], nets[2]}
         if nets[1] in ("hold", "holdb") and len(channel - {"vsg"}) == 1 and channel - {"vsg"} <= set(OTA_INPUTS):
             return OTA_INPUTS[(channel - {"vsg"}).pop()]
+        # Each OTA has a charge dummy on both inputs, so one of them sits on VSG alone.
+        if nets[1] in ("hold", "holdb") and channel == {"vsg"}:
+            return "dummies"
         if channel == {"vdd", "vddo"} and nets[1] == "pdx":
             return "swo"
     return None

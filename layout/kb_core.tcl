@@ -7,44 +7,49 @@ file mkdir build/layout
 # Widths are per finger or unit, as the rows below place them.
 set ota_bias_w 1.5             ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
 set ota_bias_l 2
-set ota_pair_w 12              ;# XMA and XMB, four fingers each
+set ota_pair_w 12              ;# XMA four fingers, XMB two
 set ota_pair_l 1
-set ota_mirror_w 2           ;# XNMA, XNMB, XNMP, XNMM, and XNMTA and XNMTB three fingers each
+set ota_mirror_w 2             ;# XNMA, XNMB, XNMTA two fingers, XNMTB three
 set ota_mirror_l 2
+set ota_copy_a_w 1.25          ;# XNMP
+set ota_copy_b_w 2.82          ;# XNMM
 set ota_cascode_w 12           ;# XNCTA and XNCTB six fingers, XNCP and XNCM two
 set ota_cascode_l 1
-set ota_turn_w 6               ;# XPTA and XPTB three fingers, XPOP, XPOM
+set ota_turn_w 6               ;# XPTA and XPTB three fingers
 set ota_turn_l 1.5
+set ota_out_a_w 5.3            ;# XPOM
+set ota_out_b_w 9              ;# XPOP
 set ota_vcd_w 1                ;# XND
 set ota_vcd_l 7.4
 set ota_clamp_w 1              ;# XSH
 set ota_clamp_dummy_w 0.5      ;# XSD
 set ota_switch_l 0.13
 set ota_resistor_w 0.5
-set ota_degeneration_l 6       ;# XRD
+set ota_degeneration_l 9       ;# XRD
 set ota_turn_r_l 12            ;# XRTA, XRTB
-set ota_out_r_l 36             ;# XRP, XRM
-# Every piece of XRTA to XRM is 6 um long, so their contact heads keep the
-# three-to-one ratio.
+set ota_out_a_r_l 40           ;# XRM
+set ota_out_b_r_l 24           ;# XRP
+# XRTA to XRM are cut into pieces of at most 6 um, close enough in length that
+# their contact heads keep the ratios within a few tenths of a percent.
 set ota_segment_l 6            ;# longest resistor segment
 set pair_margin 2.0            ;# least distance from a pair gate to its well edge
 set well_space 2.0             ;# between wells on different nets
 set ota_ports {INP INN OUTP OUTM IB HOLD HOLDB VDD VSS}
 
-# Input pair well: a tap strip at each end and a dummy on each side of the
-# two fingers, so all four wells of the cross-quad are alike.
-proc pair_well {side first gate} {
+# Input pair well: a tap strip at each end and a dummy on each side of its
+# fingers, two for XMA and one for XMB, so the wells of each side are alike.
+proc pair_well {side first fingers gate} {
     global row ota_pair_w ota_pair_l pair_margin
     set source S$side
     set drain D$side
     set x1 $row(x)
     well_tap $source $ota_pair_w
     set lower [string tolower $side]
-    dummy pmos dp${lower}_$first $ota_pair_w $ota_pair_l $source
-    foreach k [list $first [expr {$first + 1}]] {
+    dummy pmos dp${lower}_${first}_left $ota_pair_w $ota_pair_l $source
+    for {set k $first} {$k < $first + $fingers} {incr k} {
         mos pmos xm${lower}_$k $ota_pair_w $ota_pair_l $drain $gate $source
     }
-    dummy pmos dp${lower}_[expr {$first + 1}] $ota_pair_w $ota_pair_l $source
+    dummy pmos dp${lower}_${first}_right $ota_pair_w $ota_pair_l $source
     well_tap $source $ota_pair_w
     rect nwell [expr {$x1 - 0.1}] [expr {$row(y) - $pair_margin}] [expr {$row(right) + 0.1}] [expr {$row(top) + $pair_margin}]
     return [expr {$row(top) + $pair_margin}]
@@ -55,22 +60,22 @@ load kb_ota
 reset_routes
 
 # NMOS mirrors
-# X then X reversed with the sides swapped: every copy of a diode has the
-# diode's centroid, and XNMP and XNMM sit next to their diodes.
+# Mirrored about the centre finger of XNMTB with the sides swapped, so the
+# turnaround copies share the row's centroid, and XNMP and XNMM sit next to
+# their diodes.
 set y [channel ch0 0 {} {DA DB VCD VSS}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch0 ch1
 dummy nmos dn1 $ota_mirror_w $ota_mirror_l VSS
 mos nmos xnmtb_1 $ota_mirror_w $ota_mirror_l ZB DB VSS
 mos nmos xnmta_1 $ota_mirror_w $ota_mirror_l ZA DA VSS
-mos nmos xnmta_2 $ota_mirror_w $ota_mirror_l ZA DA VSS
-mos nmos xnmp $ota_mirror_w $ota_mirror_l YP DA VSS
+mos nmos xnmp $ota_copy_a_w $ota_mirror_l YP DA VSS
 mos nmos xnma $ota_mirror_w $ota_mirror_l DA DA VSS
-mos nmos xnmb $ota_mirror_w $ota_mirror_l DB DB VSS
-mos nmos xnmm $ota_mirror_w $ota_mirror_l YM DB VSS
 mos nmos xnmtb_2 $ota_mirror_w $ota_mirror_l ZB DB VSS
+mos nmos xnmb $ota_mirror_w $ota_mirror_l DB DB VSS
+mos nmos xnmm $ota_copy_b_w $ota_mirror_l YM DB VSS
+mos nmos xnmta_2 $ota_mirror_w $ota_mirror_l ZA DA VSS
 mos nmos xnmtb_3 $ota_mirror_w $ota_mirror_l ZB DB VSS
-mos nmos xnmta_3 $ota_mirror_w $ota_mirror_l ZA DA VSS
 dummy nmos dn2 $ota_mirror_w $ota_mirror_l VSS
 mos nmos xnd $ota_vcd_w $ota_vcd_l VCD VCD VSS
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
@@ -90,6 +95,7 @@ foreach {name drain source} {
 dummy nmos dn4 $ota_cascode_w $ota_cascode_l VSS
 mos nmos xsh $ota_clamp_w $ota_switch_l INP HOLD INN
 mos nmos xsd $ota_clamp_dummy_w $ota_switch_l INP HOLDB INP
+mos nmos xse $ota_clamp_dummy_w $ota_switch_l INN HOLDB INN
 tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 
 # PMOS input pair, cross-quad
@@ -99,25 +105,25 @@ set y [channel ch2 [expr {$row(top) + 0.8}] {OUTP TA TB ZA OUTM ZB YP YM VSS INP
 set row_y [expr {$y + $pair_margin + 0.5}]
 set pair_y $row_y
 row_begin 0 $row_y ch2 ch3
-pair_well A 1 INP
+pair_well A 1 2 INP
 skip $well_space
-set well_top [pair_well B 1 INN]
+set well_top [pair_well B 1 1 INN]
 set resistor_x [expr {$row(right) + $well_space}]
 
 # Resistors, upright beside the lower wells
 row_begin $resistor_x $pair_y ch2 ch3
 resistor rppd xrta $ota_resistor_w $ota_turn_r_l $ota_segment_l VDD RTA
-resistor rppd xrp $ota_resistor_w $ota_out_r_l $ota_segment_l VDD RP
+resistor rppd xrp $ota_resistor_w $ota_out_b_r_l $ota_segment_l VDD RP
 resistor rppd xrd $ota_resistor_w $ota_degeneration_l $ota_segment_l SA SB
-resistor rppd xrm $ota_resistor_w $ota_out_r_l $ota_segment_l VDD RM
+resistor rppd xrm $ota_resistor_w $ota_out_a_r_l $ota_segment_l VDD RM
 resistor rppd xrtb $ota_resistor_w $ota_turn_r_l $ota_segment_l VDD RTB
 
 set y [channel ch3 [expr {$well_top + 0.3}] {DA SA DB SB VDD RTA RTB RP RM} {INN INP SA SB}]
 set row_y [expr {max($y + 0.8, $well_top + $well_space) + $pair_margin}]
 row_begin 0 $row_y ch3 ch4
-pair_well B 3 INN
+pair_well B 2 1 INN
 skip $well_space
-set well_top [pair_well A 3 INP]
+set well_top [pair_well A 3 2 INP]
 
 # PMOS bias units and turnarounds
 # Both rows share one VDD well, inside a ring of well ties.
@@ -137,7 +143,8 @@ dummy pmos dp2 $ota_bias_w $ota_bias_l VDD
 set well_x $row(x)
 
 # Turnarounds, X then X reversed with the sides swapped around a centre
-# dummy, so XPOM shares the centroid of XPTA and XPOP that of XPTB.
+# dummy, so in finger order XPOM stands at the centroid of XPTA and XPOP at
+# that of XPTB; their unequal widths move them off it by a few microns.
 set y [channel ch5 [expr {$row(top) + 0.3}] {SA SB IB VCD VDD} {TA TB VDD}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch5 ch6
@@ -145,9 +152,9 @@ dummy pmos dp3 $ota_turn_w $ota_turn_l VDD
 mos pmos xpta_1 $ota_turn_w $ota_turn_l TA TA RTA
 mos pmos xptb_1 $ota_turn_w $ota_turn_l TB TB RTB
 mos pmos xpta_2 $ota_turn_w $ota_turn_l TA TA RTA
-mos pmos xpom $ota_turn_w $ota_turn_l OUTM TA RM
+mos pmos xpom $ota_out_a_w $ota_turn_l OUTM TA RM
 dummy pmos dp5 $ota_turn_w $ota_turn_l VDD
-mos pmos xpop $ota_turn_w $ota_turn_l OUTP TB RP
+mos pmos xpop $ota_out_b_w $ota_turn_l OUTP TB RP
 mos pmos xptb_2 $ota_turn_w $ota_turn_l TB TB RTB
 mos pmos xpta_3 $ota_turn_w $ota_turn_l TA TA RTA
 mos pmos xptb_3 $ota_turn_w $ota_turn_l TB TB RTB
@@ -158,9 +165,9 @@ rect nwell -1.9 $well_y [expr {$well_x + 1.5}] [expr {$row(top) + 1.3}]
 set top [channel ch6 [expr {$row(top) + 1.5}] {OUTM TA TB RTA RTB RM RP VDD OUTP} {}]
 set top [expr {$top + 1.0}]
 
-# Either output of OTA1 and the input of OTA2 sit on N1 or N2, so OUTM
-# keeps away from OUTP and INP in the channels and in the spine field.
-set spine_order {OUTM VSS * INP VDD OUTP}
+# OUTM carries N2 in OTA1 and N1 in OTA2, while OUTP, INN and INP carry the
+# other node, so OUTM keeps away from them in the channels and in the spine field.
+set spine_order {OUTM VSS * INN INP VDD OUTP}
 set spine [route -2.0 $ota_ports $top]
 set spine_order {}
 label_spines $spine $ota_ports $top
@@ -175,7 +182,7 @@ set cf_sink_w 32               ;# XNA1, XNA2, XNO1-5
 set cf_sink_l 4
 set cf_reference_w 12          ;# XN0
 set cf_dump_w 2                ;# XND
-set cf_cascode_w 8             ;# XKA1, XKA2
+set cf_cascode_w 8             ;# XKA1, XKA2, XKO1-5
 set cf_reference_cascode_w 3   ;# XK0
 set cf_cascode_l 1
 set cf_switch_l 0.13
@@ -217,7 +224,7 @@ set sink_y $row_y
 row_begin 0 $row_y ch0 ch1
 dummy nmos dn1 $cf_sink_w $cf_sink_l VSS
 foreach {name drain source} {
-    xno1 S SO  xna1 DA SA  xno2 S SO  xno3 S SO  xno4 S SO  xna2 DA SA  xno5 S SO
+    xno1 DO SO  xna1 DA SA  xno2 DO SO  xno3 DO SO  xno4 DO SO  xna2 DA SA  xno5 DO SO
 } {
     mos nmos $name $cf_sink_w $cf_sink_l $drain NY $source
 }
@@ -228,13 +235,16 @@ tie_strip p VSS 0 [expr {$y + 0.5}] $row(x) [expr {$y + 0.8}]
 tie_strip p VSS 0 [expr {$row(top) + 0.6}] $row(x) [expr {$row(top) + 0.9}]
 set resistor_x $row(x)
 
-# NMOS cascodes and switches
-set y [channel ch1 [expr {$row(top) + 1.2}] {S SO DA SA NY S0 DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
+# NMOS cascodes, interdigitated like the sinks, and switches
+set y [channel ch1 [expr {$row(top) + 1.2}] {DO SO DA SA NY S0 DUMP VSS} {NX VSS PDXB HOLDB HOLD PDX}]
 set row_y [expr {$y + 2.0}]
 row_begin 0 $row_y ch1 ch2
 dummy nmos dn3 $cf_cascode_w $cf_cascode_l VSS
-mos nmos xka1 $cf_cascode_w $cf_cascode_l AC NX DA
-mos nmos xka2 $cf_cascode_w $cf_cascode_l AC NX DA
+foreach {name drain source} {
+    xko1 S DO  xka1 AC DA  xko2 S DO  xko3 S DO  xko4 S DO  xka2 AC DA  xko5 S DO
+} {
+    mos nmos $name $cf_cascode_w $cf_cascode_l $drain NX $source
+}
 dummy nmos dn4 $cf_cascode_w $cf_cascode_l VSS
 mos nmos xk0 $cf_reference_cascode_w $cf_cascode_l NX NX NY
 mos nmos xswa $cf_cut_w $cf_switch_l A PDXB AC
@@ -251,7 +261,7 @@ set nmos_top [expr {$row(top) + 1.2}]
 
 # PMOS shunt and copy units, bias, bypass and power-down switches
 # Both PMOS rows share one VDD well, inside a ring of well ties.
-set y [channel ch2 $nmos_top {AC DA NX NY A S OUTC DUMP IB VG VSS IN} {A VDD IB HOLDB PDXB}]
+set y [channel ch2 $nmos_top {AC DA DO NX NY A S OUTC DUMP IB VG VSS IN} {A VDD IB HOLDB PDXB}]
 set ring_y [expr {$y + 0.2}]
 set well_y [expr {$ring_y - 0.5}]
 set row_y [expr {max($y + 2.0, $ring_y + 1.3)}]
@@ -392,9 +402,9 @@ set swo_box [box values]
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
 set c2_units 16                ;# C2 on N2
-set cap_side 22.3              ;# cap_cmim unit, 0.75 pF
-set cap_pitch_x 27.0           ;# room for a VSS shield between columns
-set cap_pitch_y 25.0
+set cap_side 21.2              ;# cap_cmim unit, 0.68 pF
+set cap_pitch_x 25.9           ;# room for a VSS shield between columns
+set cap_pitch_y 23.9
 set shield_width 1.64          ;# TopMetal1 at its least width
 set strap_width 8.0            ;# TopMetal1 between units of one column
 set ring_width 4.0             ;# narrow dummy MIM around the array
@@ -603,7 +613,7 @@ set block_ring(kb_ota) $ota_ring
 
 set blocks {
     xcf   kb_cf  {IN IN INS IN OUTC N1 IB IBC PDX PDX PDXB PDXB HOLD HOLD HOLDB HOLDB VDD VDD VSS VSS}
-    xota1 kb_ota {INP N1 INN VSG OUTP N2 OUTM N1 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDDO VSS VSS}
+    xota1 kb_ota {INP VSG INN N1 OUTP N1 OUTM N2 IB IBF1 HOLD HOLD HOLDB HOLDB VDD VDDO VSS VSS}
     xswo  kb_swo {VDDO VDDO PDX PDX VDD VDD}
     xota2 kb_ota {INP N2 INN VSG OUTP OUT OUTM N1 IB IBF2 HOLD HOLD HOLDB HOLDB VDD VDDO VSS VSS}
 }

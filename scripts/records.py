@@ -3,9 +3,9 @@ capacitance and an overload pulse.
 
     python3 scripts/records.py STUDY RUNS
 
-STUDY is duty, thd, f0code, sensor, overload or all. RUNS holds one sign-off run of the model bench
-per corner (RUNS/CORNER/spec/model/CORNER/), whose block runs gave the model's parameters, and the
-transistor runs each study compares with (RUNS/pulse, RUNS/thd; the overload study runs its own
+STUDY is duty, thd, f0code, sensor, overload, tester or all. RUNS holds one sign-off run of the model
+bench per corner (RUNS/CORNER/spec/model/CORNER/), whose block runs gave the model's parameters, and the
+transistor runs each study compares with (RUNS/pulse, RUNS/thd, RUNS/tester; the overload study runs its own
 transistor transient with the tt model run's header and cells). Each study writes
 doc/records/STUDY.md (and, but for the sensor study, doc/plots/STUDY.png), also when a point fails,
 and a failed point makes the exit status non-zero."""
@@ -454,7 +454,70 @@ set wr_vecnames
     return failures
 
 
-STUDIES = {"duty": duty, "thd": thd, "f0code": f0code, "sensor": sensor, "overload": overload}
+def tester_stimulus():
+    """The tester bench's own drive lines: power-down low, the TEST step and the dark sensor."""
+    text = (ROOT / "benches" / "tester.sp").read_text()
+    lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in ("Vpd", "Vtest", "Iph")]
+    if len(lines) != 3:
+        raise RecordError("the tester bench's drive lines (Vpd, Vtest, Iph) have changed")
+    return "\n".join(lines)
+
+
+def tester(runs):
+    """The tester's rise constant. The transistors' typical AC response gives the constant of a small,
+    linear step; the model's own TEST step at tt gives how much faster the real 0.25 uA step rises than
+    its AC response predicts, since OTA2's gm grows as the step lifts it from its zero-input imbalance.
+    The constant in use is the first times that ratio. Neither comes from the tester bench's transient,
+    which is printed beside them only to compare."""
+    stimulus = tester_stimulus()
+    start = 1.0005e-6
+    analysis = "\n".join(["ac dec 50 10k 100meg", "wrdata model_ac.txt v(OUT)", "tran 1n 4u",
+                          "let v_out_sg = v(OUT)-v(VSG)", "wrdata model_step.txt v_out_sg"])
+    rows, failures = {}, []
+    for corner in CORNERS:
+        try:
+            params, _, code, vdd, temp = corner_run(runs, corner)
+            work = runs / "tester_model" / corner
+            simulate(work, "tester_model", modelbench.model_deck(code, params, vdd, temp, stimulus, analysis, input_dc="0"))
+            table = read_table(work / "model_ac.txt")
+            freq, real, imag = column(table, "frequency"), column(table, "v(out).re"), column(table, "v(out).im")
+            f0 = measure.f0_at_phase(freq, real, imag)
+            step = read_table(work / "model_step.txt")
+            rise = measure.rise_time(column(step, "time"), column(step, "v_out_sg"), start)
+            rows[corner] = (code, f0, rise, f0 * rise, measure.rise_constant_from_ac(freq, real, imag))
+        except (MeasureError, RecordError, OSError) as error:
+            failures.append(f"{corner}: {error}")
+    lines = ["The tester's constant k = f0 x t_r(10-90%), f0 from the AC response with the sensor dark. The step is the "
+             "0.25 uA TEST step of the tester bench's drive (TEST raised at 1 us, 4 us of transient); the linear "
+             "constant is the step response computed from the AC response (`rise_constant_from_ac`). Each model corner "
+             "runs on its own parameters and trim code.", "",
+             "| run | f0 (MHz) | rise of the step (ns) | k of the step | k from the AC response | step / AC |",
+             "|---|---|---|---|---|---|"]
+    for corner, (code, f0, rise, k, linear) in rows.items():
+        lines.append(f"| {corner}, model, code {code} | {f0 / 1e6:.4f} | {rise * 1e9:.1f} | {k:.4f} | {linear:.4f} | "
+                     f"{k / linear:.4f} |")
+    try:
+        figures = read_scalars(runs / "tester" / "spec" / "tester" / "tt" / "post.log")
+        linear = figures["rise_constant_ac"]
+        kt = figures["f0_ac_mhz"] * 1e6 * figures["rise_ns"] * 1e-9
+        lines.append(f"| tt, transistors (tester bench), compared only | {figures['f0_ac_mhz']:.4f} | {figures['rise_ns']:.1f} | "
+                     f"{kt:.4f} | {linear:.4f} | {kt / linear:.4f} |")
+        if "tt" in rows:
+            _, _, _, k_model, linear_model = rows["tt"]
+            derived = linear * k_model / linear_model
+            lines += ["", f"The constant is the transistors' AC constant at tt times the model's step / AC ratio at tt: "
+                      f"{linear:.4f} x {k_model / linear_model:.4f} = {derived:.4f}. In use: {measure.RISE_CONSTANT_TYPICAL:g} "
+                      "(`RISE_CONSTANT_TYPICAL` in `kaybiq/measure.py`)."]
+            if abs(derived - measure.RISE_CONSTANT_TYPICAL) > 5e-4:
+                failures.append(f"the constant in use, {measure.RISE_CONSTANT_TYPICAL:g}, is not the derived {derived:.4f}")
+    except (MeasureError, OSError, KeyError) as error:
+        failures.append(f"the tester bench at tt: {error}")
+    lines += ["", "Failures: " + ("; ".join(failures) if failures else "none.")]
+    write_record("tester", "The tester's rise constant", lines)
+    return failures
+
+
+STUDIES = {"duty": duty, "thd": thd, "f0code": f0code, "sensor": sensor, "overload": overload, "tester": tester}
 
 
 def main(argv):

@@ -52,14 +52,18 @@ XMC4 S VG C VDD sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.6
 XMC5 S VG C VDD sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; follower unit, holds C at the IN level
 
 * RETURN SINK
-* No cascode here. A cascode and a degenerated sink need more than the 0.29 V at the bottom of
-* OUTC, because PSP puts the saturation voltage near 0.13 V at 85 C even in weak inversion. The
-* degenerated units have the output resistance to do without one.
-XNO1 S NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
-XNO2 S NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
-XNO3 S NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
-XNO4 S NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
-XNO5 S NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
+* Cascoded like the follower sink, so each sink unit sees the drain level of its twin and the
+* standing currents cancel whatever the N1 level. N1 rests above VSG, which leaves the room.
+XKO1 S NX DO VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode unit, density of XKA1
+XKO2 S NX DO VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode unit
+XKO3 S NX DO VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode unit
+XKO4 S NX DO VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode unit
+XKO5 S NX DO VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode unit
+XNO1 DO NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
+XNO2 DO NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
+XNO3 DO NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
+XNO4 DO NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
+XNO5 DO NY SO VSS sg13_lv_nmos w=32u l=4u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; sink unit
 XRO1 SO VSS VSS rppd w=1u l=150u b=0 ; degeneration unit
 XRO2 SO VSS VSS rppd w=1u l=150u b=0 ; degeneration unit
 XRO3 SO VSS VSS rppd w=1u l=150u b=0 ; degeneration unit
@@ -83,6 +87,7 @@ XDI IN PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 * WIRING
 XWA A VSS cparasitic c=5f
 XWS S VSS cparasitic c=8f
+XWDO DO VSS cparasitic c=5f
 XWC C VSS cparasitic c=5f
 XWVG VG VSS cparasitic c=3f
 XWNY NY VSS cparasitic c=5f

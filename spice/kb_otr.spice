@@ -20,9 +20,9 @@ XTB6 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5
 
 * INPUT PAIR
 * VSG on side A and OUT on side B, so the output sinks gm (OUT - VSG) like a resistor to signal ground.
-XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well, gm about 190 uS at 9 uA
-XMB DB OUT SB SB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; matched to XMA
-XRD SA SB VSS rppd w=0.5u l=14.6u b=0 ; about 8 kohm, gm R/2 near 0.8 with the copies at half the pair current
+XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well
+XMB DB OUT SB SB sg13_lv_pmos w=96u l=1u ng=8 ad=16.32p as=20.4p pd=50.72u ps=63.4u ; twice XMA, so side B carries the larger share with OUT at VSG
+XRD SA SB VSS rppd w=0.5u l=17u b=0 ; about 9 kohm, sets R_T near 50 kohm at tt with the wider XMB
 
 * NMOS MIRRORS
 XNMA DA DA VSS VSS sg13_lv_nmos w=10.6u l=4u ng=2 ad=1.802p as=3.604p pd=6.03u ps=12.06u ; diode A, density of the kb_ota copies, 4 um long against flicker
@@ -30,20 +30,23 @@ XNMB DB DB VSS VSS sg13_lv_nmos w=10.6u l=4u ng=2 ad=1.802p as=3.604p pd=6.03u p
 
 * TURNAROUND
 XNCT TB VCD ZB VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, 13 um fingers at 0.8 of the kb_ota density, which keeps XNMO saturated at full scale
-XNMT ZB DB VSS VSS sg13_lv_nmos w=5.3u l=4u ng=1 ad=1.802p as=1.802p pd=11.28u ps=11.28u ; copy of side B, 1:2
+XNMT ZB DB VSS VSS sg13_lv_nmos w=4.51u l=4u ng=1 ad=1.533p as=1.533p pd=9.7u ps=9.7u ; copy of side B, 0.43:1
 XPT TB TB RT VDD sg13_lv_pmos w=9.6u l=2u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u ; diode, density of the kb_ota output sources, 2 um long against flicker
 XRT VDD RT VSS rppd w=0.5u l=47.5u b=0 ; degeneration, 0.1 V at 4.2 uA
 
-* OUTPUT
-* iB - iA: the tail current and its noise reach both sides alike and cancel.
+* CENTRED OUTPUT
+* OUT carries a B share of 0.43 against an A share of 0.57, so it is zero with side B at 0.57 of
+* the tail, which XMB at twice XMA gives with OUT near VSG. The pair balances near 0.7 uA of input,
+* so the swing from dark to full scale runs across the middle of its curve, and its curvature
+* adds little second harmonic. The tail current and its noise reach both sides alike and cancel.
 XNCO OUT VCD YO VSS sg13_lv_nmos w=39u l=1u ng=3 ad=8.84p as=8.84p pd=27.36u ps=27.36u ; cascode, matched to XNCT
-XNMO YO DA VSS VSS sg13_lv_nmos w=5.3u l=4u ng=1 ad=1.802p as=1.802p pd=11.28u ps=11.28u ; copy of side A, 1:2, so the diode's and the pair's noise reach OUT halved
+XNMO YO DA VSS VSS sg13_lv_nmos w=6.09u l=4u ng=1 ad=2.071p as=2.071p pd=12.86u ps=12.86u ; copy of side A, 0.57:1; ratio with XNMT set for OUT at VSG at tt
 XPO OUT TB RO VDD sg13_lv_pmos w=9.6u l=2u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u ; copy of side B, matched to XPT
 XRO VDD RO VSS rppd w=0.5u l=47.5u b=0 ; matched to XRT
 
 * CASCODE BIAS
 XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA
-XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=7.7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; slightly denser than in kb_ota, because XNMO takes 1.35 times its rest current at full scale
+XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=7.7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; slightly denser than in kb_ota, because XNMO takes 1.4 times its rest current at full scale
 
 * HOLD CLAMP
 XSH OUT HOLD VSG VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ties OUT to VSG

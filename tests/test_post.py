@@ -113,6 +113,17 @@ def test_extracted_devices_are_placed_by_their_nets():
         "x57": "swo", "rfloat0": "ties"}
 
 
+def test_charge_dummy_on_signal_ground_is_placed_with_the_dummies(tmp_path):
+    # Each OTA carries a clamp dummy on both inputs, and one input of each sits on VSG.
+    netlist = (CASES / "noise_cells.spice").read_text()
+    path = tmp_path / "cells.spice"
+    path.write_text(netlist.replace(".ends kb_core", "X401 VSG HOLDB VSG VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends kb_core"))
+    assert post.core_blocks(read_netlist(path))["x401"] == "dummies"
+    path.write_text(netlist.replace(".ends kb_core", "X402 VSG PDX VSG VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends kb_core"))
+    with pytest.raises(MeasureError, match="x402"):
+        post.core_blocks(read_netlist(path))
+
+
 def test_noise_shares_of_the_extracted_core(tmp_path, capsys):
     write_noise(tmp_path)
     assert post.main(["post", "noise", str(tmp_path)]) == 0

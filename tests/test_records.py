@@ -78,3 +78,20 @@ def test_overload_figures_fail_on_a_missing_or_garbled_record(tmp_path):
     (tmp_path / "bad.txt").write_text("time out_sg n1_sg n2_sg\n0 1 2\n")
     with pytest.raises(MeasureError):
         records.overload_figures(tmp_path / "bad.txt")
+
+
+# TESTER CONSTANT
+
+def test_tester_stimulus_takes_the_benchs_three_drive_lines():
+    lines = records.tester_stimulus().splitlines()
+    assert [line.split()[0] for line in lines] == ["Vpd", "Vtest", "Iph"]
+    assert "pwl(" in lines[1]
+
+
+def test_tester_stimulus_fails_when_a_drive_line_is_gone(tmp_path, monkeypatch):
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "tester.sp").write_text("* tester\nVpd pd_drive 0 0\nIph IN 0 dc 0 ac 1\n")
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    with pytest.raises(records.RecordError):
+        records.tester_stimulus()

@@ -4,7 +4,7 @@
 
 kaybiq is the photodiode front end of a pulsed-LED optical heart-rate channel, built on IHP SG13G2 sg13_lv devices. It turns the photodiode current into a voltage through a second-order low-pass response of 1 MHz and Q = 0.707 with a DC transimpedance of 50 kohm, and it is ready within a few microseconds after power-down is released, so the channel can sleep between LED pulses. It runs from 1.14 V to 1.32 V between -20 C and 85 C.
 
-The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III) with two grounded cap_cmim capacitors. The follower copies the sensor current into N1 with a gain K = 2.5, and C2, both OTAs' gm and the output transconductor's gm are scaled by K, so the noise of everything after the follower refers to the input divided by K while the node swings stay small. Each OTA output is formed as iA - iB, so the tail current's noise and mismatch cancel. C2/C1 = 4 is predistorted for the 25 to 30 degrees of phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC.
+The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III) with two grounded cap_cmim capacitors. The follower copies the sensor current into N1 with a gain K = 2.5, and C2, both OTAs' gm and the output transconductor's gm are scaled by K, so the noise of everything after the follower refers to the input divided by K while the node swings stay small. Each OTA output takes unequal shares of the pair's two sides, 1.5 of side B against 0.6 of side A, and XMA is twice XMB, so the output is zero near equal gates, a change of the tail current, which scales both sides alike, leaves it at zero, and OTA2, which carries K times the input at DC, swings across the middle of its pair's range from dark to full scale. The transconductor's output is centred the same way on its own input range. C2/C1 = 4 is predistorted for the 25 to 30 degrees of phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC.
 
 ```
             IREF  PD  TRIM[3:0]  TEST
@@ -14,9 +14,9 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
           +--+----+----+---+-+   +-----------+
         IBF1 | IBF2|  IBR|   | IBC, HOLD, PDX
              v     v     |   v
-  sensor --> IN ------> [kb_cf, K = 2.5] ---> N1 (C1 = 3 pF)
+  sensor --> IN ------> [kb_cf, K = 2.5] ---> N1 (C1 = 2.72 pF)
                              ^                 |
-                             |     [kb_ota OTA1] ---> N2 (C2 = 12 pF)   
+                             |     [kb_ota OTA1] ---> N2 (C2 = 10.9 pF)
               damping  ------+--(-)---+                  |
               and loop --------(-)---- [kb_ota OTA2] <---+
                                             |(+)
@@ -29,11 +29,11 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 | cell | file | function |
 |---|---|---|
 | kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer |
-| kb_ota | `spice/kb_ota.spice` | PMOS pair in wells of its own with split tails and rppd degeneration, NMOS mirrors with cascoded copies, two iA - iB outputs through PMOS turnarounds with rppd-degenerated sources, HOLD clamp of the sensed input to VSG |
-| kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), rppd-degenerated sink units, output steered to a dump diode while HOLD is high |
-| kb_otr | `spice/kb_otr.spice` | the kb_ota structure with one iA - iB output, wired as a 20 kohm resistor (50 kohm / K) from OUT to VSG, on the fixed current IBR |
+| kb_ota | `spice/kb_ota.spice` | PMOS pair of 2:1 in wells of its own with split tails and rppd degeneration, NMOS mirrors with cascoded copies, two centred outputs (1.5 of side B against 0.6 of side A, zero with the pair near equal gates) through PMOS turnarounds with rppd-degenerated sources, HOLD clamp of the sensed input to VSG |
+| kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), cascoded rppd-degenerated sink and return units, output steered to a dump diode while HOLD is high |
+| kb_otr | `spice/kb_otr.spice` | the kb_ota structure with a pair of 1:2 and one centred output (0.43 of side B against 0.57 of side A, zero with OUT near VSG), wired as a 20 kohm resistor (50 kohm / K) from OUT to VSG, on the fixed current IBR |
 | kb_inject | `spice/kb_inject.spice` | steers the 0.25 uA test sink between IN and VDD |
-| kb_core | `spice/kb_core.spice`, `layout/kb_core.tcl` | both OTAs, the follower, C1 (4 units) and C2 (16 units) of 0.75 pF; drawn with cross-quad input pairs, mirror rows about their diodes' centroids, a P+ ring around each block and an N+ ring around each PMOS well, and a shielded 5 x 4 capacitor array in a narrow dummy ring |
+| kb_core | `spice/kb_core.spice`, `layout/kb_core.tcl` | both OTAs (OTA1 with its pins exchanged, so N1 rests above VSG), the follower, C1 (4 units) and C2 (16 units) of 0.68 pF; drawn with cross-quad input pairs, mirror rows about their diodes' centroids, a P+ ring around each block and an N+ ring around each PMOS well, and a shielded 5 x 4 capacitor array in a narrow dummy ring |
 | kaybiq | `spice/kaybiq.spice` | the core with the bias, transconductor and injector |
 
 ## Ports
@@ -43,7 +43,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | IN | input | photodiode cathode, 0.24 to 0.35 V below VDD; held at VSS in power-down |
 | OUT | output | VSG + 50 kohm x Iin, for a gate load of at most 0.1 pF |
-| VSG | input | signal ground, 0.41 V from a source of at most 2 kohm; drives gates and the HOLD clamps only |
+| VSG | input | signal ground, 0.455 V from a source of at most 2 kohm; drives gates and the HOLD clamps only |
 | IREF | input | 5 uA at 27 C, proportional to absolute temperature, cut inside kb_bias in power-down |
 | PD | input | CMOS, high = power-down; held high at power-up until VDD is in range |
 | TEST | input | CMOS, high = Itest into IN |
@@ -114,9 +114,9 @@ Other figures from the same run, core extracted unless marked:
 | supply step, largest V(OUT) deviation for 10 mV in 1 us (mV) | supply | 4.94 | 5.30 | 4.60 |
 | model f0 against the transistors (%) | model | 0.29 | 0.00 | 0.37 |
 
-- The tester reads f0 as 0.3418 over the 10-90% rise of a 0.25 uA step. That constant is f0 times the rise of the step response that `kaybiq/measure.py` (`rise_constant_from_ac`) computes from the tester bench's AC response at tt with the extracted core of this design, not from the tester's transient. It lies near the ideal 0.342 for Q = 0.707, because the predistorted C2/C1 and the phase outside the biquad nearly cancel in the rise. The constant spreads 13% between slow and fast, because the trim sets the OTAs' bias and with it their mirror poles, so the error under mismatch at slow and fast is out of reach for this circuit (`doc/design_notes.rst`, Tester error over the corners).
+- The tester reads f0 as 0.3352 over the 10-90% rise of a 0.25 uA step. That constant is the step constant that `kaybiq/measure.py` (`rise_constant_from_ac`) computes from the tester bench's AC response at tt with the extracted core (0.3557), times the model's ratio at tt of its own step's constant to its AC constant (0.9424, `doc/records/tester.md`), because the step from a dark input takes OTA2 towards balance and rises faster than the AC response predicts. The corners' own constants spread 7% between slow and fast, because the trim sets the OTAs' bias and with it their mirror poles, so the error under mismatch at slow and fast is out of reach for this circuit, and the crossing ss, bcs passives, 1.14 V, 27 C reads 11.8% (`doc/design_notes.rst`, Crossings).
 - The supply step reaches IN through the sensor's 10 pF (10 pA per V/s), as designed, and is printed by the row `supply_step`, which gates nothing.
-- THD at 0.5 uA on 0.75 uA meets the -40 dB stretch goal at every corner (-45.9 dB at tt, -41.5 dB at slow); `doc/design_notes.rst` (Transconductor linearity) records the versions tried.
+- THD at 0.5 uA on 0.75 uA meets the -40 dB stretch goal at every corner (-59.3 dB at tt, -52.3 dB at slow), because the transconductor's output is centred on the input range; `doc/design_notes.rst` (Transconductor linearity, Transconductor second harmonic) records the versions tried.
 - The sensitivity of the gain at f0 to the sensor's capacitance, the duty-cycled study, THD against amplitude and frequency and an overload pulse come from the model and are in `doc/datasheet.md` and `doc/records/`.
 
 ![AC response at tt, slow and fast with the f0 band](doc/plots/ac.png)

@@ -2,7 +2,7 @@
 
 kaybiq is the photodiode front end of a pulsed-LED optical heart-rate channel on IHP SG13G2 sg13_lv devices. It takes the photodiode current at IN and gives V(OUT) - V(VSG) = 50 kohm x I through a second-order low-pass response of 1 MHz and Q = 0.707. It settles within a few microseconds after power-down is released, so the channel can sleep between LED pulses.
 
-The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III). A flipped-voltage-follower current follower holds IN about 0.3 V under VDD and copies the sensor current into N1 with a gain K = 2.5. Two source-degenerated OTAs with iA - iB outputs and the grounded capacitors C1 and C2 form the biquad, and a third transconductor, wired as a 20 kohm resistor to VSG, sets the transimpedance K / gmR = 50 kohm. C2/C1 = 4 is predistorted for the phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC. A 4-bit code trims f0 by scaling both OTAs' bias.
+The filter is an OTA and current-follower biquad in trans-impedance mode ("A multiple-mode universal biquadratic circuit employing OTAs and CF", Section III). A flipped-voltage-follower current follower holds IN about 0.3 V under VDD and copies the sensor current into N1 with a gain K = 2.5. Two source-degenerated OTAs and the grounded capacitors C1 and C2 form the biquad, and a third transconductor, wired as a 20 kohm resistor to VSG, sets the transimpedance K / gmR = 50 kohm. Each of their outputs takes unequal shares of its pair's two sides, so that it is zero at rest while OTA2, which carries K times the input at DC, and the transconductor swing across the middle of their pairs' curves from dark to full scale. C2/C1 = 4 is predistorted for the phase that the follower and the mirrors add at 1 MHz, so the gain at the -90 degree point stays near 0.707 of DC. A 4-bit code trims f0 by scaling both OTAs' bias.
 
 ```
             IREF  PD  TRIM[3:0]  TEST
@@ -12,9 +12,9 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
           +--+----+----+---+-+   +-----------+
         IBF1 | IBF2|  IBR|   | IBC, HOLD, PDX
              v     v     |   v
-  sensor --> IN ------> [kb_cf, K = 2.5] ---> N1 (C1 = 3 pF)
+  sensor --> IN ------> [kb_cf, K = 2.5] ---> N1 (C1 = 2.72 pF)
                              ^                 |
-                             |     [kb_ota OTA1] ---> N2 (C2 = 12 pF)   
+                             |     [kb_ota OTA1] ---> N2 (C2 = 10.9 pF)
               damping  ------+--(-)---+                  |
               and loop --------(-)---- [kb_ota OTA2] <---+
                                             |(+)
@@ -30,7 +30,7 @@ In the order of the top subcircuit `kaybiq` (`spice/kaybiq.spice`) and of the mo
 |---|---|---|
 | IN | input | photodiode cathode, the sensor returning to VSS; 0.24 to 0.35 V below VDD when active, held at VSS in power-down |
 | OUT | output | VSG + 50 kohm x I(IN), 50 kohm source impedance, for a gate load of at most 0.1 pF |
-| VSG | input | signal ground, 0.41 V at every corner from a source of at most 2 kohm; drives gates and the HOLD clamps only |
+| VSG | input | signal ground, 0.455 V at every corner from a source of at most 2 kohm; drives gates and the HOLD clamps only |
 | IREF | input | reference current sunk by the IP, 5 uA at 27 C, proportional to absolute temperature |
 | PD | input | CMOS, high = power-down |
 | TEST | input | CMOS, high = test current of 0.25 uA drawn out of IN |
@@ -61,7 +61,7 @@ PD must be held high while the supply comes up and released only once VDD is wit
 
 ### What the IP needs from VSG and IREF
 
-- VSG must sit at 0.41 V at every corner, from a source of at most 2 kohm. The filter nodes rest near VSG and swing upward by at most about 70 mV at full scale, and with VSG there the window bench finds at least 56 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current.
+- VSG must sit at 0.455 V at every corner, from a source of at most 2 kohm. The filter nodes rest within about 25 mV of VSG, N1 above it and N2 below, and each spans at most about 120 mV from rest through a full-scale step, and with VSG there the window bench finds at least 76 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current.
 - IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits at 0.557 V at tt (the NMOS reference diode; an operating point with 0.5 uA input, core extracted, on the sources of 816af5a), so the source needs about 0.6 V of compliance below VDD. A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
 
 ## Results
@@ -116,7 +116,7 @@ Configuration `signoff/kb_core.toml`:
 
 <!-- results: end -->
 
-The core occupies 245 um x 282 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.23 to 1.27 nC a cycle, and its LED samples of 0.25 uA read within 2.4% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (-1.4% in the dark, +2.4% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
+The core occupies 243 um x 290 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.14 to 1.18 nC a cycle, and its LED samples of 0.25 uA read within 1.7% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (+1.1% in the dark, +1.7% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
 
 ## Curves
 
@@ -159,11 +159,11 @@ Layout of the core (Magic, kit device generators):
 ## Sensitivities
 
 - **Supply step.** IN follows VDD, so a supply step reaches the input through the sensor's capacitance: 10 pA for each V/s with 10 pF. A 10 mV ramp over 1 us moves V(OUT) - V(VSG) by the figure in row supply_step (sign-off run), about 0.5 mV at OUT for each millivolt of supply moved in a microsecond, since 100 nA through 50 kohm gives 5 mV.
-- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.660 at 5 pF to 0.825 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.042 MHz to 0.918 MHz (record sensor, model at tt; the model is within 0.4% of the transistors' f0 and 0.003 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
+- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.654 at 5 pF to 0.825 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.062 MHz to 0.931 MHz (record sensor, model at tt; the model is within 0.2% of the transistors' f0 and 0.005 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 16 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
 
 ## Tester constant
 
-The production tester asserts TEST, which draws a 0.25 uA step out of IN, and reads f0 = k / t_r from the 10-90% rise of V(OUT). We use k = 0.3418, within 0.1% of the ideal 0.342 of a Q = 0.707 response, because the predistorted C2/C1 and the phase outside the biquad nearly cancel in the rise. The constant is f0 times the rise time of the step response that `rise_constant_from_ac` in `kaybiq/measure.py` computes from the tester bench's AC response at tt with the extracted core; it was not fitted on the tester's transient. The typical tester figure (row tester_f0 at tt) is therefore the calibration point, and the other corners and the mismatch samples test it. The corners' own constants are 0.364 at slow and 0.323 at fast, so the nominal error reaches 4.99% at slow and 7.29% at fast, and mismatch samples at those corners reach 9.73%, over the 8% of the project's row tester_f0_mismatch_corners, which stays out of reach.
+The production tester asserts TEST, which draws a 0.25 uA step out of IN, and reads f0 = k / t_r from the 10-90% rise of V(OUT). We use k = 0.3352. It is the step constant that `rise_constant_from_ac` in `kaybiq/measure.py` computes from the tester bench's AC response at tt with the extracted core (0.3557), times the model's ratio at tt of its own step's constant to its AC constant (0.9424): the step from a dark input takes OTA2 from its resting imbalance towards balance, where its gm is higher, so it rises faster than the AC response predicts (`records/tester.md`). It was not fitted on the tester's transient. The corners' own AC constants are 0.368 at slow and 0.345 at fast, so the nominal error reaches 2.62% at slow and 6.47% at fast, mismatch samples at those corners reach 9.94%, over the 8% of the project's row tester_f0_mismatch_corners, which stays out of reach, and the crossing ss, bcs passives, 1.14 V, 27 C reads 11.8% (`make crossings`).
 
 ## Model
 
