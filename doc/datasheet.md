@@ -171,4 +171,4 @@ The production tester asserts TEST, which draws a 0.25 uA step out of IN, and re
 
 The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner. The OTAs, the follower and the transconductor alone give their DC curves, offsets and output sweeps, the bias block alone its trim currents, start-up, HOLD time and test current, and the blocks together their supply current at zero input and with PD high. The model rests at its own levels, and the extracted core with its loops opened at N1, N2 and OUT is run at those levels for the transconductances, lags, follower and node admittances, at code 7 and at codes 0 and 15 for the trim's effect on gm and the lags. The model then runs the trim search itself, with parameters taken at 27 C and 1.2 V on the corner's process, and goes back to the corner at its own code. The bench prints the difference in f0 from the transistors (row model_f0), the model's gain at f0 (row model_gain_f0) and the largest difference over the 16 codes of the search (row model_code, held at tt).
 
-The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors. They were made on the sources of daa1e73, with the signed-off OTA, transconductor and core, and were not rerun on 7451a58, whose mirrors, turnarounds, sixteenth C2 unit and redrawn core move the transistors' figures by a few percent; the rows model_f0, model_gain_f0 and model_code above come from 7451a58.
+The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors or when the tester's constant in use is not the one that `tester.md` derives. They were made on the sources of 5810c7d by `scripts/records.py all` on single-bench runs of those sources (the model bench at each corner, and the pulse, thd and tester benches at tt, core extracted), which give the same figures as the sign-off run. The model reads THD 4.5 dB above the transistors at the row's point (-54.8 against -59.3 dB at tt), so its THD curves overstate the distortion.
