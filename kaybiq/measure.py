@@ -110,6 +110,39 @@ def phase_margin(freq, real, imag):
     return 180.0 + phase_at, unity
 
 
+def gain_margin(freq, real, imag):
+    """Loop gain margin in dB and the frequency at which the phase of T = real + j imag first falls
+    through -180 degrees. The margin is how far |T| lies under 1 there, negative for an unstable loop."""
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    gain = np.hypot(real, imag)
+    if np.any(gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    phase = phase_deg(real, imag)
+    if abs(phase[0]) > 120.0:
+        raise MeasureError(f"loop gain phase starts at {phase[0]:.1f} deg: the loop is not negative feedback")
+    below = np.nonzero(phase <= -180.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain phase never falls through -180 deg inside the sweep")
+    k = below[0]
+    x = np.log10(freq[k - 1:k + 1])
+    y = phase[k - 1:k + 1]
+    crossing = x[0] + (-180.0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])
+    level_db = np.interp(crossing, x, 20 * np.log10(gain[k - 1:k + 1]))
+    return -float(level_db), float(10 ** crossing)
+
+
+def peaking(freq, real, imag):
+    """Largest magnitude over the magnitude at the first frequency, and the frequency of that peak."""
+    freq, real, imag = _vectors(freq, real, imag)
+    _ascending(freq, "frequency")
+    magnitude = np.hypot(real, imag)
+    if magnitude[0] == 0:
+        raise MeasureError("the magnitude is zero at the first frequency")
+    k = int(np.argmax(magnitude))
+    return float(magnitude[k] / magnitude[0]), float(freq[k])
+
+
 def loop_gain(t_voltage, t_current):
     """Loop gain from a voltage-injection ratio Tv and a current-injection ratio Ti taken at one break:
     T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side."""

@@ -140,7 +140,7 @@ def transconductor_supply(top_text):
     transconductor = [words for words in instances if words[-1].lower() == "kb_otr"]
     if len(transconductor) != 1:
         raise MeasureError("the top level must hold exactly one kb_otr")
-    supply = transconductor[0][6]
+    supply = transconductor[0][-3]  # VDD, the pin before VSS
     devices = []
     for words in instances:
         names = [word for word in words[1:] if "=" not in word]
@@ -256,7 +256,7 @@ xcf F F FO IBC_B PDX_B PDXB_B HOLD_B HOLDB_B VDDF 0 kb_cf
 * TRANSCONDUCTOR
 Vdd_otr VDDR 0 {{vdd}}
 Vr R 0 dc {vsg:g}
-xotr R VSG IBR_B HOLD_B HOLDB_B VDDR 0 kb_otr
+xotr R R VSG IBR_B HOLD_B HOLDB_B VDDR 0 kb_otr
 
 * FOLLOWER WITH ITS INPUT HELD, ON A BIAS OF ITS OWN
 {REFERENCE.format(name="Bref_c", node="IREF_C", gate="")}
@@ -349,7 +349,7 @@ xcore in_core OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDDC 0 N1 N2 kb_core_ope
 Vdd_top VDDT 0 {{vdd}}
 {chr(10).join(cut)}
 Vr R 0 dc {zero_levels['out']:.6g} ac 0
-xotr R VSG IBR HOLD HOLDB {supply} 0 kb_otr
+xotr R R VSG IBR HOLD HOLDB {supply} 0 kb_otr
 
 * INJECTOR
 Vdd_inject VDDI 0 {{vdd}}

@@ -490,15 +490,20 @@ def supply(folder):
     emit("out_shift_mv", (measure.sample(time, output, marks["end"], 100e-9) - before) * 1e3)
 
 
-def cfloop(folder):
-    voltage = read_table(folder / "loop_voltage.txt")
-    current = read_table(folder / "loop_current.txt")
+def injected_loop(voltage_path, current_path):
+    """Frequencies and loop gain from the voltage- and current-injection runs at one break."""
+    voltage = read_table(voltage_path)
+    current = read_table(current_path)
     freq = scale(voltage)
     if not np.array_equal(freq, scale(current)):
         raise MeasureError("the two injection runs have different frequencies")
     t_voltage = column(voltage, "t_voltage.re") + 1j * column(voltage, "t_voltage.im")
     t_current = column(current, "t_current.re") + 1j * column(current, "t_current.im")
-    loop = measure.loop_gain(t_voltage, t_current)
+    return freq, measure.loop_gain(t_voltage, t_current)
+
+
+def cfloop(folder):
+    freq, loop = injected_loop(folder / "loop_voltage.txt", folder / "loop_current.txt")
     margin, unity = measure.phase_margin(freq, loop.real, loop.imag)
     emit("pm_deg", margin)
     emit("unity_mhz", unity / 1e6)
@@ -508,8 +513,38 @@ def cfloop(folder):
     emit("phase_1mhz_deg", float(np.interp(6.0, np.log10(scale(gain)), measure.phase_deg(real, imag))))
 
 
+# TRANSCONDUCTOR LOOP
+# Opened at the gate of kb_otr's XMB, dark and at full scale; the worse of the two is the figure.
+OTR_INPUTS = ("dark", "full")
+
+
+def otrloop(folder):
+    check_trim(folder)
+    margins, gain_margins, peaks = [], [], []
+    for name in OTR_INPUTS:
+        freq, loop = injected_loop(folder / f"loop_voltage_{name}.txt", folder / f"loop_current_{name}.txt")
+        margin, unity = measure.phase_margin(freq, loop.real, loop.imag)
+        gain_margin, crossing = measure.gain_margin(freq, loop.real, loop.imag)
+        impedance = read_table(folder / f"out_impedance_{name}.txt")
+        real, imag = column(impedance, "v(out).re"), column(impedance, "v(out).im")
+        peak, peak_at = measure.peaking(scale(impedance), real, imag)
+        emit(f"pm_{name}_deg", margin)
+        emit(f"unity_{name}_mhz", unity / 1e6)
+        emit(f"gm_{name}_db", gain_margin)
+        emit(f"f180_{name}_mhz", crossing / 1e6)
+        emit(f"zout_lf_{name}_kohm", float(np.hypot(real[0], imag[0])) / 1e3)
+        emit(f"zout_peak_{name}", peak)
+        emit(f"zout_peak_{name}_mhz", peak_at / 1e6)
+        margins.append(margin)
+        gain_margins.append(gain_margin)
+        peaks.append(peak)
+    emit("pm_deg", measure.worst(margins, key=lambda value: -value))
+    emit("gm_db", measure.worst(gain_margins, key=lambda value: -value))
+    emit("zout_peak", measure.worst(peaks, key=lambda value: value))
+
+
 BENCHES = {function.__name__: function for function in
-           (ac, dc, noise, idd, wake, powerup, startup, tester, pulse, thd, window, op, supply, cfloop)}
+           (ac, dc, noise, idd, wake, powerup, startup, tester, pulse, thd, window, op, supply, cfloop, otrloop)}
 
 
 def main(argv):

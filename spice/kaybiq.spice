@@ -2,7 +2,8 @@
 
 xbias IREF PD TEST TRIM3 TRIM2 TRIM1 TRIM0 IBF1 IBF2 IBR IBC IBT PDX PDXB HOLD HOLDB TSTX TSTXB VDD VSS kb_bias
 xcore IN OUT VSG IBF1 IBF2 IBC PDX PDXB HOLD HOLDB VDD VSS kb_core
-xotr OUT VSG IBR HOLD HOLDB VDDR VSS kb_otr
+* OUT is tied to the transconductor's sense pin OUTS here, as IN is to the follower's in the core.
+xotr OUT OUT VSG IBR HOLD HOLDB VDDR VSS kb_otr
 
 * TRANSCONDUCTOR SUPPLY CUT
 * As for the OTAs, the transconductor's mirrors leak with the bias off, so its supply opens in power-down.

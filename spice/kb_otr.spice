@@ -1,4 +1,4 @@
-.subckt kb_otr OUT VSG IB HOLD HOLDB VDD VSS
+.subckt kb_otr OUT OUTS VSG IB HOLD HOLDB VDD VSS
 
 * PMOS BIAS
 XPB1 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 1 of 2 for IB, the kb_ota unit
@@ -20,8 +20,9 @@ XTB6 SB IB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5
 
 * INPUT PAIR
 * VSG on side A and OUT on side B, so the output sinks gm (OUT - VSG) like a resistor to signal ground.
+* Side B's gate is the sense pin OUTS, which the top level ties to OUT, so a bench can open the loop there.
 XMA DA VSG SA SA sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=12.24p pd=25.36u ps=38.04u ; weak inversion, own n-well
-XMB DB OUT SB SB sg13_lv_pmos w=96u l=1u ng=8 ad=16.32p as=20.4p pd=50.72u ps=63.4u ; twice XMA, so side B carries the larger share with OUT at VSG
+XMB DB OUTS SB SB sg13_lv_pmos w=96u l=1u ng=8 ad=16.32p as=20.4p pd=50.72u ps=63.4u ; twice XMA, so side B carries the larger share with OUT at VSG
 XRD SA SB VSS rppd w=0.5u l=17u b=0 ; about 9 kohm, sets R_T near 50 kohm at tt with the wider XMB
 
 * NMOS MIRRORS

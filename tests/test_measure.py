@@ -100,6 +100,81 @@ def test_phase_margin_refuses_positive_feedback():
         measure.phase_margin(freq, loop.real, loop.imag)
 
 
+def three_pole_loop(freq, gain, pole=1e6):
+    return gain / (1 + 1j * np.asarray(freq) / pole) ** 3
+
+
+# Three equal poles turn the phase through -180 degrees at sqrt(3) times the pole, where |T| is gain / 8.
+@pytest.mark.parametrize("gain, expected_db", [(4.0, 6.021), (2.0, 12.041), (16.0, -6.021)])
+def test_gain_margin_of_three_pole_loop(gain, expected_db):
+    freq = np.logspace(3, 9, 241)
+    loop = three_pole_loop(freq, gain)
+    margin, crossing = measure.gain_margin(freq, loop.real, loop.imag)
+    assert margin == pytest.approx(expected_db, abs=0.02)
+    assert crossing == pytest.approx(math.sqrt(3) * 1e6, rel=2e-3)
+
+
+def test_gain_margin_refuses_positive_feedback():
+    freq = np.logspace(3, 9, 241)
+    loop = -three_pole_loop(freq, 4.0)
+    with pytest.raises(MeasureError, match="negative feedback"):
+        measure.gain_margin(freq, loop.real, loop.imag)
+
+
+def test_gain_margin_refuses_a_phase_that_never_reaches_minus_180():
+    freq = np.logspace(2, 9, 400)
+    loop = two_pole_loop(freq)
+    with pytest.raises(MeasureError, match="-180"):
+        measure.gain_margin(freq, loop.real, loop.imag)
+    short = np.logspace(3, 6, 121)
+    loop = three_pole_loop(short, 4.0)
+    with pytest.raises(MeasureError, match="-180"):
+        measure.gain_margin(short, loop.real, loop.imag)
+
+
+def test_gain_margin_refuses_garbled_data():
+    freq = np.logspace(3, 9, 241)
+    loop = three_pole_loop(freq, 4.0)
+    real = loop.real.copy()
+    real[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.gain_margin(freq, real, loop.imag)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(freq[:-1], loop.real, loop.imag)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(freq[::-1], loop.real, loop.imag)
+    with pytest.raises(MeasureError):
+        measure.gain_margin([], [], [])
+
+
+@pytest.mark.parametrize("q", [2.0, 4.0])
+def test_peaking_of_a_resonance(q):
+    freq = np.logspace(4, 8, 2001)
+    response = lowpass(freq, q=q)
+    ratio, at = measure.peaking(freq, response.real, response.imag)
+    assert ratio == pytest.approx(q / math.sqrt(1 - 1 / (4 * q * q)), rel=2e-3)
+    assert at == pytest.approx(F0 * math.sqrt(1 - 1 / (2 * q * q)), rel=5e-3)
+
+
+def test_peaking_of_a_falling_response_is_one_at_the_first_point():
+    freq = np.logspace(4, 8, 401)
+    response = lowpass(freq)
+    assert measure.peaking(freq, response.real, response.imag) == (pytest.approx(1.0), freq[0])
+
+
+def test_peaking_refuses_garbled_data():
+    freq = np.logspace(4, 8, 401)
+    response = lowpass(freq, q=2.0)
+    with pytest.raises(MeasureError):
+        measure.peaking(freq[::-1], response.real, response.imag)
+    with pytest.raises(MeasureError):
+        measure.peaking(freq, np.zeros(freq.size), np.zeros(freq.size))
+    imag = response.imag.copy()
+    imag[3] = np.inf
+    with pytest.raises(MeasureError):
+        measure.peaking(freq, response.real, imag)
+
+
 def test_loop_gain_from_both_injections():
     # A driver of gain A and output impedance Zo into a loop input of impedance Zi.
     freq = np.logspace(3, 9, 50)

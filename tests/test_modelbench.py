@@ -96,7 +96,7 @@ def test_header_at_fails_without_a_temperature():
 
 TOP = """.subckt kaybiq IN OUT VSG VDD VSS
 xcore IN OUT VSG VDD VSS kb_core
-xotr OUT VSG IBR HOLD HOLDB VDDR VSS kb_otr
+xotr OUT OUT VSG IBR HOLD HOLDB VDDR VSS kb_otr
 xswr VDDR PDX VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; cut
 xw_vsg VSG VSS cparasitic c=20f
 .ends kaybiq
