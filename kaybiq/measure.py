@@ -133,14 +133,25 @@ def gain_margin(freq, real, imag):
 
 
 def peaking(freq, real, imag):
-    """Largest magnitude over the magnitude at the first frequency, and the frequency of that peak."""
-    freq, real, imag = _vectors(freq, real, imag)
+    """Largest magnitude over the magnitude at the first frequency, and the frequency of that peak.
+
+    A peak between the ends is placed by a parabola in log magnitude and log frequency through the
+    highest point and its neighbours, since a sharp resonance falls between the points of a sweep."""
+    freq, real, imag = _vectors(freq, real, imag, length=3)
     _ascending(freq, "frequency")
+    if np.any(freq <= 0):
+        raise MeasureError("frequency must be positive")
     magnitude = np.hypot(real, imag)
-    if magnitude[0] == 0:
-        raise MeasureError("the magnitude is zero at the first frequency")
+    if np.any(magnitude == 0):
+        raise MeasureError("the magnitude is zero at some frequency")
     k = int(np.argmax(magnitude))
-    return float(magnitude[k] / magnitude[0]), float(freq[k])
+    if k in (0, magnitude.size - 1):
+        return float(magnitude[k] / magnitude[0]), float(freq[k])
+    x = np.log(freq[k - 1:k + 2])
+    y = np.log(magnitude[k - 1:k + 2])
+    curve = np.polyfit(x, y, 2)
+    top = -curve[1] / (2 * curve[0])
+    return float(math.exp(np.polyval(curve, top)) / magnitude[0]), float(math.exp(top))
 
 
 def loop_gain(t_voltage, t_current):

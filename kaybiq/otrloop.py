@@ -1,11 +1,4 @@
-"""Transconductor loop bench: kb_otr's loop opened at the gate of XMB in the whole circuit, by Tian's
-voltage and current injection, dark and at full scale after the benches' trim search.
-
-Run by the sign-off command once for each corner and load, from the project's root, with the
-corner's header and cells in SIGNOFF_HEADER and SIGNOFF_NETLIST and the load at OUT in
-SIGNOFF_CLOAD (the load of benches/dut.spi when unset):
-
-    python3 -m kaybiq.otrloop"""
+"""Transconductor loop bench, run by the sign-off command as python3 -m kaybiq.otrloop."""
 
 import os
 import sys

@@ -147,9 +147,10 @@ def test_gain_margin_refuses_garbled_data():
         measure.gain_margin([], [], [])
 
 
+# 40 points a decade, as the benches sweep, so the peak falls between points.
 @pytest.mark.parametrize("q", [2.0, 4.0])
 def test_peaking_of_a_resonance(q):
-    freq = np.logspace(4, 8, 2001)
+    freq = np.logspace(4, 8, 161)
     response = lowpass(freq, q=q)
     ratio, at = measure.peaking(freq, response.real, response.imag)
     assert ratio == pytest.approx(q / math.sqrt(1 - 1 / (4 * q * q)), rel=2e-3)

@@ -608,3 +608,95 @@ def test_supply_step_peak_and_shift(tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["out_peak_mv"] == pytest.approx(2.8, abs=0.01)
     assert figures["out_shift_mv"] == pytest.approx(-0.2, abs=0.01)
+
+
+# TRANSCONDUCTOR LOOP
+# Three equal poles at 1 MHz: with a DC loop gain of 4 the margins are 27.2 deg and 6.02 dB, with 2 they are
+# 67.6 deg and 12.04 dB. The injections are made up from the loop gain for a driver and load of ratio 0.5.
+
+def write_complex(path, name, freq, values):
+    lines = [f" frequency {name} {name}"] + [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(freq, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_otr_input(path, name, gain, q):
+    freq = np.logspace(3, 10, 281)
+    loop = gain / (1 + 1j * freq / 1e6) ** 3
+    ratio = 0.5
+    driver = loop * (1 + ratio)
+    write_complex(path / f"loop_voltage_{name}.txt", "t_voltage", freq, driver + ratio)
+    write_complex(path / f"loop_current_{name}.txt", "t_current", freq, (1 + driver) / ratio)
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * 25e6
+    write_complex(path / f"out_impedance_{name}.txt", "v(OUT)", freq, 20e3 * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2))
+
+
+def write_otrloop(path, dark=(4.0, 4.0), full=(2.0, 2.0)):
+    write_otr_input(path, "dark", *dark)
+    write_otr_input(path, "full", *full)
+    (path / "run.log").write_text(TRIM_LOG)
+
+
+def test_otrloop_margins_of_a_known_loop(tmp_path, capsys):
+    write_otrloop(tmp_path)
+    assert post.main(["post", "otrloop", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pm_dark_deg"] == pytest.approx(27.2, abs=0.3)
+    assert figures["pm_full_deg"] == pytest.approx(67.6, abs=0.3)
+    assert figures["gm_dark_db"] == pytest.approx(6.02, abs=0.05)
+    assert figures["gm_full_db"] == pytest.approx(12.04, abs=0.05)
+    assert figures["f180_dark_mhz"] == pytest.approx(math.sqrt(3), rel=5e-3)
+    assert figures["unity_dark_mhz"] == pytest.approx(1.2327, rel=5e-3)
+    assert figures["zout_lf_dark_kohm"] == pytest.approx(20, rel=1e-6)
+    assert figures["zout_peak_dark"] == pytest.approx(4 / math.sqrt(1 - 1 / 64), rel=3e-3)
+    assert figures["zout_peak_dark_mhz"] == pytest.approx(25 * math.sqrt(1 - 1 / 32), rel=3e-3)
+
+
+@pytest.mark.parametrize("dark, full, worse", [((4.0, 4.0), (2.0, 2.0), "dark"), ((2.0, 2.0), (4.0, 4.0), "full")])
+def test_otrloop_prints_the_worse_input_in_either_order(tmp_path, capsys, dark, full, worse):
+    write_otrloop(tmp_path, dark, full)
+    assert post.main(["post", "otrloop", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pm_deg"] == figures[f"pm_{worse}_deg"] == pytest.approx(27.2, abs=0.3)
+    assert figures["gm_db"] == figures[f"gm_{worse}_db"] == pytest.approx(6.02, abs=0.05)
+    assert figures["zout_peak"] == figures[f"zout_peak_{worse}"]
+
+
+def test_otrloop_takes_each_margin_from_its_own_worse_input(tmp_path, capsys):
+    # Gain 3 with a Q of 1 against gain 2 with a Q of 4: the margins come from one input, the peak from the other.
+    write_otrloop(tmp_path, (3.0, 1.0), (2.0, 4.0))
+    assert post.main(["post", "otrloop", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["gm_db"] == figures["gm_dark_db"] == pytest.approx(20 * math.log10(8 / 3), abs=0.05)
+    assert figures["zout_peak"] == figures["zout_peak_full"] == pytest.approx(4 / math.sqrt(1 - 1 / 64), rel=3e-3)
+
+
+def test_otrloop_refuses_positive_feedback(tmp_path, capsys):
+    write_otrloop(tmp_path, full=(-2.0, 2.0))
+    assert post.main(["post", "otrloop", str(tmp_path)]) == 1
+    assert "negative feedback" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["loop_voltage_dark.txt", "loop_current_full.txt", "out_impedance_full.txt", "run.log"])
+def test_otrloop_refuses_a_missing_file(tmp_path, missing):
+    write_otrloop(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError):
+        post.otrloop(tmp_path)
+
+
+def test_otrloop_refuses_garbled_or_mismatched_records(tmp_path):
+    write_otrloop(tmp_path)
+    path = tmp_path / "loop_current_dark.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:]) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        post.otrloop(tmp_path)
+    write_otrloop(tmp_path)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="different frequencies"):
+        post.otrloop(tmp_path)
+    write_otrloop(tmp_path)
+    (tmp_path / "run.log").write_text("trim_code = -1\ntrim_f0_mhz = 0\n")
+    with pytest.raises(MeasureError, match="trim"):
+        post.otrloop(tmp_path)
