@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := ac dc noise idd wake powerup startup tester cfloop pulse thd offset window op supply
+BENCHES := ac dc noise idd wake powerup startup tester cfloop pulse thd offset window op supply otrloop
 CORNER ?= tt
 
 .PHONY: setup test unit signoff job bench plots results crossings clean layout rules layout-png model model-bench records $(BENCHES)

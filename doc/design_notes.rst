@@ -520,6 +520,50 @@ The settling time took the last sample as the final value and never checked it, 
 
 The start-up deck wired the blocks by hand with a probe source in each bias line and had drifted from the top level, so the transconductor ran without its supply cut. It now instantiates ``kaybiq`` through ``benches/dut.spi``. With no probe left, each line's current is the sum of the drain currents (``@...[ids]``) of its copy cascodes in kb_bias, saved before the transient (``benches/bias_currents.spi``). At tt the bias lines settle within 2.02 us, and every final current lies within 0.005% of the operating point.
 
+The transconductor's loop
+-------------------------
+
+kb_otr is wired with OUT on its own input pair, so it is a loop of its own, and no bench showed its stability. Its side-B gate is now a sense pin, OUTS, which the top level ties to OUT, and ``python3 -m kaybiq.otrloop`` (bench ``otrloop``) parts that tie in a copy of the top level, injects a voltage and a current at the cut in turn (Tian's method) with the whole circuit trimmed, dark and at 1.25 uA, and prints the phase and gain margins and the impedance at OUT with the loop closed. The rows ``transconductor_margin`` and ``transconductor_gain_margin`` print the worse of dark and full scale at 0 and 0.1 pF at OUT, and gate nothing, because the specification sets no margin figure. On the present sources (``signoff sim signoff/kaybiq.toml otrloop``, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, load at OUT
+     - phase margin, dark / 1.25 uA (deg)
+     - gain margin, dark / 1.25 uA (dB)
+     - impedance at OUT: at 1 kHz (kohm), peak over it, at (MHz), dark
+   * - tt, 0 pF
+     - 28.4 / 38.8
+     - 7.4 / 14.4
+     - 20.1, 3.2, 24.1
+   * - tt, 0.1 pF
+     - 37.3 / 44.2
+     - 9.8 / 16.2
+     - 20.1, 2.2, 19.8
+   * - slow, 0 pF
+     - 30.9 / 42.6
+     - 8.2 / 16.5
+     - 21.6, 2.9, 23.5
+   * - slow, 0.1 pF
+     - 39.8 / 47.4
+     - 10.6 / 18.5
+     - 21.6, 2.0, 19.1
+   * - fast, 0 pF
+     - 25.3 / 34.4
+     - 6.5 / 11.9
+     - 18.8, 3.7, 24.3
+   * - fast, 0.1 pF
+     - 34.2 / 40.3
+     - 8.7 / 13.6
+     - 18.8, 2.4, 20.3
+
+The loop's unity gain lies between 14 and 22 MHz, and OUT's impedance peaks near it, about 20 times f0; at 1 MHz the impedance at fast with no load is 0.4% over its value at 1 kHz, so the filter's response sees little of the peak. Before the transconductor's output was centred, the same bench read 17.8 degrees and 4.3 dB at fast with no load; the wider XMB adds capacitance at OUT, which is the loop's dominant node. A gate load under 0.1 pF gives a margin between the two columns.
+
+Tester error at the low supply, fast and hot
+--------------------------------------------
+
+The tester bench runs at tt, slow and fast only, and the crossing ff, bcs, 1.14 V, 85 C read 8.34% against 8% on the design before the centred outputs, with its constant 0.3418. Each corner's rise constant spreads with the phase outside the biquad, and there the gain at f0 was 0.736, so the step rose faster than the constant assumes. The project row ``tester_f0_low_supply`` now holds the tester at that crossing. With the centred outputs and the constant 0.3352 it reads 7.43% (``tester --corner fast --at vdd=1.14``, core extracted). The cause, the spread of the rise constant over the corners, stays: the crossing ss, bcs, 1.14 V, 27 C reads 11.8% (Crossings), and ``signoff/pending`` lists it.
+
 Circuit repairs
 ===============
 

@@ -116,6 +116,8 @@ Configuration `signoff/kb_core.toml`:
 
 <!-- results: end -->
 
+Loop stability (sign-off run): the follower's loop, opened between IN and its sense pin on the follower's schematic, has the phase margin of row follower_margin. The transconductor's own loop, OUT on its input pair, opened at its sense pin OUTS in the whole circuit after trim (bench otrloop, core extracted), has 25.3 to 39.8 degrees of phase margin and 6.5 to 10.6 dB of gain margin over tt, slow and fast with 0 and 0.1 pF at OUT, the least at fast with no load and dark (rows transconductor_margin and transconductor_gain_margin, printed; the specification sets no figure). At full scale the margins are larger. Its loop gain crosses unity between 14 and 22 MHz, and the impedance at OUT peaks there at up to 3.7 times its low-frequency value (fast, no load).
+
 The core occupies 243 um x 290 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.14 to 1.18 nC a cycle, and its LED samples of 0.25 uA read within 1.7% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (+1.1% in the dark, +1.7% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
 
 ## Curves
