@@ -6,7 +6,7 @@ kaybiq noise: input-referred current noise from 1 kHz to 1 MHz after trim, a .no
 .include dut.spi
 Vpd pd_drive 0 0
 Vtest test_drive 0 0
-Iph IN 0 dc 0.5u ac 1
+Iph IN 0 dc {input_dc} ac 1
 
 .control
 set wr_singlescale

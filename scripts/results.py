@@ -140,7 +140,7 @@ def datasheet_table(specs, values, run):
         if "at" in row:
             label += ", " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
         if row["figure"].startswith("noise."):
-            label += ", .noise estimate"
+            label += ", .noise estimate at 0.5 uA DC"
         if row.get("stretch"):
             label += " (stretch)"
         if not numbers:

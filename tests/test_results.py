@@ -60,7 +60,7 @@ def test_datasheet_labels_noise_as_an_estimate_and_the_model_as_model(tmp_path):
     specs = SPECS + [{"name": "model_f0", "figure": "model.f0_error_pct", "max": 3, "unit": "%"}]
     write_run(tmp_path, ["noise,slow,2.5,nA,schematic", "model_f0,tt,0.2,%,schematic"], [])
     text = results.datasheet_table(specs, results.read_values(tmp_path / "values.csv"), tmp_path).splitlines()
-    assert text[3].startswith("| noise, .noise estimate |")
+    assert text[3].startswith("| noise, .noise estimate at 0.5 uA DC |")
     assert text[4].endswith("| model against transistors (core extracted) |")
     assert "not run" in text[2]
 

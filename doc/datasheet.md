@@ -29,7 +29,7 @@ In the order of the top subcircuit `kaybiq` (`spice/kaybiq.spice`) and of the mo
 | pin | direction | level |
 |---|---|---|
 | IN | input | photodiode cathode, the sensor returning to VSS; 0.24 to 0.35 V below VDD when active, held at VSS in power-down |
-| OUT | output | VSG + 50 kohm x I(IN), 50 kohm source impedance, for a gate load of at most 0.1 pF |
+| OUT | output | VSG + 50 kohm x I(IN), about 20 kohm source impedance (the transconductor's 50 kohm / K), for a gate load of at most 0.1 pF |
 | VSG | input | signal ground, 0.455 V at every corner from a source of at most 2 kohm; drives gates and the HOLD clamps only |
 | IREF | input | reference current sunk by the IP, 5 uA at 27 C, proportional to absolute temperature |
 | PD | input | CMOS, high = power-down |
@@ -40,6 +40,8 @@ In the order of the top subcircuit `kaybiq` (`spice/kaybiq.spice`) and of the mo
 | TRIM0 | input | CMOS, f0 trim, least significant bit |
 | VDD | supply | 1.14 to 1.32 V |
 | VSS | supply | ground |
+
+OUT's source impedance, the transconductor's 50 kohm / K in parallel with OTA2's output, is 18.6 to 21.8 kohm at 1 kHz over tt, slow and fast, dark and at 1.25 uA (bench otrloop with its loop closed, sign-off run, core extracted).
 
 The design has no clocked logic. PD, TEST and TRIM are static CMOS levels buffered by gates inside kb_bias.
 
@@ -62,7 +64,7 @@ PD must be held high while the supply comes up and released only once VDD is wit
 ### What the IP needs from VSG and IREF
 
 - VSG must sit at 0.455 V at every corner, from a source of at most 2 kohm. The filter nodes rest within about 25 mV of VSG, N1 above it and N2 below, and each spans at most about 120 mV from rest through a full-scale step, and with VSG there the window bench finds at least 76 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current.
-- IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits at 0.557 V at tt (the NMOS reference diode; an operating point with 0.5 uA input, core extracted, on the sources of 816af5a), so the source needs about 0.6 V of compliance below VDD. A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
+- IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits at 0.557 V at tt and at 0.667 V at slow (ss, 1.14 V, -20 C), the NMOS reference diode's level, which leaves only 0.47 V across the source at slow: the source must keep its current with that little voltage across it (operating points with 0.5 uA input, core extracted, on the netlist of 5810c7d's thd bench at those corners). A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
 
 ## Results
 
@@ -130,7 +132,7 @@ f0 against trim code at 27 C and 1.2 V on each corner's process, model and trans
 
 ![f0 against trim code](plots/f0code.png)
 
-Input-referred noise density and its integral from 1 kHz (sign-off run, core extracted, .noise estimate):
+Input-referred noise density and its integral from 1 kHz at 0.5 uA DC (sign-off run, core extracted, .noise estimate). At 1.25 uA DC the estimate reads 2.57 to 2.97 nA over tt, slow and fast at -20 C and 85 C, the largest at ss, 1.14 V, 85 C, so every corner run stays under 3 nA (noise bench with input_dc = 1.25 uA, core extracted, on the sources of 5810c7d):
 
 ![Noise](plots/noise.png)
 
