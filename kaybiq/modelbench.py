@@ -802,7 +802,8 @@ def main():
     # supply current, as the idd bench measures it
     stimulus, idd_analysis = bench_parts("idd")
     run(folder / "model_idd", "run", model_deck(model_code, corner, vdd, temp, stimulus, idd_analysis, input_dc="0"))
-    idd_active, idd_pd = idd_currents(folder / "model_idd")
+    idd_active, idd_pd_vdd, idd_pd_vsg = idd_currents(folder / "model_idd")
+    idd_pd = idd_pd_vdd + max(idd_pd_vsg, 0.0)
 
     figures = {"transistor_code": transistor_code, "model_code": model_code,
                "transistor_f0_mhz": f0_t / 1e6, "model_f0_mhz": f0_m / 1e6,

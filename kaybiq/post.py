@@ -238,25 +238,31 @@ def _is_sub_source(name, names):
 
 
 def idd(folder):
-    active, powerdown = idd_currents(folder)
+    active, powerdown, signal_ground = idd_currents(folder)
     emit("active_ua", active * 1e6)
-    emit("pd_na", powerdown * 1e9)
+    emit("pd_vdd_na", powerdown * 1e9)
+    emit("pd_vsg_na", signal_ground * 1e9)
+    # Current that the IP returns into VSG's source came from VDD and is counted there already.
+    emit("pd_na", (powerdown + max(signal_ground, 0.0)) * 1e9)
 
 
 def idd_currents(folder):
-    """Mean supply current over the last microsecond active and in power-down, from idd.txt and the marks in run.log."""
+    """Mean supply current over the last microsecond active and in power-down, and the mean current
+    drawn from VSG's source over the same power-down microsecond, from idd.txt and the marks in run.log."""
     table = read_table(folder / "idd.txt")
     time = column(table, "time")
     supply = -column(table, "i(vdd)")
+    signal_ground = -column(table, "i(vsg)")
     marks = read_marks(folder / "run.log")
     active_end, pd_end = marks["active_end"], marks["pd_end"]
     active = measure.mean_between(time, supply, active_end - 1e-6, active_end)
     powerdown = measure.mean_between(time, supply, pd_end - 1e-6, pd_end)
+    drawn_from_vsg = measure.mean_between(time, signal_ground, pd_end - 1e-6, pd_end)
     # A supply that delivers current has a negative branch current in ngspice; a positive one
     # here means the sign or the source is wrong, and a negative figure would pass a max row.
     if active <= 0 or powerdown <= 0:
         raise MeasureError(f"supply current is not positive ({active:g} A active, {powerdown:g} A in power-down)")
-    return active, powerdown
+    return active, powerdown, drawn_from_vsg
 
 
 def wake(folder):

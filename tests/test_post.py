@@ -215,11 +215,12 @@ def test_noise_shares_of_the_schematic_core(tmp_path, capsys):
 
 # SUPPLY CURRENT
 
-def write_idd(path, active, powerdown):
+def write_idd(path, active, powerdown, signal_ground=0.0):
     time = np.linspace(0, 30e-6, 3001)
     # ngspice gives the supply's branch current, negative while it delivers.
     current = np.where(time < 12.2e-6, -active, -powerdown)
-    write_record(path / "idd.txt", ["time", "i(vdd)"], time, current)
+    drawn = np.where(time < 12.2e-6, 0.0, -signal_ground)
+    write_record(path / "idd.txt", ["time", "i(vdd)", "i(vsg)"], time, current, drawn)
     (path / "run.log").write_text("mark: active_end 12e-6\nmark: pd_end 30e-6\n")
 
 
@@ -229,6 +230,30 @@ def test_idd_known_currents(tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["active_ua"] == pytest.approx(90, rel=1e-3)
     assert figures["pd_na"] == pytest.approx(25, rel=1e-3)
+
+
+def test_idd_counts_what_vsg_gives_in_power_down(tmp_path, capsys):
+    write_idd(tmp_path, 90e-6, 25e-9, 40e-9)
+    assert post.main(["post", "idd", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pd_vdd_na"] == pytest.approx(25, rel=1e-3)
+    assert figures["pd_vsg_na"] == pytest.approx(40, rel=1e-3)
+    assert figures["pd_na"] == pytest.approx(65, rel=1e-3)
+
+
+def test_idd_leaves_out_what_returns_into_vsg(tmp_path, capsys):
+    # Current pushed into VSG's source came from VDD, which already counts it.
+    write_idd(tmp_path, 90e-6, 25e-9, -3e-9)
+    assert post.main(["post", "idd", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pd_na"] == pytest.approx(25, rel=1e-3)
+
+
+def test_idd_without_the_vsg_column_fails(tmp_path, capsys):
+    write_idd(tmp_path, 90e-6, 25e-9)
+    table = (tmp_path / "idd.txt").read_text().splitlines()
+    (tmp_path / "idd.txt").write_text("\n".join(" ".join(line.split()[:2]) for line in table) + "\n")
+    assert post.main(["post", "idd", str(tmp_path)]) == 1
 
 
 def test_idd_refuses_a_sign_slip(tmp_path, capsys):
