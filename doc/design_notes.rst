@@ -688,6 +688,16 @@ The transconductor's output now takes a B share of 0.43 and an A share of 0.57, 
 
 The kept version reads -51.3 dB at ff, 1.32 V, -20 C, -52.6 dB at tt, 1.14 V, -20 C and -62.9 dB at ss, 1.14 V, 85 C in the same sweep. A narrower XMA would have served as well, but its mismatch reaches OUT one to one, so XMB was widened instead; the capacitance its gate adds at OUT is in every sign-off bench. The offset spread over the corners follows the pair's size ratio, a voltage near n UT ln 2 set against a ratio of currents, and stays within about 5 mV.
 
+Power-down current through VSG
+------------------------------
+
+The idd bench read only VDD's current. Counting VSG's source as well, the fast corner (ff, bcs, 1.32 V, 85 C, code 4, VSG through 2 kohm) read 107.0 nA from VDD and 146.7 nA from VSG, 253.7 nA in all, and 267.7 nA with the reference left on, against 200 nA (``idd --corner fast``, core extracted). HOLD was high all through power-down, so the clamps of both OTAs and of kb_otr tied N1, N2 and OUT to VSG while the OTA and transconductor supplies were cut, and VSG fed the unpowered blocks through the clamped nodes and leaked to VSS through their mirrors and cascodes.
+
+- A first version opened the sources of the OTAs' and the transconductor's NMOS copies in power-down, with matching switches that are always on under the diodes. On the design before the centred outputs it read 84.6 nA from VDD and -2.2 nA from VSG at fast, but it puts a switch in series with every mirror device of the drawn core, each with its own drop to match, so it was not kept.
+- Kept: HOLDB is a NAND of the timer's Schmitt output and PDXB in kb_bias, so HOLD is low in power-down and rises as PD falls, and the timer ends it as before. The clamps are open in power-down and close at the release, when the supplies come back. The model's HOLD follows (high from PD's fall until the timer ends). The fast corner then reads 127.4 nA from VDD and 2.3 nA from VSG, 129.6 nA in all, and 143.5 nA with the reference on (``idd``, core extracted); tt and slow read 3.1 and 0.8 nA.
+
+N1, N2 and OUT are no longer driven in power-down and drift towards VSS. A copy of the wake bench with 39.5 us of power-down found OUT 363, 216 and 432 mV under VSG at tt, slow and fast at the release, the clamps back at VSG within 0.3 us, and the wake time 2.46, 3.11 and 1.98 us, as with 2.5 us of power-down.
+
 Trim search in Gray order
 -------------------------
 

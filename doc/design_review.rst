@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52, and the power-down current with VSG's source counted DR53.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -274,3 +274,8 @@ The last column names the bench or run that covers each case. The figures those 
      - moderate
      - A row at that crossing; a loop bench at its sense pin.
      - ``tester_f0_low_supply``; ``otrloop`` (rows ``transconductor_margin`` and ``transconductor_gain_margin`` at 0 and 0.1 pF)
+   * - DR53
+     - HOLD was high all through power-down, so the clamps tied N1, N2 and OUT to VSG while the OTA and transconductor supplies were cut: at fast the IP drew 146.7 nA from VSG, 253.7 nA in all against 200 nA.
+     - serious
+     - HOLD is low in power-down and rises as PD falls (a NAND with PDXB in kb_bias).
+     - ``idd`` with VSG's source current counted (rows ``powerdown_current`` and ``powerdown_reference_on``); ``wake``; ``pulse``

@@ -133,7 +133,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real cpin = 20f;            // IREF ahead of the cut
     parameter real taub = 0.45u;          // bias start-up
     parameter real thold = 2u;            // HOLD after PD falls
-    parameter real treset = 20n;          // HOLD rises this soon after PD
+    parameter real treset = 20n;          // the timer resets this soon after PD rises
     parameter real itest = 0.25u;         // test current out of IN
     parameter real gclamp = 100u;         // HOLD clamps to VSG
     parameter real gpd = 100u;            // IN to VSS in power-down
@@ -217,10 +217,11 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(bias) <+ 1e-6 * (V(bias) - ratio);
         I(bias) <+ ddt(1e-6 * taub * V(bias));
         b = V(bias);
-        // The timer charges over thold once PD falls and resets within treset when PD rises.
+        // The timer charges over thold once PD falls and resets within treset when PD rises. HOLD
+        // is high from PD's fall until the timer ends, and low in power-down.
         I(holdtime) <+ 1e-6 * (V(holdtime) - en) * (1.0 + (1.0 - en) * thold / treset);
         I(holdtime) <+ ddt(1e-6 * thold * V(holdtime));
-        hold = 1.0 / (1.0 + exp((V(holdtime) - 0.632) / 0.01));
+        hold = en / (1.0 + exp((V(holdtime) - 0.632) / 0.01));
 
         // LAG SPEEDS
         // Each lag node's conductance follows its mirror's bias, so a lag stretches as the code or

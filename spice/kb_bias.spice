@@ -130,12 +130,18 @@ XSTP1 STPM CAPN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.2
 XSTP2 HS CAPN STPM VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                             ; Schmitt input, long against crossbar current
 XSTN3 VDD HS STNM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u                          ; weak feedback, sets the hysteresis
 XSTP3 VSS HS STPM VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u                           ; weak feedback, sets the hysteresis
-XIHD1N HOLDB HS VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u                         ; drives the hold switches
-XIHD1P HOLDB HS VDD VDD sg13_lv_pmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                          ; drives the hold switches
+* HOLDB is a NAND of the timer and PDXB, so HOLD rises as PD falls and the clamps stay open in
+* power-down: closed there, they tied the filter nodes to VSG while the OTA and transconductor
+* supplies were cut, and VSG fed the unpowered blocks through them.
+XIHD1N HOLDB HS NHD VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                         ; NAND, twice the inverter's width for the same pull-down in series
+XIHD3N NHD PDXB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                         ; NAND, opens HOLD's pull-down in power-down
+XIHD1P HOLDB HS VDD VDD sg13_lv_pmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                          ; NAND, timer side
+XIHD3P HOLDB PDXB VDD VDD sg13_lv_pmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                        ; NAND, holds HOLDB high in power-down
 XIHD2N HOLD HOLDB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u                       ; drives the hold switches
 XIHD2P HOLD HOLDB VDD VDD sg13_lv_pmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u                        ; drives the hold switches
 XCP5 HS VSS cparasitic c=2f
 XCP6 STNM VSS cparasitic c=1f
 XCP7 STPM VSS cparasitic c=1f
+XCPH NHD VSS cparasitic c=1f
 
 .ends kb_bias

@@ -28,7 +28,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 
 | cell | file | function |
 |---|---|---|
-| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer |
+| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer, whose HOLD is high from PD's fall until the timer ends and low in power-down |
 | kb_ota | `spice/kb_ota.spice` | PMOS pair of 2:1 in wells of its own with split tails and rppd degeneration, NMOS mirrors with cascoded copies, two centred outputs (1.5 of side B against 0.6 of side A, zero with the pair near equal gates) through PMOS turnarounds with rppd-degenerated sources, HOLD clamp of the sensed input to VSG |
 | kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), cascoded rppd-degenerated sink and return units, output steered to a dump diode while HOLD is high |
 | kb_otr | `spice/kb_otr.spice` | the kb_ota structure with a pair of 1:2 and one centred output (0.43 of side B against 0.57 of side A, zero with OUT near VSG), wired as a 20 kohm resistor (50 kohm / K) from OUT to VSG, on the fixed current IBR; its side-B gate is a sense pin, OUTS, that the top level ties to OUT, so the bench `otrloop` can open its loop |
@@ -42,8 +42,8 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | IN | input | photodiode cathode, 0.24 to 0.35 V below VDD; held at VSS in power-down |
-| OUT | output | VSG + 50 kohm x Iin, for a gate load of at most 0.1 pF |
-| VSG | input | signal ground, 0.455 V from a source of at most 2 kohm; drives gates and the HOLD clamps only |
+| OUT | output | VSG + 50 kohm x Iin, for a gate load of at most 0.1 pF; not driven in power-down |
+| VSG | input | signal ground, 0.455 V from a source of at most 2 kohm, in power-down too; drives gates and the HOLD clamps only |
 | IREF | input | 5 uA at 27 C, proportional to absolute temperature, cut inside kb_bias in power-down |
 | PD | input | CMOS, high = power-down; held high at power-up until VDD is in range |
 | TEST | input | CMOS, high = Itest into IN |

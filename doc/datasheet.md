@@ -29,8 +29,8 @@ In the order of the top subcircuit `kaybiq` (`spice/kaybiq.spice`) and of the mo
 | pin | direction | level |
 |---|---|---|
 | IN | input | photodiode cathode, the sensor returning to VSS; 0.24 to 0.35 V below VDD when active, held at VSS in power-down |
-| OUT | output | VSG + 50 kohm x I(IN), about 20 kohm source impedance (the transconductor's 50 kohm / K), for a gate load of at most 0.1 pF |
-| VSG | input | signal ground, 0.455 V at every corner from a source of at most 2 kohm; drives gates and the HOLD clamps only |
+| OUT | output | VSG + 50 kohm x I(IN), about 20 kohm source impedance (the transconductor's 50 kohm / K), for a gate load of at most 0.1 pF; not driven in power-down |
+| VSG | input | signal ground, 0.455 V at every corner from a source of at most 2 kohm, in power-down too; drives gates and the HOLD clamps only |
 | IREF | input | reference current sunk by the IP, 5 uA at 27 C, proportional to absolute temperature |
 | PD | input | CMOS, high = power-down |
 | TEST | input | CMOS, high = test current of 0.25 uA drawn out of IN |
@@ -63,7 +63,7 @@ PD must be held high while the supply comes up and released only once VDD is wit
 
 ### What the IP needs from VSG and IREF
 
-- VSG must sit at 0.455 V at every corner, from a source of at most 2 kohm. The filter nodes rest within about 25 mV of VSG, N1 above it and N2 below, and each spans at most about 120 mV from rest through a full-scale step, and with VSG there the window bench finds at least 76 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current.
+- VSG must sit at 0.455 V at every corner, from a source of at most 2 kohm. The filter nodes rest within about 25 mV of VSG, N1 above it and N2 below, and each spans at most about 120 mV from rest through a full-scale step, and with VSG there the window bench finds at least 76 mV to each edge of the window at every corner, -20 C and 85 C (sign-off run, rows window_low and window_high). VSG feeds only gates and the HOLD clamps, so its source carries no signal current. The clamps are open in power-down, where the IP draws at most 2.3 nA from VSG's source (fast, sign-off run, row powerdown_current counts it) and N1, N2 and OUT, no longer driven, drift towards VSS: after 39.5 us of power-down OUT lay 363, 216 and 432 mV under VSG at tt, slow and fast. From PD's fall the clamps tie the three nodes to VSG for the hold time, so VSG's source recharges them, about 14 pF, within 0.3 us of the release, and the wake time is unchanged (a scratch copy of the wake bench with 39.5 us of power-down read 2.46, 3.11 and 1.98 us, core extracted).
 - IREF must be 5 uA at 27 C and proportional to absolute temperature, drawn from VDD, because the input pairs work near weak inversion and a PTAT bias keeps their gm, and so f0, flat over temperature. The pin sits at 0.557 V at tt and at 0.667 V at slow (ss, 1.14 V, -20 C), the NMOS reference diode's level, which leaves only 0.47 V across the source at slow: the source must keep its current with that little voltage across it (operating points with 0.5 uA input, core extracted, on the netlist of 5810c7d's thd bench at those corners). A series switch inside kb_bias opens the pin in power-down, so a reference that stays on for other blocks still meets the power-down row (row powerdown_reference_on). IREF's current counts in the supply current.
 
 ## Results
