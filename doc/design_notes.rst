@@ -190,7 +190,7 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
 Crossings
 ---------
 
-The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the present sources), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit but the tester's error at ss, bcs, 1.14 V, 27 C: 11.8% against 8%, with the constant 0.3352. There the step's constant (f0 times rise, 0.300) lies 9% under tt's (0.330), and the gain at f0 is the highest of the crossings (0.755 at 0.5 uA), so the phase outside the biquad is largest there: the slow transistors run at the low bias that the fast passives' trim code (5) sets. It is the spread of the rise constant that keeps ``tester_f0_mismatch_corners`` out of reach, here wider, and ``signoff/pending`` lists it (``tester_crossing_ss_bcs``).
+The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the present sources), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit but the tester's error at ss, bcs, 1.14 V, 27 C: 11.8% against 8%, with the constant 0.3352. There the step's constant (f0 times rise, 0.300) lies 9% under tt's (0.330), and the gain at f0 is the highest of the crossings (0.755 at 0.5 uA), so the phase outside the biquad is largest there: the slow transistors run at the low bias that the fast passives' trim code (5) sets. It is the spread of the rise constant that keeps ``tester_f0_mismatch_corners`` out of reach, here wider, and ``signoff/pending`` lists it (``tester_crossing_ss_bcs``). The centred outputs widened it: the step constants at ss, bcs and ff, wcs (trim codes 5 and 10) were 0.319 and 0.353 on the design before them (from the errors of the earlier crossings run), against 0.300 and 0.361 now, which no single constant brings within 8% of both. At rest side B of each OTA carries 2/7 of the tail through diodes and copies sized as side A's, so its mirror poles sit lower and follow the bias further; a side B at side A's density is the next thing to try.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +733,7 @@ The core was redrawn for matching, guard rings and area (DR37 to DR40). The foll
      - Source
    * - Core area
      - 131,700 um2
-     - 70,533 um2 (243.4 x 289.8 um, final sizes)
+     - 70,556 um2 (about 243 x 290 um, final sizes)
      - ``kb_core.area_um2``
    * - N1-N2 coupling
      - 70.3 fF

@@ -212,7 +212,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR40
      - The core was 131,700 um2, of which 79,500 um2 held blocks. 26 of the 45 MIM units were dummies, and the array left 96 x 134 um empty on each side.
      - moderate
-     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,533 um2 with the final device sizes.
+     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,556 um2 with the final device sizes.
      - ``core_area`` (``kb_core.area_um2``)
    * - DR41
      - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
