@@ -18,7 +18,7 @@ import numpy as np
 from . import fit, measure
 from .data import column, emit, read_scalars, read_table, scale
 from .measure import MeasureError
-from .post import ac_response, check_trim, idd_currents
+from .post import ac_response, check_trim, counted_powerdown, idd_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "kaybiq.osdi"
@@ -803,7 +803,7 @@ def main():
     stimulus, idd_analysis = bench_parts("idd")
     run(folder / "model_idd", "run", model_deck(model_code, corner, vdd, temp, stimulus, idd_analysis, input_dc="0"))
     idd_active, idd_pd_vdd, idd_pd_vsg = idd_currents(folder / "model_idd")
-    idd_pd = idd_pd_vdd + max(idd_pd_vsg, 0.0)
+    idd_pd = counted_powerdown(idd_pd_vdd, idd_pd_vsg)
 
     figures = {"transistor_code": transistor_code, "model_code": model_code,
                "transistor_f0_mhz": f0_t / 1e6, "model_f0_mhz": f0_m / 1e6,

@@ -110,8 +110,7 @@ def core_blocks(circuits, cell="kb_core"):
     block uses, or through Magic's unnamed nets (net_...) from elements already placed. Elements on
     shared nets alone are placed by what they connect: dummies (a charge dummy on VSG among them),
     C1 and C2, the HOLD clamps on each OTA's input, the OTAs' supply cut and the extraction's ties
-    on floating nets. An element that
-    fits none of these fails the bench."""
+    on floating nets. An element that fits none of these fails the bench."""
     if cell not in circuits:
         raise MeasureError(f"the run's netlist has no subcircuit {cell}")
     # Wire capacitances are no devices, and a coupling capacitance joins nets of two blocks.
@@ -242,8 +241,13 @@ def idd(folder):
     emit("active_ua", active * 1e6)
     emit("pd_vdd_na", powerdown * 1e9)
     emit("pd_vsg_na", signal_ground * 1e9)
-    # Current that the IP returns into VSG's source came from VDD and is counted there already.
-    emit("pd_na", (powerdown + max(signal_ground, 0.0)) * 1e9)
+    emit("pd_na", counted_powerdown(powerdown, signal_ground) * 1e9)
+
+
+def counted_powerdown(from_vdd, from_vsg):
+    """The power-down current the rows judge: VDD's and what the IP draws from VSG's source. Current
+    that the IP returns into VSG's source came from VDD and is counted there already."""
+    return from_vdd + max(from_vsg, 0.0)
 
 
 def idd_currents(folder):
