@@ -41,6 +41,7 @@ unit: setup
 # the release bars, so nothing may stay open but what signoff/pending lists as its own.
 signoff: setup layout $(OSDI)
 	signoff run $(CONFIG) --release
+	signoff run signoff/kaybiq_crossings.toml --release
 	signoff run signoff/kb_core.toml --release
 
 # MAIN JOB

@@ -56,7 +56,7 @@ The trim search first set each code with ``alterparam`` and ``reset``. After a r
 Rise constant
 -------------
 
-The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant was then taken from the typical AC response alone: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted. With the centred OTA outputs the 0.25 uA step from a dark input rises about 6 to 7% faster than that response predicts, because the step takes OTA2 from its resting imbalance towards balance, where its gm is higher (DR50). The constant is now that AC constant at tt times the model's own ratio at tt of its step's constant to its AC constant, which ``make records`` derives (``doc/records/tester.md``: 0.3557 x 0.9424 = 0.3352), and the record fails when ``kaybiq/measure.py`` holds another. The gain-at-f0 row guards the Q that the constant assumes.
+The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant was then taken from the typical AC response alone: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted. With the centred OTA outputs the 0.25 uA step from a dark input rises about 6 to 7% faster than that response predicts, because the step takes OTA2 from its resting imbalance towards balance, where its gm is higher (DR50). The constant is now that AC constant at tt times the model's own ratio at tt of its step's constant to its AC constant, which ``make records`` derives (``doc/records/tester.md``: 0.3411 x 0.9276 = 0.3164), and the record fails when ``kaybiq/measure.py`` holds another. The gain-at-f0 row guards the Q that the constant assumes.
 
 Noise shares
 ------------
@@ -190,7 +190,7 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
 Crossings
 ---------
 
-The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the present sources), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit but the tester's error at ss, bcs, 1.14 V, 27 C: 11.8% against 8%, with the constant 0.3352. There the step's constant (f0 times rise, 0.300) lies 9% under tt's (0.330), and the gain at f0 is the highest of the crossings (0.755 at 0.5 uA), so the phase outside the biquad is largest there: the slow transistors run at the low bias that the fast passives' trim code (5) sets. It is the spread of the rise constant that keeps ``tester_f0_mismatch_corners`` out of reach, here wider, and ``signoff/pending`` lists it (``tester_crossing_ss_bcs``). The centred outputs widened it: the step constants at ss, bcs and ff, wcs (trim codes 5 and 10) were 0.319 and 0.353 on the design before them (from the errors of the earlier crossings run), against 0.300 and 0.361 now, which no single constant brings within 8% of both. At rest side B of each OTA carries 2/7 of the tail through diodes and copies sized as side A's, so its mirror poles sit lower and follow the bias further; a side B at side A's density is the next thing to try.
+The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the sources of the repair in Tester error at the crossings of the passives), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit. That run printed the tester's errors with the earlier constant 0.3352; the errors below come from the tester's post step run again on the same runs' files with the constant 0.3164. The step's constant (f0 times the rise) spreads from 0.301 at ss, bcs to 0.326 at ff, bcs, 1.32 V, -20 C, 8%. The crossings ss, bcs, 1.14 V (27 C and -20 C) and ff, wcs, 1.32 V, 27 C are rows of ``signoff/kaybiq_crossings.toml``, for the tester and for the follower's margin.
 
 .. list-table::
    :header-rows: 1
@@ -203,77 +203,77 @@ The block benches ran once at the crossings of the ranges with ``make crossings`
      - gain at f0, 0.5 uA / 1.25 uA
      - R_T (kohm)
      - bias start-up (us)
-     - tester error (%)
+     - step constant, tester error (%)
      - least saturation margin (mV)
    * - ss, wcs, 1.14 V, -20 C
-     - 69.3
-     - -20.2
-     - 12, 1.017
-     - 0.948 / 1.052
-     - 0.705 / 0.709
-     - 53.0
-     - 0.93
-     - 2.62
+     - 56.2
+     - -15.2
+     - 13, 1.007
+     - 0.952 / 1.047
+     - 0.745 / 0.748
+     - 53.1
+     - 2.69
+     - 0.309, 2.29
      - 17.4
    * - ff, bcs, 1.14 V, 85 C
-     - 70.4
-     - -21.4
-     - 4, 0.965
-     - 0.896 / 0.994
-     - 0.735 / 0.735
+     - 53.5
+     - -15.0
+     - 4, 0.989
+     - 0.895 / 0.987
+     - 0.741 / 0.739
      - 48.1
-     - 0.50
-     - 7.43
+     - 0.56
+     - 0.315, 0.30
      - 7.7
    * - ff, bcs, 1.14 V, -20 C
-     - 67.7
-     - -18.7
-     - 4, 1.002
-     - 0.921 / 0.966
-     - 0.736 / 0.694
+     - 51.0
+     - -12.6
+     - 4, 0.989
+     - 0.916 / 0.954
+     - 0.740 / 0.688
      - 48.4
-     - 2.06
-     - 6.06
+     - 2.07
+     - 0.324, 2.39
      - 8.8
    * - ss, wcs, 1.14 V, 85 C
-     - 72.3
-     - -22.6
-     - 12, 0.975
-     - 0.922 / 1.020
-     - 0.698 / 0.709
-     - 53.1
-     - 0.74
-     - 3.17
-     - 11.8
+     - 57.7
+     - -17.3
+     - 13, 1.007
+     - 0.931 / 1.019
+     - 0.741 / 0.752
+     - 53.2
+     - 0.85
+     - 0.307, 3.15
+     - 6.6
    * - ff, bcs, 1.32 V, -20 C
-     - 68.0
-     - -18.2
-     - 4, 1.019
-     - 0.942 / 0.981
-     - 0.731 / 0.689
+     - 51.7
+     - -12.3
+     - 4, 0.989
+     - 0.934 / 0.967
+     - 0.736 / 0.684
      - 48.3
-     - 2.28
-     - 4.91
+     - 2.30
+     - 0.326, 2.98
      - 8.3
    * - ss, bcs, 1.14 V, 27 C
-     - 68.1
-     - -20.0
-     - 5, 0.997
-     - 0.922 / 1.009
-     - 0.755 / 0.744
+     - 50.3
+     - -13.3
+     - 5, 1.000
+     - 0.922 / 1.002
+     - 0.762 / 0.746
      - 48.2
-     - 0.71
-     - 11.83
+     - 0.72
+     - 0.301, 5.03
      - 17.5
    * - ff, wcs, 1.32 V, 27 C
-     - 70.7
-     - -20.4
-     - 10, 1.000
-     - 0.940 / 1.039
-     - 0.684 / 0.690
+     - 58.0
+     - -15.6
+     - 12, 1.010
+     - 0.966 / 1.058
+     - 0.723 / 0.730
      - 52.8
-     - 2.26
-     - 7.08
+     - 2.27
+     - 0.325, 2.76
      - 32.8
 
 Noise before and after
@@ -562,7 +562,7 @@ The loop's unity gain lies between 14 and 22 MHz, and OUT's impedance peaks near
 Tester error at the low supply, fast and hot
 --------------------------------------------
 
-The tester bench runs at tt, slow and fast only, and the crossing ff, bcs, 1.14 V, 85 C read 8.34% against 8% on the design before the centred outputs, with its constant 0.3418. Each corner's rise constant spreads with the phase outside the biquad, and there the gain at f0 was 0.736, so the step rose faster than the constant assumes. The project row ``tester_f0_low_supply`` now holds the tester at that crossing. With the centred outputs and the constant 0.3352 it reads 7.43% (``tester --corner fast --at vdd=1.14``, core extracted). The cause, the spread of the rise constant over the corners, stays: the crossing ss, bcs, 1.14 V, 27 C reads 11.8% (Crossings), and ``signoff/pending`` lists it.
+The tester bench runs at tt, slow and fast only, and the crossing ff, bcs, 1.14 V, 85 C read 8.34% against 8% on the design before the centred outputs, with its constant 0.3418. Each corner's rise constant spreads with the phase outside the biquad, and there the gain at f0 was 0.736, so the step rose faster than the constant assumes. The project row ``tester_f0_low_supply`` now holds the tester at that crossing. With the repair in Tester error at the crossings of the passives and the constant 0.3164 it reads 0.21% (``signoff sim signoff/kaybiq.toml tester --corner fast --at vdd=1.14``, core extracted).
 
 Circuit repairs
 ===============
@@ -636,7 +636,7 @@ The tester's constant comes from the typical AC response (0.3252), so its error 
      - 0.355 / 0.311
      - 7.27 / 6.12
 
-The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture. The table uses the constant of the signed-off design (0.3252). ``runs/attempts/tester_corners_3.md`` holds the design before the centred OTA outputs, with its constant 0.3418; the present design's figures are in the README.
+The spread of the rise constant between slow and fast stays near 13% in all three, because the trim sets the bias, and with it the mirror poles, lowest at fast and highest at slow, while the follower's phase stays put. The turnaround size only moves the spread between the two corners, so the 8% row under mismatch at slow and fast (``tester_f0_mismatch_corners``) stays out of reach for this circuit. A smaller spread needs mirror poles that do not follow the trim, for example a fixed share of the OTA current in the mirrors, which is a change of architecture. The table uses the constant of the signed-off design (0.3252). ``runs/attempts/tester_corners_3.md`` holds the design before the centred OTA outputs, with its constant 0.3418; the present design's figures are in the README. That held until the repair in Tester error at the crossings of the passives, which narrowed the spread from the follower and the test step, and with it the row holds (README).
 
 f0 at full scale, cold
 ----------------------
@@ -719,6 +719,19 @@ The wake timer's charge current comes from the bias, so with PD held low during 
 
 kb_bias is therefore built as before, with no supply condition on the timer, and the row ``powerup`` stays out of reach with the three attempts above (``out_of_reach`` in ``signoff/kaybiq.toml``). The datasheet asks for PD high until VDD is in range. A detector that keeps every operating point solvable needs its decision outside the DC solution, for example a latch set by PD and reset by a level detector whose threshold has hysteresis, with the benches giving it a defined state; we did not build it.
 
+Tester error at the crossings of the passives
+---------------------------------------------
+
+With the centred outputs the tester read 11.8% at ss, bcs passives, 1.14 V, 27 C and 12.3% at -20 C against 8%, and 7.1% at ff, wcs, 1.32 V, 27 C, with the constant 0.3352 (``signoff sim`` of the tester bench, core extracted, on 297fab9). Over tt, slow, fast, fast at 1.14 V and those three crossings the step's constant (f0 times the rise) spread from 0.300 to 0.361, 20.8%, which no single constant brings within 8% of every part.
+
+A zero-volt source in series with the follower's output switch, in copies of the extracted netlist, split each response into the follower's current transfer and the core's transfer from N1's current to OUT. With one half replaced by tt's, the follower alone spread the AC constant from 0.339 to 0.373 (10%), the core from 0.341 to 0.366 (7.5%), and the ratio of the step's constant to the AC constant ran from 0.904 (ss, bcs, -20 C) to 0.941 (ff, wcs). The runs at ss, bcs and ff, wcs with one kit corner set back to typical put most of each part on the MIM corner: the follower's compensation zero (47 kohm and 2.4 pF, 1.41 MHz) sat at f0 and moved 20% with the resistor and capacitor corners, and bcs capacitors trim to a low code, so the fixed 0.25 uA step took OTA2 further from its resting imbalance. The model bench's block runs on the same sources gave gm1m / gm1p of 1.007, 1.020 and 1.034 at ss with bcs, tt and ff with wcs, which moves the core's Q by 3%.
+
+- Side B of each OTA at side A's density (side B's NMOS mirror widths times 0.4, its PMOS turnaround and output source times 0.6, in copies of the extracted netlist): the spread fell from 20.8% to 20.1%, and the tester read 7.6% at ss, bcs and 10.4% at ff, wcs. It moved the core's constant up by about 2% at every corner and its spread only from 7.4% to 6.9%, so side B's poles are not what spreads the constant. Not kept.
+- The follower's compensation capacitor at 1.2 pF (zero near 2.8 MHz): the follower's share of the spread fell to 4% and the whole to 13.3%, but the codes fell by three (tt 5, fast 2), and the step's ratio then spread 6% (0.872 to 0.926), because the lower codes leave less bias for the same step. The follower's margin became 54.5 to 56.2 degrees at tt, slow and fast (``cfloop``, schematic) and 49.9 to 51.0 at ss, bcs from -20 C to 85 C.
+- Built: that capacitor, C1 and C2 units of 0.76 pF (codes 8, 13 and 4 at tt, slow and fast again), and a test current that follows the trim, IBF2/8.6 from a trimmed copy of IBF2 and a PMOS divider in kb_bias. The step's constant then spreads from 0.301 to 0.326 over the seven cases (8.0%; ``signoff sim`` of the tester bench at each, core extracted), and with the constant 0.3164 the tester reads at most 5.0% there (ss, bcs) and within 3.2% at the other crossings of ``make crossings``.
+
+Three versions of the test copy failed on the way. Single long devices for the eighth (0.4 um by 64 um units) carried 0.100 to 0.178 of IBF2 over tt, ss and ff at -20 C to 85 C (kb_bias alone at code 8), because a long channel's threshold differs from the 4 um fingers'. Stacks of four 4 um fingers, a quarter finger per unit, carried 0.110 to 0.121 over the same corners and codes 0, 8 and 15, but with each segment's switch under its stack the tester's transient operating point at tt failed ("timestep too small"), because an open segment's inner nodes float. With the switches above the stacks that deck converged, yet the first sign-off run of that version lost the first operating point of the tester's mismatch sample 8 at slow, which the old kb_bias solved on the same netlist. The copy is now a trimmed copy of IBF2, segment for segment, divided by a PMOS mirror of 8 units to one unit drawn 7% narrow. It costs about 2.3 uA at code 8, carries 0.112 to 0.123 of IBF2 over the corners and codes above, and the deck of that sample converged with it.
+
 Layout of the core
 ==================
 
@@ -752,7 +765,7 @@ Each OTA input pair is a cross-quad of four wells, the two of each side alike, e
 
 The follower and each OTA sit in a P+ ring with its own Metal3 strap to the VSS pin. The capacitors' bottom plates have a strap of their own, and the sources share a 2 um VSS track. The PMOS rows of each block sit in one VDD well inside an N+ ring. The follower's gate-filter and compensation capacitors stand over its resistor bank, whose VDD bottom plates shield the resistors from the top plates.
 
-C1 fills the centre column of a 5 x 4 array of 0.68 pF units and C2 the two columns on either side. The units of a column are joined on TopMetal1, and a VSS shield on TopMetal1 runs in every gap between columns. Each feed starts at its column's end unit and leaves over the dummy ring only. The dummy ring is a 4 um MIM strip at the units' own spacing, with its top plate on VSS.
+C1 fills the centre column of a 5 x 4 array of 0.76 pF units and C2 the two columns on either side. The units of a column are joined on TopMetal1, and a VSS shield on TopMetal1 runs in every gap between columns. Each feed starts at its column's end unit and leaves over the dummy ring only. The dummy ring is a 4 um MIM strip at the units' own spacing, with its top plate on VSS.
 
 Ring feed on a track's via
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52, and the power-down current with VSG's source counted DR53.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52, and the power-down current with VSG's source counted DR53. The tester's error at the crossings of the passives against the transistors gave DR54, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR55 to DR57; that reviewer worked the cases with a fitted loop model and small ngspice runs of single devices.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -47,7 +47,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR7
      - A 1 uA test step drives OTA2 to 80% of its range and its gm falls by 10% over the step, so the rise-time estimate reads up to 8.5% low at the fast corner.
      - serious
-     - Itest = 0.25 uA, a 1:20 copy of IREF. The rise constant was first fitted on the typical tester transient, and DR15 replaced it with one from the typical AC response.
+     - Itest = 0.25 uA, a 1:20 copy of IREF (since DR54 an eighth of IBF2, about 0.25 uA at code 8). The rise constant was first fitted on the typical tester transient, and DR15 replaced it with one from the typical AC response.
      - ``tester`` at every corner and under mismatch
    * - DR8
      - With degeneration f0 moves by about half the change in bias current, so a trim of 0.70 to 1.30 of nominal spans -18% to +13% and the slow corner runs out of codes.
@@ -172,7 +172,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR32
      - The tester row under mismatch ran only at tt, where its constant was calibrated, while the nominal error at fast was 7.25%.
      - serious
-     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are. Three sizes of the OTA's PMOS turnaround moved the error between slow and fast but not the 13% spread of the rise constant between them, so the row stays printed as out of reach (``doc/design_notes.rst``, Tester error over the corners).
+     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are. Three sizes of the OTA's PMOS turnaround moved the error between slow and fast but not the 13% spread of the rise constant between them, so the row stood out of reach (``doc/design_notes.rst``, Tester error over the corners) until the repair of DR54, since which it holds.
      - ``tester`` with 10 mismatch samples at slow and fast (row ``tester_f0_mismatch_corners``)
    * - DR33
      - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.
@@ -279,3 +279,23 @@ The last column names the bench or run that covers each case. The figures those 
      - serious
      - HOLD is low in power-down and rises as PD falls (a NAND with PDXB in kb_bias).
      - ``idd`` with VSG's source current counted (rows ``powerdown_current`` and ``powerdown_reference_on``); ``wake``; ``pulse``
+   * - DR54
+     - Tester 11.8% at ss, bcs, 1.14 V, 27 C: the follower's zero at f0 and a fixed test step made the rise constant follow the passives' corners.
+     - serious
+     - Zero capacitor 1.2 pF, 0.76 pF units, trimmed test current.
+     - ``signoff/kaybiq_crossings.toml``
+   * - DR55
+     - With the zero capacitor halved a fitted loop model gave the follower 42 degrees at ss with bcs passives, a crossing no row ran.
+     - serious
+     - None needed: ``cfloop`` at ss, bcs, 1.14 V reads 49.9 to 51.0 degrees from -20 C to 85 C (schematic follower).
+     - row ``follower_margin_crossings`` at ss, bcs and ff, wcs, -20, 27 and 85 C
+   * - DR56
+     - IBT rests near VDD while dumped and falls to IN's level when TEST rises, so its node's charge enters IN against the step. At low codes the test current is smaller and the charge weighs more, which shortens the rise where the constant is already lowest.
+     - moderate
+     - None: the tester bench simulates the edge with the transistors, and its error at ss, bcs (code 5) is within the limit. The charge itself was not measured apart.
+     - ``tester`` rows, ``tester_crossings``
+   * - DR57
+     - A stack of four fingers carries less than a quarter finger (DIBL in the single reference finger), so IBT is less than an eighth of IBF2 and the model's test current is off.
+     - minor
+     - The stacks were replaced by a trimmed copy of IBF2 and a PMOS divider (the stacks also cost an operating point); IBT / IBF2 is 0.112 to 0.123 over tt, ss and ff, -20 C to 85 C and codes 0, 8 and 15 (kb_bias alone). The model takes its test current from the bias block run at each corner.
+     - model bench (``itest`` from the bias block run); ``tester`` rows

@@ -34,7 +34,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_MIN_A = 20e-9
 DIODE_TOLERANCE_V = 1e-3
 # Series stacks in the bias make one long device from several; their lower members work in triode.
-STACKED = ("xbias.xmte", "xbias.xmrefh", "xbias.xmch")
+STACKED = ("xbias.xmrefh", "xbias.xmch")
 
 
 def check_trim(folder):

@@ -210,7 +210,7 @@ set cf_filter_r_l 45           ;# per leg of the schematic's meander
 set cf_filter_r_bends 19
 set rhigh_bend_l 1.18          ;# length LVS counts for each bend
 set cf_filter_cap 44.7         ;# XCF
-set cf_zero_cap 40             ;# XCZ
+set cf_zero_cap 28.28          ;# XCZ
 set cf_ports {IN INS OUTC IB PDX PDXB HOLD HOLDB VDD VSS}
 
 # FOLLOWER
@@ -402,7 +402,7 @@ set swo_box [box values]
 # CAPACITOR ARRAY SIZES
 set c1_units 4                 ;# C1 on N1
 set c2_units 16                ;# C2 on N2
-set cap_side 21.2              ;# cap_cmim unit, 0.68 pF
+set cap_side 22.44             ;# cap_cmim unit, 0.76 pF
 set cap_pitch_x 25.9           ;# room for a VSS shield between columns
 set cap_pitch_y 23.9
 set shield_width 1.64          ;# TopMetal1 at its least width

@@ -134,7 +134,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
     parameter real taub = 0.45u;          // bias start-up
     parameter real thold = 2u;            // HOLD after PD falls
     parameter real treset = 20n;          // the timer resets this soon after PD rises
-    parameter real itest = 0.25u;         // test current out of IN
+    parameter real itest = 0.25u;         // test current out of IN at the characterisation code; follows the trim as OTA2's bias
     parameter real gclamp = 100u;         // HOLD clamps to VSG
     parameter real gpd = 100u;            // IN to VSS in power-down
     parameter real iddon = 115u;          // active supply current at zero input, IREF left out
@@ -313,7 +313,7 @@ module kaybiq(IN, OUT, VSG, IREF, PD, TEST, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS
         I(n1, VSG) <+ hold * gclamp * V(n1, VSG) + 1e-12 * V(n1, VSG);
         I(n2, VSG) <+ hold * gclamp * V(n2, VSG) + 1e-12 * V(n2, VSG);
         I(OUT, VSG) <+ hold * gclamp * V(OUT, VSG) + 1e-12 * V(OUT, VSG);
-        I(IN, VSS) <+ b * itest * level(V(TEST, VSS), vdd, vlogic);
+        I(IN, VSS) <+ b * r2 * itest * level(V(TEST, VSS), vdd, vlogic);
         I(VDD, VSS) <+ b * iddon + (1.0 - en) * iddpd;
         I(PD, VSS) <+ 1e-12 * V(PD, VSS);
         I(TEST, VSS) <+ 1e-12 * V(TEST, VSS);

@@ -465,7 +465,7 @@ def tester_stimulus():
 
 def tester(runs):
     """The tester's rise constant. The transistors' typical AC response gives the constant of a small,
-    linear step; the model's own TEST step at tt gives how much faster the real 0.25 uA step rises than
+    linear step; the model's own TEST step at tt gives how much faster the real step (about 0.25 uA at code 8) rises than
     its AC response predicts, since OTA2's gm grows as the step lifts it from its zero-input imbalance.
     The constant in use is the first times that ratio. Neither comes from the tester bench's transient,
     which is printed beside them only to compare."""
@@ -488,7 +488,7 @@ def tester(runs):
         except (MeasureError, RecordError, OSError) as error:
             failures.append(f"{corner}: {error}")
     lines = ["The tester's constant k = f0 x t_r(10-90%), f0 from the AC response with the sensor dark. The step is the "
-             "0.25 uA TEST step of the tester bench's drive (TEST raised at 1 us, 4 us of transient); the linear "
+             "TEST step of the tester bench's drive (an eighth of OTA2's bias, about 0.25 uA at code 8; TEST raised at 1 us, 4 us of transient); the linear "
              "constant is the step response computed from the AC response (`rise_constant_from_ac`). Each model corner "
              "runs on its own parameters and trim code.", "",
              "| run | f0 (MHz) | rise of the step (ns) | k of the step | k from the AC response | step / AC |",

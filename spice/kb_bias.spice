@@ -98,17 +98,29 @@ XMC IBC NGATE QC VSS sg13_lv_nmos w=43.5u l=4u ng=87 ad=14.79p as=14.79p pd=146.
 XMCH1 IBC NGATE HC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, upper
 XMCH2 HC NGATE QC VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                                ; half finger, lower
 XSC QC PDXB VSS VSS sg13_lv_nmos w=6.56u l=0.13u ng=3 ad=2.2304p as=2.2304p pd=15.16u ps=15.16u                        ; source switch, same drop per finger
-XCT IBT NCAS ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode, same density as the diode
-XMT ST NGATE QT VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                    ; 4.375 fingers, IREF/20
-XMTE1 ST NGATE ET1 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                               ; 3/8 finger stack
-XMTE2 ET1 NGATE ET2 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE3 ET2 NGATE ET3 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE4 ET3 NGATE ET4 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE5 ET4 NGATE ET5 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE6 ET5 NGATE ET6 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE7 ET6 NGATE ET7 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                              ; 3/8 finger stack
-XMTE8 ET7 NGATE QT VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u                               ; 3/8 finger stack
-XST QT PDXB VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u                          ; source switch, same drop per finger
+
+* TEST COPY
+* IBT follows the trim as an eighth of a copy of IBF2, so the test step takes the same share of the
+* OTA bias at every code. The copy's segments match IBF2's, and a PMOS mirror of 8:1 divides it.
+* Stacks of filter fingers gave the eighth without the copy's current, but their inner nodes cost
+* the operating point of mismatch samples at ss, -20 C.
+XMTB SB NGATE QTB VSS sg13_lv_nmos w=10.5u l=4u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                           ; base, as XMF2B
+XSTB QTB PDXB VSS VSS sg13_lv_nmos w=1.575u l=0.13u ng=1 ad=0.5355p as=0.5355p pd=3.83u ps=3.83u                      ; source switch, same drop per finger
+XMTT0 SB NGATE QTT0 VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                               ; trim bit 0
+XSTT0 QTT0 TEN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u                       ; source switch, same drop per finger
+XMTT1 SB NGATE QTT1 VSS sg13_lv_nmos w=2u l=4u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                               ; trim bit 1
+XSTT1 QTT1 TEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        ; source switch, same drop per finger
+XMTT2 SB NGATE QTT2 VSS sg13_lv_nmos w=4u l=4u ng=8 ad=1.36p as=1.36p pd=13.44u ps=13.44u                             ; trim bit 2
+XSTT2 QTT2 TEN2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u                        ; source switch, same drop per finger
+XMTT3 SB NGATE QTT3 VSS sg13_lv_nmos w=8u l=4u ng=16 ad=2.72p as=2.72p pd=26.88u ps=26.88u                            ; trim bit 3
+XSTT3 QTT3 TEN3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                        ; source switch, same drop per finger
+XCTB PT NCAS SB VSS sg13_lv_nmos w=10.5u l=2u ng=21 ad=3.57p as=3.57p pd=35.28u ps=35.28u                             ; cascode, holds SB at the filter copies' drain level
+XPTD PT PT VDD VDD sg13_lv_pmos w=12u l=2u ng=8 ad=4.08p as=4.08p pd=26.72u ps=26.72u                                ; divider diode, 8 units
+XPTO NT PT VDD VDD sg13_lv_pmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u                                ; divider copy, one unit drawn 7% narrow, so IBT is IBF2/8.6, 0.25 uA at code 8
+XNTD NT NT VSS VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                                   ; sink diode
+XMT ST NT VSS VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u                                    ; sink copy, 1:1
+XCT IBT NCAS ST VSS sg13_lv_nmos w=2.19u l=2u ng=4 ad=0.7446p as=0.7446p pd=7.1u ps=7.1u                               ; cascode
+XUT PT PDXB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              ; divider off in power-down, short for leakage
 
 * WAKE TIMER
 XCH PG NCAS SH VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u                                     ; cascode, same density as the diode

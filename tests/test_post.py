@@ -537,7 +537,7 @@ def write_op(path, rest, full, others=None):
     text = TRIM_LOG
     for state, margins in (("rest", rest), ("full", full)):
         margins = dict(margins, **others)
-        fixed = ["n.xdut.xbias.xmr.nsg1", "n.xdut.xbias.xmte3.n", "n.xdut.xcore.x48.nsg1"]
+        fixed = ["n.xdut.xbias.xmr.nsg1", "n.xdut.xbias.xmrefh2.n", "n.xdut.xcore.x48.nsg1"]
         names = list(margins) + fixed
         vds = [0.2 + margin for margin in margins.values()] + [0.3, 0.05, 0.25]
         text += f"op: {state}\n" + show_block(names, {

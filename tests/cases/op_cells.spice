@@ -17,7 +17,7 @@ XMR SR NGATE QR VSS sg13_lv_nmos w=17.5u l=4u ng=35 ad=5.95p as=5.95p pd=58.8u p
 XSR QR PDXB VSS VSS sg13_lv_nmos w=2.625u l=0.13u ng=1 ad=0.8925p as=0.8925p pd=5.93u ps=5.93u
 XMF1T0 SF1T0 NGATE QF1T0 VSS sg13_lv_nmos w=1u l=4u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
 XSF1T0 QF1T0 TEN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMTE3 ET2 NGATE ET3 VSS sg13_lv_nmos w=1.5u l=4u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u
+XMREFH2 HREF NGATE QREF VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends kb_bias
 
 * kb_otr, schematic

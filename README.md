@@ -10,7 +10,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
             IREF  PD  TRIM[3:0]  TEST
               |    |      |        |
           +---v----v------v--+   +-v---------+
-          |     kb_bias      |-->| kb_inject |--> Itest 0.25 uA out of IN
+          |     kb_bias      |-->| kb_inject |--> Itest IBF2/8 out of IN
           +--+----+----+---+-+   +-----------+
         IBF1 | IBF2|  IBR|   | IBC, HOLD, PDX
              v     v     |   v
@@ -28,12 +28,12 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
 
 | cell | file | function |
 |---|---|---|
-| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR, IBC and IBT, pin buffers, PD and the HOLD wake timer, whose HOLD is high from PD's fall until the timer ends and low in power-down |
+| kb_bias | `spice/kb_bias.spice` | NMOS reference mirror for IREF behind a series cut that opens in power-down, trimmed copies IBF1 and IBF2 (0.6 to 1.46 of nominal in 16 codes), fixed copies IBR and IBC, a test copy IBT that follows the trim at about an eighth of IBF2, pin buffers, PD and the HOLD wake timer, whose HOLD is high from PD's fall until the timer ends and low in power-down |
 | kb_ota | `spice/kb_ota.spice` | PMOS pair of 2:1 in wells of its own with split tails and rppd degeneration, NMOS mirrors with cascoded copies, two centred outputs (1.5 of side B against 0.6 of side A, zero with the pair near equal gates) through PMOS turnarounds with rppd-degenerated sources, HOLD clamp of the sensed input to VSG |
-| kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), cascoded rppd-degenerated sink and return units, output steered to a dump diode while HOLD is high |
+| kb_cf | `spice/kb_cf.spice` | PMOS flipped-voltage-follower current follower of gain 2.5, gate from a VDD-referenced replica filtered by 2.7 Mohm and 3 pF (bypassed while HOLD is high), loop compensated by 47 kohm and 1.2 pF, cascoded rppd-degenerated sink and return units, output steered to a dump diode while HOLD is high |
 | kb_otr | `spice/kb_otr.spice` | the kb_ota structure with a pair of 1:2 and one centred output (0.43 of side B against 0.57 of side A, zero with OUT near VSG), wired as a 20 kohm resistor (50 kohm / K) from OUT to VSG, on the fixed current IBR; its side-B gate is a sense pin, OUTS, that the top level ties to OUT, so the bench `otrloop` can open its loop |
-| kb_inject | `spice/kb_inject.spice` | steers the 0.25 uA test sink between IN and VDD |
-| kb_core | `spice/kb_core.spice`, `layout/kb_core.tcl` | both OTAs (OTA1 with its pins exchanged, so N1 rests above VSG), the follower, C1 (4 units) and C2 (16 units) of 0.68 pF; drawn with cross-quad input pairs, mirror rows about their diodes' centroids, a P+ ring around each block and an N+ ring around each PMOS well, and a shielded 5 x 4 capacitor array in a narrow dummy ring |
+| kb_inject | `spice/kb_inject.spice` | steers the test sink IBT (about 0.25 uA at code 8) between IN and VDD |
+| kb_core | `spice/kb_core.spice`, `layout/kb_core.tcl` | both OTAs (OTA1 with its pins exchanged, so N1 rests above VSG), the follower, C1 (4 units) and C2 (16 units) of 0.76 pF; drawn with cross-quad input pairs, mirror rows about their diodes' centroids, a P+ ring around each block and an N+ ring around each PMOS well, and a shielded 5 x 4 capacitor array in a narrow dummy ring |
 | kaybiq | `spice/kaybiq.spice` | the core with the bias, transconductor and injector |
 
 ## Ports
@@ -146,7 +146,7 @@ make setup    # Python packages into build/venv
 make job      # the pulse bench at tt: prints the input currents, the expected and the measured levels
 ```
 
-`make test` runs the pytest suite, draws the core (`make layout`), compiles the model (`make model`), runs `signoff run --release` on `signoff/kaybiq.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner, and `make model-bench CORNER=slow` the model bench. `.ci/run` installs what CI needs and runs `make test`. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), and `make records` the model bench at each corner and the records on the model (`doc/records/`).
+`make test` runs the pytest suite, draws the core (`make layout`), compiles the model (`make model`), runs `signoff run --release` on `signoff/kaybiq.toml`, `signoff/kaybiq_crossings.toml` and `signoff/kb_core.toml`, and measures the project's own layout rules (`make rules`). `make BENCH CORNER=slow` runs one bench at one corner, and `make model-bench CORNER=slow` the model bench. `.ci/run` installs what CI needs and runs `make test`. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (`runs/crossings.toml`), and `make records` the model bench at each corner and the records on the model (`doc/records/`).
 
 ## Model
 

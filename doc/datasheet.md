@@ -8,7 +8,7 @@ The filter is an OTA and current-follower biquad in trans-impedance mode ("A mul
             IREF  PD  TRIM[3:0]  TEST
               |    |      |        |
           +---v----v------v--+   +-v---------+
-          |     kb_bias      |-->| kb_inject |--> Itest 0.25 uA out of IN
+          |     kb_bias      |-->| kb_inject |--> Itest IBF2/8 out of IN
           +--+----+----+---+-+   +-----------+
         IBF1 | IBF2|  IBR|   | IBC, HOLD, PDX
              v     v     |   v
@@ -33,7 +33,7 @@ In the order of the top subcircuit `kaybiq` (`spice/kaybiq.spice`) and of the mo
 | VSG | input | signal ground, 0.455 V at every corner from a source of at most 2 kohm, in power-down too; drives gates and the HOLD clamps only |
 | IREF | input | reference current sunk by the IP, 5 uA at 27 C, proportional to absolute temperature |
 | PD | input | CMOS, high = power-down |
-| TEST | input | CMOS, high = test current of 0.25 uA drawn out of IN |
+| TEST | input | CMOS, high = test current drawn out of IN, about an eighth of OTA2's bias (about 0.25 uA at code 8) |
 | TRIM3 | input | CMOS, f0 trim, most significant bit |
 | TRIM2 | input | CMOS, f0 trim |
 | TRIM1 | input | CMOS, f0 trim |
@@ -168,7 +168,7 @@ Layout of the core (Magic, kit device generators):
 ## Sensitivities
 
 - **Supply step.** IN follows VDD, so a supply step reaches the input through the sensor's capacitance: 10 pA for each V/s with 10 pF. A 10 mV ramp over 1 us moves V(OUT) - V(VSG) by the figure in row supply_step (sign-off run), about 0.5 mV at OUT for each millivolt of supply moved in a microsecond, since 100 nA through 50 kohm gives 5 mV.
-- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.654 at 5 pF to 0.825 at 20 pF, about 1.1% of DC gain for each picofarad, and f0 from 1.062 MHz to 0.931 MHz (record sensor, model at tt; the model is within 0.2% of the transistors' f0 and 0.005 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 16 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
+- **Sensor capacitance.** The sensor's capacitance and the follower's input impedance form the follower's own pole, whose phase at 1 MHz the predistortion of C2/C1 assumes for 10 pF. With the trim held at the 10 pF code, the gain at f0 moves from 0.690 at 5 pF to 0.837 at 20 pF, about 1.0% of DC gain for each picofarad, and f0 from 1.025 MHz to 0.958 MHz (record sensor, model at tt; the model is within 0.3% of the transistors' f0 and 0.004 of their gain at 10 pF). The gain at f0 leaves the 0.64 to 0.78 band of the 10 pF design above about 14 pF, so a sensor of other capacitance needs C2/C1 predistorted for it.
 
 ## Tester constant
 
