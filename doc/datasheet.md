@@ -54,7 +54,7 @@ The design has no clocked logic. PD, TEST and TRIM are static CMOS levels buffer
 | sensor | current source with 10 pF and 100 Mohm to VSS (5 to 20 pF characterised on the model) |
 | input current | 0 to 1.25 uA full scale, unipolar, out of IN |
 | load at OUT | one gate, at most 0.1 pF |
-| trim | one code a part, chosen at 27 C and 1.2 V and held over supply and temperature |
+| trim | one code a part: the code whose AC f0 at 0.5 uA DC input, 27 C and 1.2 V lies nearest 1 MHz, held over supply and temperature. With the sensor dark the f0 lies about 6% lower, so a code chosen dark lies two to three codes higher (tt 10, slow 15, fast 6, whole circuit, core extracted), and at slow it reaches the end of the range |
 | power-up | PD held high until VDD is within 1.14 to 1.32 V |
 
 ### Power-up
