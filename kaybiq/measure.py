@@ -293,10 +293,11 @@ def rise_time(time, value, start, low=0.1, high=0.9, baseline=None, final=None):
 RISE_CONSTANT_IDEAL = 0.342
 
 # The tester's constant: f0 times the 10-90 % rise of the step response that rise_constant_from_ac
-# computes from the tester bench's AC response at tt with the extracted core (0.3411), times the
-# model's own ratio at tt of its TEST step's constant to its AC response's (0.9276): the step
-# lifts OTA2 from its zero-input imbalance towards balance, where its gm is higher, so the step rises
-# faster than the AC response at zero input predicts. doc/records/tester.md derives it.
+# computes from the tester bench's AC response at tt with the extracted core, times the model's own
+# ratio at tt of its TEST step's constant to its AC response's: the step lifts OTA2 from its
+# zero-input imbalance towards balance, where its gm is higher, so the step rises faster than the AC
+# response at zero input predicts. doc/records/tester.md gives both figures and fails when this
+# constant lies more than 0.0005 from their product.
 RISE_CONSTANT_TYPICAL = 0.3164
 
 

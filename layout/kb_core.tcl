@@ -403,8 +403,8 @@ set swo_box [box values]
 set c1_units 4                 ;# C1 on N1
 set c2_units 16                ;# C2 on N2
 set cap_side 22.44             ;# cap_cmim unit, 0.76 pF
-set cap_pitch_x 25.9           ;# room for a VSS shield between columns
-set cap_pitch_y 23.9
+set cap_pitch_x 27.14          ;# room for a VSS shield between columns
+set cap_pitch_y 25.14
 set shield_width 1.64          ;# TopMetal1 at its least width
 set strap_width 8.0            ;# TopMetal1 between units of one column
 set ring_width 4.0             ;# narrow dummy MIM around the array

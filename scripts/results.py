@@ -154,7 +154,7 @@ def datasheet_table(specs, values, run):
 
 
 def section(name, run):
-    specs = rows((Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")))
+    specs = rows(tuple(path for path in (Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")) if path.name.endswith(".toml") and (path.exists() or not path.name.endswith(".limits.toml"))))
     about_to_names = {}
     for row in specs:
         about_to_names.setdefault(row.get("about", ""), []).append(row["name"])
@@ -164,7 +164,7 @@ def section(name, run):
 
 
 def datasheet_section(name, run):
-    specs = rows((Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")))
+    specs = rows(tuple(path for path in (Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")) if path.name.endswith(".toml") and (path.exists() or not path.name.endswith(".limits.toml"))))
     return datasheet_table(specs, read_values(run / "values.csv"), run)
 
 

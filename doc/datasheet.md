@@ -125,7 +125,7 @@ Configuration `signoff/kb_core.toml`:
 
 Loop stability (sign-off run): the follower's loop, opened between IN and its sense pin on the follower's schematic, has the phase margin of row follower_margin. The transconductor's own loop, OUT on its input pair, opened at its sense pin OUTS in the whole circuit after trim (bench otrloop, core extracted), has 25.3 to 39.8 degrees of phase margin and 6.5 to 10.6 dB of gain margin over tt, slow and fast with 0 and 0.1 pF at OUT, the least at fast with no load and dark (rows transconductor_margin and transconductor_gain_margin, printed; the specification sets no figure). At full scale the margins are larger. Its loop gain crosses unity between 14 and 22 MHz, and the impedance at OUT peaks there at up to 3.7 times its low-frequency value (fast, no load).
 
-The core occupies 243 um x 290 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.14 to 1.18 nC a cycle, and its LED samples of 0.25 uA read within 1.7% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (+1.1% in the dark, +1.7% at 1 uA, where the LED takes the input to full scale); the output settles 3.2 to 3.4 us before the 6 us wake limit (record duty, model).
+The core occupies 243 um x 290 um (row core_area). On the model at tt, a duty-cycled channel that wakes for 10 us in each 40 us draws 1.17 to 1.21 nC a cycle, and its LED samples of 0.25 uA read within 1.7% of 50 kohm x 0.25 uA over ambient light from 0 to 1 uA (+1.1% in the dark, +1.7% at 1 uA, where the LED takes the input to full scale); the output settles 3.17 to 3.27 us before the 6 us wake limit (record duty, model).
 
 ## Curves
 
@@ -137,7 +137,7 @@ f0 against trim code at 27 C and 1.2 V on each corner's process, model and trans
 
 ![f0 against trim code](plots/f0code.png)
 
-Input-referred noise density and its integral from 1 kHz at 0.5 uA DC (sign-off run, core extracted, .noise estimate). At 1.25 uA DC the estimate reads 2.57 to 2.97 nA over tt, slow and fast at -20 C and 85 C, the largest at ss, 1.14 V, 85 C, so every corner run stays under 3 nA (noise bench with input_dc = 1.25 uA, core extracted, on the sources of 5810c7d):
+Input-referred noise density and its integral from 1 kHz at 0.5 uA DC (sign-off run, core extracted, .noise estimate). At 1.25 uA DC the estimate reads 2.56 to 2.96 nA over tt, slow and fast at -20 C and 85 C, the largest at ff, 1.32 V, 85 C, so every corner run stays under 3 nA (noise bench with input_dc = 1.25 uA, core extracted, on the sources of 7e2a317):
 
 ![Noise](plots/noise.png)
 
@@ -180,4 +180,4 @@ The production tester asserts TEST, which draws a 0.25 uA step out of IN, and re
 
 The model bench (`python3 -m kaybiq.modelbench`, bench `model`) takes every parameter from block runs at the corner. The OTAs, the follower and the transconductor alone give their DC curves, offsets and output sweeps, the bias block alone its trim currents, start-up, HOLD time and test current, and the blocks together their supply current at zero input and with PD high. The model rests at its own levels, and the extracted core with its loops opened at N1, N2 and OUT is run at those levels for the transconductances, lags, follower and node admittances, at code 7 and at codes 0 and 15 for the trim's effect on gm and the lags. The model then runs the trim search itself, with parameters taken at 27 C and 1.2 V on the corner's process, and goes back to the corner at its own code. The bench prints the difference in f0 from the transistors (row model_f0), the model's gain at f0 (row model_gain_f0) and the largest difference over the 16 codes of the search (row model_code, held at tt).
 
-The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors or when the tester's constant in use is not the one that `tester.md` derives. They were made on the sources of 5810c7d by `scripts/records.py all` on single-bench runs of those sources (the model bench at each corner, and the pulse, thd and tester benches at tt, core extracted), which give the same figures as the sign-off run. The model reads THD 4.5 dB above the transistors at the row's point (-54.8 against -59.3 dB at tt), so its THD curves overstate the distortion.
+The records in `doc/records/` run on the model and compare it with the transistors: `duty.md` (duty-cycled pulse train), `thd.md` (THD against amplitude and frequency inside the input range), `f0code.md` (f0 at every code of the trim search, model and transistors), `sensor.md` (sensor capacitance) and `overload.md` (5 uA for 4 us against one transistor transient at tt). `make records` makes them, and fails when a code at tt lies more than 3% from the transistors or when the tester's constant in use is not the one that `tester.md` derives. They were made on the sources of 7e2a317 by `scripts/records.py all` on single-bench runs of those sources (the model bench at each corner, and the pulse, thd and tester benches at tt, core extracted), which give the same figures as the sign-off run. The model reads THD 4.7 dB above the transistors at the row's point (-54.8 against -59.4 dB at tt), so its THD curves overstate the distortion.
