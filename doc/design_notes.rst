@@ -777,6 +777,11 @@ Capacitors stacked over the bank
 
 The same run failed TM1.b. The lower capacitor's top-plate tap, on TopMetal1, came 1.6 um from the upper capacitor's plate, because the gap between the two capacitors was 4 um. The gap is now 4.5 um.
 
+Capacitor array pitch
+---------------------
+
+With the units grown from 0.68 to 0.76 pF the array kept its pitch, and the kit's DRC in the sign-off run of 7e2a317 found 48 TopMetal1 spaces under 1.64 um (TM1.b) between the columns' straps and shields; the project's own layout rules do not cover TopMetal1 spacing. The pitch now grows with the unit side (27.14 by 25.14 um), and DRC and LVS pass with the core's bounding box unchanged.
+
 Coupling through the OTA outputs
 --------------------------------
 

@@ -35,7 +35,7 @@ XRA1 SA VSS VSS rppd w=1u l=150u b=0 ; 39 kohm degeneration unit, 0.1 V at 2.5 u
 XRA2 SA VSS VSS rppd w=1u l=150u b=0 ; 39 kohm degeneration unit, 0.1 V at 2.5 uA
 
 * LOOP COMPENSATION
-XRZ A AZ VSS rppd w=0.5u l=90u b=0 ; 47 kohm, 62 degrees of margin at every corner
+XRZ A AZ VSS rppd w=0.5u l=90u b=0 ; 47 kohm, about 50 degrees of margin or more at every corner and crossing with XCZ
 XCZ AZ VDD cap_cmim w=28.28u l=28.28u ; 1.2 pF, zero near 2.8 MHz; at 2.4 pF the zero sat near f0 and the corners of R and C moved the follower's phase there
 
 * OUTPUT COPY
