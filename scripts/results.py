@@ -153,8 +153,14 @@ def datasheet_table(specs, values, run):
     return "\n".join(lines)
 
 
+def spec_files(name):
+    """A configuration's limits file, where it has one, and the configuration itself."""
+    limits = Path(f"signoff/{name}.limits.toml")
+    return ((limits,) if limits.exists() else ()) + (Path(f"signoff/{name}.toml"),)
+
+
 def section(name, run):
-    specs = rows(tuple(path for path in (Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")) if path.name.endswith(".toml") and (path.exists() or not path.name.endswith(".limits.toml"))))
+    specs = rows(spec_files(name))
     about_to_names = {}
     for row in specs:
         about_to_names.setdefault(row.get("about", ""), []).append(row["name"])
@@ -164,7 +170,7 @@ def section(name, run):
 
 
 def datasheet_section(name, run):
-    specs = rows(tuple(path for path in (Path(f"signoff/{name}.limits.toml"), Path(f"signoff/{name}.toml")) if path.name.endswith(".toml") and (path.exists() or not path.name.endswith(".limits.toml"))))
+    specs = rows(spec_files(name))
     return datasheet_table(specs, read_values(run / "values.csv"), run)
 
 
