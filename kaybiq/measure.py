@@ -298,7 +298,7 @@ RISE_CONSTANT_IDEAL = 0.342
 # zero-input imbalance towards balance, where its gm is higher, so the step rises faster than the AC
 # response at zero input predicts. doc/records/tester.md gives both figures and fails when this
 # constant lies more than 0.0005 from their product.
-RISE_CONSTANT_TYPICAL = 0.3164
+RISE_CONSTANT_TYPICAL = 0.3158
 
 
 def step_from_ac(freq, real, imag, time, points=20000):

@@ -5,8 +5,8 @@ file mkdir build/layout
 
 # OTA SIZES
 # Widths are per finger or unit, as the rows below place them.
-set ota_bias_w 1.5             ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
-set ota_bias_l 2
+set ota_bias_w 3               ;# XPB1, XPB2, XTA1-3, XTB1-3, XPC
+set ota_bias_l 4
 set ota_pair_w 12              ;# XMA four fingers, XMB two
 set ota_pair_l 1
 set ota_mirror_w 2             ;# XNMA, XNMB, XNMTA two fingers, XNMTB three

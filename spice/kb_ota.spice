@@ -1,16 +1,16 @@
 .subckt kb_ota INP INN OUTP OUTM IB HOLD HOLDB VDD VSS
 
 * PMOS BIAS
-XPB1 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 1 of 2 for IB, about 0.2 V saturation voltage at 1 uA
-XPB2 IB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; unit 2 of 2 for IB
+XPB1 IB IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; unit 1 of 2 for IB, about 0.2 V saturation voltage at 1 uA; 3 um by 4 um, as its copies, for the tails' matching, on which Q rests
+XPB2 IB IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; unit 2 of 2 for IB
 
 * SPLIT TAILS
-XTA1 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A, 1.5 IB in three units
-XTA2 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
-XTA3 SA IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail A unit
-XTB1 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B, matched to tail A
-XTB2 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
-XTB3 SB IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; tail B unit
+XTA1 SA IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail A, 1.5 IB in three units
+XTA2 SA IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail A unit
+XTA3 SA IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail A unit
+XTB1 SB IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail B, matched to tail A
+XTB2 SB IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail B unit
+XTB3 SB IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; tail B unit
 
 * INPUT PAIR
 * Each device sits in its own n-well with the bulk on its source, which lowers the gate level the tails need.
@@ -55,7 +55,7 @@ XRM VDD RM VSS rppd w=0.5u l=40u b=0 ; 10/3 of XRTA, same drop
 * CASCODE BIAS
 * A dense diode at one unit sets VCD. The copies' drain level rises about 90 mV from -20 C to 85 C against the
 * 70 mV that their saturation voltage needs at full scale, so the margins are smallest at ss -20 C and ss 85 C.
-XPC VCD IB VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; one unit, about 1 uA
+XPC VCD IB VDD VDD sg13_lv_pmos w=3u l=4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; one unit, about 1 uA
 XND VCD VCD VSS VSS sg13_lv_nmos w=1u l=7.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sets the copies' drain level between ss -20 C and ss 85 C at full scale
 
 * HOLD CLAMP
