@@ -56,7 +56,7 @@ The trim search first set each code with ``alterparam`` and ``reset``. After a r
 Rise constant
 -------------
 
-The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant was then taken from the typical AC response alone: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted. With the centred OTA outputs the 0.25 uA step from a dark input rises about 6 to 7% faster than that response predicts, because the step takes OTA2 from its resting imbalance towards balance, where its gm is higher (DR50). The constant is now that AC constant at tt times the model's own ratio at tt of its step's constant to its AC constant, which ``make records`` derives (``doc/records/tester.md``: 0.3411 x 0.9276 = 0.3164), and the record fails when ``kaybiq/measure.py`` holds another. The gain-at-f0 row guards the Q that the constant assumes.
+The tester's 10-90% rise from the 0.25 uA step first gave f0 times rise time of 0.228, not the ideal 0.342, because of the follower's phase and the output pole outside the loop. A constant fitted on that bench's own typical run read 0.02% at tt by construction and hid the wrong Q (DR15). The second circuit first used the ideal 0.342, which read 6.5% at tt and 12.8% at fast with the extracted core, because the outside phase still shortens the rise. The constant was then taken from the typical AC response alone: ``rise_constant_from_ac`` computes the step response from the tester bench's AC data at tt, extracted. With the centred OTA outputs the 0.25 uA step from a dark input rises about 6 to 7% faster than that response predicts, because the step takes OTA2 from its resting imbalance towards balance, where its gm is higher (DR50). The constant is now that AC constant at tt times the model's own ratio at tt of its step's constant to its AC constant, which ``make records`` derives (``doc/records/tester.md``: 0.3407 x 0.9268 = 0.3158), and the record fails when ``kaybiq/measure.py`` holds another. The gain-at-f0 row guards the Q that the constant assumes.
 
 Noise shares
 ------------
@@ -190,7 +190,7 @@ Each line below compares two schematic states, with noise at ss, wcs passives, 1
 Crossings
 ---------
 
-The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the sources of the repair in Tester error at the crossings of the passives), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit. That run printed the tester's errors with the earlier constant 0.3352; the errors below come from the tester's post step run again on the same runs' files with the constant 0.3164. The step's constant (f0 times the rise) spreads from 0.301 at ss, bcs to 0.326 at ff, bcs, 1.32 V, -20 C, 8%. The crossings ss, bcs, 1.14 V (27 C and -20 C) and ff, wcs, 1.32 V, 27 C are rows of ``signoff/kaybiq_crossings.toml``, for the tester and for the follower's margin.
+The block benches ran once at the crossings of the ranges with ``make crossings`` (``scripts/crossings.sh`` on ``runs/crossings.toml``, core extracted, the sources of the repair in Tester error at the crossings of the passives), the ac bench dark, at 0.5 uA and at full scale (1.25 uA). Every bench ran, and every figure is inside its limit. That run printed the tester's errors with the earlier constant 0.3352; the errors below come from the tester's post step run again on the same runs' files with the constant 0.3164. Those sources predate the OTAs' larger PMOS bias copies (Tester error under mismatch), which moved the tester's nominal errors by less than 0.2% in copies of the extracted netlists. The step's constant (f0 times the rise) spreads from 0.301 at ss, bcs to 0.326 at ff, bcs, 1.32 V, -20 C, 8%. The crossings ss, bcs, 1.14 V (27 C and -20 C) and ff, wcs, 1.32 V, 27 C are rows of ``signoff/kaybiq_crossings.toml``, for the tester and for the follower's margin.
 
 .. list-table::
    :header-rows: 1
@@ -562,7 +562,7 @@ The loop's unity gain lies between 14 and 22 MHz, and OUT's impedance peaks near
 Tester error at the low supply, fast and hot
 --------------------------------------------
 
-The tester bench runs at tt, slow and fast only, and the crossing ff, bcs, 1.14 V, 85 C read 8.34% against 8% on the design before the centred outputs, with its constant 0.3418. Each corner's rise constant spreads with the phase outside the biquad, and there the gain at f0 was 0.736, so the step rose faster than the constant assumes. The project row ``tester_f0_low_supply`` now holds the tester at that crossing. With the repair in Tester error at the crossings of the passives and the constant 0.3164 it reads 0.21% (``signoff sim signoff/kaybiq.toml tester --corner fast --at vdd=1.14``, core extracted).
+The tester bench runs at tt, slow and fast only, and the crossing ff, bcs, 1.14 V, 85 C read 8.34% against 8% on the design before the centred outputs, with its constant 0.3418. Each corner's rise constant spreads with the phase outside the biquad, and there the gain at f0 was 0.736, so the step rose faster than the constant assumes. The project row ``tester_f0_low_supply`` now holds the tester at that crossing. With the repair in Tester error at the crossings of the passives, the larger bias copies of Tester error under mismatch and the constant 0.3158 it reads 0.11% (``.ci/run`` on a clean clone of 0c03558, core extracted).
 
 Circuit repairs
 ===============
@@ -732,6 +732,19 @@ A zero-volt source in series with the follower's output switch, in copies of the
 
 Three versions of the test copy failed on the way. Single long devices for the eighth (0.4 um by 64 um units) carried 0.100 to 0.178 of IBF2 over tt, ss and ff at -20 C to 85 C (kb_bias alone at code 8), because a long channel's threshold differs from the 4 um fingers'. Stacks of four 4 um fingers, a quarter finger per unit, carried 0.110 to 0.121 over the same corners and codes 0, 8 and 15, but with each segment's switch under its stack the tester's transient operating point at tt failed ("timestep too small"), because an open segment's inner nodes float. With the switches above the stacks that deck converged, yet the first sign-off run of that version lost the first operating point of the tester's mismatch sample 8 at slow, which the old kb_bias solved on the same netlist. The copy is now a trimmed copy of IBF2, segment for segment, divided by a PMOS mirror of 8 units to one unit drawn 7% narrow. It costs about 2.3 uA at code 8, carries 0.112 to 0.123 of IBF2 over the corners and codes above, and the deck of that sample converged with it.
 
+Tester error under mismatch
+---------------------------
+
+The sign-off run of 43a8574 (core extracted) failed ``tester_f0_mismatch`` with 9.17% at tt and ``tester_f0_mismatch_corners`` with 10.29% at slow, both on mismatch sample 6; the nominal errors were 1.04% and 2.44%. An unfinished clean-clone run of 035aac3, the same circuit, gave the same figures, and its tester netlists serve the runs below. That run's ten samples at tt spread from 0.23% to 9.17%, where the run of 7e2a317 on the same circuit had read at most 4.59%: widening the capacitor array's pitch changed the order of the extracted devices, and with it which device takes which draw, so the earlier pass was one draw of a wide spread.
+
+Cause. The error follows the gain at the -90 degree point over the samples (0.712 to 0.741 at tt), and each percent of it moves the rise by about two, twice the ideal biquad's share, because of the phase outside the biquad. With every draw of sample 6 negated (a copy of the kit's mismatch library with each draw times -1) the gain read 0.678 and the error -7.88%, so the error is linear in the draws. Negating one device's draws at a time (AC at code 8, tt, dark) put 2.7 of the 4.2% in that sample's gain on the OTAs' NMOS mirrors (OTA1's XNMP alone 1.3%), 0.8% on the OTAs' PMOS bias copies, 0.5% on the follower and 0.4% on the bias (kb_bias and the follower's diode on IBC). Q rests on OTA1's damping output against the geometric mean of the two forward outputs, so each small copy's error enters whole.
+
+- Larger NMOS mirrors (1.41 and 2 times their width and length) narrowed the samples' error, but lowered the mirror poles, and the error over the corners widened by as much (``runs/attempts/tester_mismatch_1.md``). Not kept.
+- Smaller NMOS mirrors (0.8 times) raised the poles and narrowed the corners, and the samples' error stayed as it was (``runs/attempts/tester_mismatch_3.md``). Not kept.
+- Built: the OTAs' PMOS bias copies (XPB1, XPB2, XTA1 to XTB3, XPC) at 3 um by 4 um, four times the area, since their nodes carry no signal. On the old draw sample 6 then read 8.41% at tt and 9.68% at slow, and the nominal corners moved by less than 0.2% (``runs/attempts/tester_mismatch_2.md``). The AC constant at tt became 0.3407, and the tester's constant 0.3407 x 0.9268 = 0.3158 (``make records``). The redrawn core gives the samples new draws; they read at most 5.59% at tt, 7.05% at slow and 3.77% at fast, against 0.96%, 2.43% and 0.40% nominal (``.ci/run`` on a clean clone of 0c03558, core extracted).
+
+Forty draws at slow, where the nominal error is highest (``signoff sim signoff/kaybiq.toml tester --corner slow --samples 40``, core extracted, on 0c03558), read -4.61% to 7.05%, a mean of 1.61% and one sigma of 2.74%, none over 8%. At that spread about one set of ten draws in ten would hold a sample over 8% at slow. Margin for every draw needs Q that does not rest on the copy ratios of small mirrors, for example larger mirrors at the same poles with more current and larger capacitors, a change of architecture and of the supply budget.
+
 Layout of the core
 ==================
 
@@ -746,7 +759,7 @@ The core was redrawn for matching, guard rings and area (DR37 to DR40). The foll
      - Source
    * - Core area
      - 131,700 um2
-     - 70,556 um2 (about 243 x 290 um, final sizes)
+     - 73,585 um2 (about 251 x 293 um, final sizes)
      - ``kb_core.area_um2``
    * - N1-N2 coupling
      - 70.3 fF

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52, and the power-down current with VSG's source counted DR53. The tester's error at the crossings of the passives against the transistors gave DR54, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR55 to DR57; that reviewer worked the cases with a fitted loop model and small ngspice runs of single devices.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and recomputed its budgets. Each case below held for the plan, and the plan was fixed before the first circuit. A second reading of the plan added DR10 and DR11. The runs of the first circuit gave DR12 to DR22, which led to the second version of the plan, and one reviewer who had no part in that version, given only the specification and the plan, added DR23 to DR27. That reviewer worked the cases by hand and with small transfer-function scripts and simulated no circuit. A review of the signed-off low-pass design from four sides (circuit, drawn core, model and datasheet, benches against the specification) and a power-up run added DR28 to DR43. DR44 to DR48 concern the band-pass and notch outputs of the plan's third version, which are not built yet; their runs come with those outputs (``bp_notch`` in ``signoff/pending``). Runs at full-scale input gave DR49, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR50 and DR51. Runs at a crossing and of the transconductor's loop gave DR52, and the power-down current with VSG's source counted DR53. The tester's error at the crossings of the passives against the transistors gave DR54, and one reviewer who had no part in its repair, given only the specification and the changed plan, added DR55 to DR57; that reviewer worked the cases with a fitted loop model and small ngspice runs of single devices. The tester's error under mismatch in a later sign-off run gave DR58.
 
 The last column names the bench or run that covers each case. The figures those runs gave are in the README's table of results.
 
@@ -172,7 +172,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR32
      - The tester row under mismatch ran only at tt, where its constant was calibrated, while the nominal error at fast was 7.25%.
      - serious
-     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are. Three sizes of the OTA's PMOS turnaround moved the error between slow and fast but not the 13% spread of the rise constant between them, so the row stood out of reach (``doc/design_notes.rst``, Tester error over the corners) until the repair of DR54, since which it holds.
+     - A project row on the tester error under mismatch at slow and fast; the constant and its source stay as they are. Three sizes of the OTA's PMOS turnaround moved the error between slow and fast but not the 13% spread of the rise constant between them, so the row stood out of reach (``doc/design_notes.rst``, Tester error over the corners) until the repair of DR54. Its samples then spread about 3% (DR58).
      - ``tester`` with 10 mismatch samples at slow and fast (row ``tester_f0_mismatch_corners``)
    * - DR33
      - The saturation row dropped every device shorter than 0.6 um as a switch, which removed the follower units XF1 and XF2 and the copy units XMC1 to XMC5.
@@ -212,7 +212,7 @@ The last column names the bench or run that covers each case. The figures those 
    * - DR40
      - The core was 131,700 um2, of which 79,500 um2 held blocks. 26 of the 45 MIM units were dummies, and the array left 96 x 134 um empty on each side.
      - moderate
-     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 70,556 um2 with the final device sizes.
+     - A 5 x 4 array inside a 4 um dummy MIM strip, the follower's capacitors over its resistor bank, and the blocks in two rows about one channel. The core is 73,585 um2 with the final device sizes.
      - ``core_area`` (``kb_core.area_um2``)
    * - DR41
      - Power-up with PD held low: HOLD fell at 0.56 V of VDD on a 20 us ramp, the follower's gate filter then lagged the replica, and OUT needed 15.4 us after the ramp to settle within 1%.
@@ -299,3 +299,8 @@ The last column names the bench or run that covers each case. The figures those 
      - minor
      - The stacks were replaced by a trimmed copy of IBF2 and a PMOS divider (the stacks also cost an operating point); IBT / IBF2 is 0.112 to 0.123 over tt, ss and ff, -20 C to 85 C and codes 0, 8 and 15 (kb_bias alone). The model takes its test current from the bias block run at each corner.
      - model bench (``itest`` from the bias block run); ``tester`` rows
+   * - DR58
+     - Tester 9.17% at tt and 10.29% at slow on one mismatch sample: Q rests on small mirror copies, and each percent of Q moves the rise two.
+     - serious
+     - OTA PMOS bias copies at four times the area; larger NMOS mirrors cost poles.
+     - ``tester`` under mismatch at tt, slow and fast
